@@ -1,0 +1,198 @@
+telltale-gain read access of one column at the retention level
+* ----------------------------------------------------------------------------
+* access.sp : read access of one column through the decoder
+* ----------------------------------------------------------------------------
+
+.include cells/tg_cell.sp
+.include cells/tg_lvlshift.sp
+.include cells/tg_rowdec.sp
+.include cells/tg_colper.sp
+.include cells/tg_wdrv.sp
+.include cells/tg_column.sp
+.include cells/tg_timing.sp
+
+.param vret = 0.66
+
+* ----------------------------------------------------------------------------
+* Supplies and clock
+* ----------------------------------------------------------------------------
+
+vdd    vdd    0  {vdd}
+vwwl   vwwl   0  {vwwl}
+
+* 200 MHz, rising edge k starts at 2.5 ns + 5 ns k
+vclk   clk_src  0  pulse(0 {vdd} 2.5n 80p 80p 2.42n 5n)
+rclk   clk_src  clk_pin  100
+xckb   clk      clk_pin  vdd vss  sg13g2_buf_8
+xw_ck  clk      vss      cparasitic c=130f                          $ controller clock pins and wire
+
+xtim   clk rd_en wr_en pch pchb rwl_en wwl_en vdd vss  tg_timing
+
+* gated clocks as the controller makes them
+xgd    clk_dout  clk  gate_dout  vdd vss  sg13g2_lgcp_1
+xgw    clk_wb    clk  gate_wb    vdd vss  sg13g2_lgcp_1
+
+* ----------------------------------------------------------------------------
+* Controller outputs
+* ----------------------------------------------------------------------------
+* Registered signals change 0.3 ns after an edge with 80 ps edges. Reads are
+* accepted at edges 1, 2, 4, 6, 8 and 9. Mode and pconst change in the idle
+* cycles 3, 5 and 7, before the read that uses them.
+
+vrd    rd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  17.8n {vdd}  17.88n 0  22.8n 0  22.88n {vdd}
++                         27.8n {vdd}  27.88n 0  32.8n 0  32.88n {vdd}  37.8n {vdd}  37.88n 0
++                         42.8n 0  42.88n {vdd}  52.8n {vdd}  52.88n 0)
+rrd    rd_src   rd_en      1k
+vgd    gd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  17.8n {vdd}  17.88n 0  22.8n 0  22.88n {vdd}
++                         27.8n {vdd}  27.88n 0  32.8n 0  32.88n {vdd}  37.8n {vdd}  37.88n 0
++                         42.8n 0  42.88n {vdd}  52.8n {vdd}  52.88n 0)
+rgd    gd_src   gate_dout  1k
+
+* rows 3, 12, 5, 10, 6, 9, so every bit toggles between back-to-back reads
+va0    a0_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  12.8n {vdd}  12.88n 0  22.8n 0  22.88n {vdd}
++                         32.8n {vdd}  32.88n 0  47.8n 0  47.88n {vdd})
+ra0    a0_src   ra0  1k
+va1    a1_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  12.8n {vdd}  12.88n 0  32.8n 0  32.88n {vdd}
++                         47.8n {vdd}  47.88n 0)
+ra1    a1_src   ra1  1k
+va2    a2_src   0  pwl(0 0  12.8n 0  12.88n {vdd}  32.8n {vdd}  32.88n 0  42.8n 0  42.88n {vdd}
++                         47.8n {vdd}  47.88n 0)
+ra2    a2_src   ra2  1k
+va3    a3_src   0  pwl(0 0  12.8n 0  12.88n {vdd}  22.8n {vdd}  22.88n 0  32.8n 0  32.88n {vdd}
++                         42.8n {vdd}  42.88n 0  47.8n 0  47.88n {vdd})
+ra3    a3_src   ra3  1k
+
+* mode 00 for reads 1 and 2, 01 for reads 4 and 6, 10 for reads 8 and 9
+vm0    m0_src   0  pwl(0 0  17.8n 0  17.88n {vdd}  37.8n {vdd}  37.88n 0)
+rm0    m0_src   mode0   1k
+vm1    m1_src   0  pwl(0 0  37.8n 0  37.88n {vdd})
+rm1    m1_src   mode1   1k
+vpc    pc_src   0  pwl(0 0  17.8n 0  17.88n {vdd}  27.8n {vdd}  27.88n 0)
+rpc    pc_src   pconst  1k
+
+* write port and write-back idle
+rwr    wr_en    vss  1k
+rws    wr_sel   vss  1k
+rwd    wdata    vss  1k
+rwb    wb_sel   vss  1k
+rgw    gate_wb  vss  1k
+rwa0   wa0      vss  1k
+rwa1   wa1      vss  1k
+rwa2   wa2      vss  1k
+rwa3   wa3      vss  1k
+vvss   vss      0    0
+
+* ----------------------------------------------------------------------------
+* Row decoder, column and loads
+* ----------------------------------------------------------------------------
+
+xdec   ra0 ra1 ra2 ra3 rwl_en wa0 wa1 wa2 wa3 wwl_en
++      rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++      wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++      vdd vwwl vss  tg_rowdec
+
+xcol   rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++      wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++      pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata wr_sel wr_en dout vdd vss  tg_column
+
+* other fifteen columns and wire, from their gate widths
+xl_pch    pch       vss  cparasitic c=159f                           $ 15 x 9.0 fF of gate, 24 fF of wire
+xl_pchb   pchb      vss  cparasitic c=120f                           $ 15 x 6.4 fF of gate, 24 fF of wire
+xl_cd     clk_dout  vss  cparasitic c=40f                            $ 15 x 1.0 fF of gate, 24 fF of wire
+xl_cw     clk_wb    vss  cparasitic c=35f                            $ 15 x 0.7 fF of gate, 24 fF of wire
+xl_ren    rwl_en    vss  cparasitic c=6f                             $ wire to the decoder
+xl_wen    wwl_en    vss  cparasitic c=6f                             $ wire to the decoder
+
+* DOUT pin and the next stage
+xl_dout   dout      vss  cparasitic c=20f
+xnext     dout_next dout  vdd vss  sg13g2_inv_1
+
+* each wordline also carries 30 read (0.9 fF) or write (0.7 fF) gates and
+* ~100 um of wire (15 fF)
+xl_r0   rwl0   vss cparasitic c=42f
+xl_r1   rwl1   vss cparasitic c=42f
+xl_r2   rwl2   vss cparasitic c=42f
+xl_r3   rwl3   vss cparasitic c=42f
+xl_r4   rwl4   vss cparasitic c=42f
+xl_r5   rwl5   vss cparasitic c=42f
+xl_r6   rwl6   vss cparasitic c=42f
+xl_r7   rwl7   vss cparasitic c=42f
+xl_r8   rwl8   vss cparasitic c=42f
+xl_r9   rwl9   vss cparasitic c=42f
+xl_r10  rwl10  vss cparasitic c=42f
+xl_r11  rwl11  vss cparasitic c=42f
+xl_r12  rwl12  vss cparasitic c=42f
+xl_r13  rwl13  vss cparasitic c=42f
+xl_r14  rwl14  vss cparasitic c=42f
+xl_r15  rwl15  vss cparasitic c=42f
+xl_w0   wwl0   vss cparasitic c=37f
+xl_w1   wwl1   vss cparasitic c=37f
+xl_w2   wwl2   vss cparasitic c=37f
+xl_w3   wwl3   vss cparasitic c=37f
+xl_w4   wwl4   vss cparasitic c=37f
+xl_w5   wwl5   vss cparasitic c=37f
+xl_w6   wwl6   vss cparasitic c=37f
+xl_w7   wwl7   vss cparasitic c=37f
+xl_w8   wwl8   vss cparasitic c=37f
+xl_w9   wwl9   vss cparasitic c=37f
+xl_w10  wwl10  vss cparasitic c=37f
+xl_w11  wwl11  vss cparasitic c=37f
+xl_w12  wwl12  vss cparasitic c=37f
+xl_w13  wwl13  vss cparasitic c=37f
+xl_w14  wwl14  vss cparasitic c=37f
+xl_w15  wwl15  vss cparasitic c=37f
+
+* ----------------------------------------------------------------------------
+* Initial state
+* ----------------------------------------------------------------------------
+* Rows that are read hold their stored-high node at vret. The other rows hold
+* a full level in alternating data. The latch and flip-flops start at 0 so
+* that no loop begins metastable.
+
+.ic v(xcol.xc3.sn)={vret}   v(xcol.xc3.snb)=0
+.ic v(xcol.xc12.sn)=0       v(xcol.xc12.snb)={vret}
+.ic v(xcol.xc5.sn)=0        v(xcol.xc5.snb)={vret}
+.ic v(xcol.xc10.sn)={vret}  v(xcol.xc10.snb)=0
+.ic v(xcol.xc6.sn)=0        v(xcol.xc6.snb)={vret}
+.ic v(xcol.xc9.sn)={vret}   v(xcol.xc9.snb)=0
+.ic v(xcol.xc0.sn)={vdd}    v(xcol.xc0.snb)=0
+.ic v(xcol.xc1.sn)=0        v(xcol.xc1.snb)={vdd}
+.ic v(xcol.xc2.sn)={vdd}    v(xcol.xc2.snb)=0
+.ic v(xcol.xc4.sn)=0        v(xcol.xc4.snb)={vdd}
+.ic v(xcol.xc7.sn)={vdd}    v(xcol.xc7.snb)=0
+.ic v(xcol.xc8.sn)=0        v(xcol.xc8.snb)={vdd}
+.ic v(xcol.xc11.sn)={vdd}   v(xcol.xc11.snb)=0
+.ic v(xcol.xc13.sn)=0       v(xcol.xc13.snb)={vdd}
+.ic v(xcol.xc14.sn)={vdd}   v(xcol.xc14.snb)=0
+.ic v(xcol.xc15.sn)=0       v(xcol.xc15.snb)={vdd}
+.ic v(xcol.xper.q)=0        v(xcol.xper.qb)={vdd}
+.ic v(xcol.xper.dqb)={vdd}  v(xcol.xper.dq)=0
+.ic v(xcol.xper.ws1)={vdd}  v(xcol.xper.ws2)=0
+.ic v(xtim.rqb)={vdd}       v(xtim.rq)=0
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* The post script takes t_acc for each read from the waveforms, from RWL at
+* 50% to q at 50%. A precharge-every-read column is preset to 0, so its data 0
+* read is timed to the rising reset input srblb instead.
+
+.option method=gear reltol=1e-4
+.save v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(xcol.rbl) v(xcol.rblb)
++     v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 20p 55n
+wrdata access.dat v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(xcol.rbl) v(xcol.rblb) v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
+echo "name    cycle  rwl    line       node               edge  data" > access_reads.txt
+echo "per_1   1      rwl3   xcol.rbl   xcol.xper.q        rise  1" >> access_reads.txt
+echo "per_0   2      rwl12  xcol.rblb  xcol.xper.srblb    rise  0" >> access_reads.txt
+echo "pc1_0   4      rwl5   xcol.rblb  xcol.xper.q        fall  0" >> access_reads.txt
+echo "pc0_1   6      rwl10  xcol.rbl   xcol.xper.q        rise  1" >> access_reads.txt
+echo "pp1_0   8      rwl6   xcol.rblb  xcol.xper.q        fall  0" >> access_reads.txt
+echo "pp0_1   9      rwl9   xcol.rbl   xcol.xper.q        rise  1" >> access_reads.txt
+.endc
+
+.end

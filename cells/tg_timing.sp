@@ -1,0 +1,157 @@
+* ----------------------------------------------------------------------------
+* tg_timing.sp : precharge pulse and wordline enables from CLK
+* ----------------------------------------------------------------------------
+
+.subckt tg_timing clk rd_en wr_en pch pchb rwl_en wwl_en vdd vss
+
+* ----------------------------------------------------------------------------
+* Replica of the DOUT path
+* ----------------------------------------------------------------------------
+* The DOUT flip-flops are clocked through the controller's clock gate, so the
+* replica is one ungated sg13g2_lgcp_1 and a toggling copy of the DOUT
+* flip-flop. A buffer on each slave rail stands in for a column's line-enable
+* gate, and the pulse gate and driver follow it, so pch reaches the columns
+* after their enables have settled.
+
+* clock gate and the load of the real clk_dout
+xgate gclk    clk     vdd vdd  vss  sg13g2_lgcp_1
+xcg   gclk    vss     cparasitic c=40f                               $ fifteen other clk_dout loads and wire
+
+* local clock
+xrc1p rckb    gclk    vdd vdd  sg13_lv_pmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
+xrc1n rckb    gclk    vss vss  sg13_lv_nmos w=0.20u l=0.13u  $ copy of the DOUT flip-flop
+xrc2p rck     rckb    vdd vdd  sg13_lv_pmos w=0.80u l=0.13u  $ copy of the DOUT flip-flop
+xrc2n rck     rckb    vss vss  sg13_lv_nmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
+
+* master
+xrm1n rd      rckb    rm1 vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
+xrm1p rd      rck     rm1 vdd  sg13_lv_pmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
+xrm2p rm2     rm1     vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ copy of the DOUT flip-flop
+xrm2n rm2     rm1     vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ copy of the DOUT flip-flop
+xrm3p rm3     rm2     vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ copy of the DOUT flip-flop
+xrm3n rm3     rm2     vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ copy of the DOUT flip-flop
+xrf1p rf1     rm2     vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
+xrf2p rm1     rckb    rf1 vdd  sg13_lv_pmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
+xrf2n rm1     rck     rf2 vss  sg13_lv_nmos w=0.15u l=0.13u  $ copy of the DOUT flip-flop
+xrf1n rf2     rm2     vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ copy of the DOUT flip-flop
+
+* slave
+xrs1n rm2     rck     rqb vss  sg13_lv_nmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
+xrs1p rm2     rckb    rqb vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of the DOUT flip-flop
+xrs2n rm3     rck     rq  vss  sg13_lv_nmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
+xrs2p rm3     rckb    rq  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of the DOUT flip-flop
+xrk1p rqb     rq      vdd vdd  sg13_lv_pmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
+xrk1n rqb     rq      vss vss  sg13_lv_nmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
+xrk2p rq      rqb     vdd vdd  sg13_lv_pmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
+xrk2n rq      rqb     vss vss  sg13_lv_nmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
+
+* output and DOUT pin load
+xrop  rout    rqb     vdd vdd  sg13_lv_pmos w=2.40u l=0.13u  $ copy of the DOUT flip-flop
+xron  rout    rqb     vss vss  sg13_lv_nmos w=1.20u l=0.13u  $ copy of the DOUT flip-flop
+xcro  rout    vss     cparasitic c=20f                               $ DOUT pin and wire
+
+* toggle feedback
+xrtp  rd      rout    vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, rd is needed only at the next edge
+xrtn  rd      rout    vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, rd is needed only at the next edge
+
+* buffers, one gate like the column's line-enable gate on each rail
+xtap  tp      rqb     vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
+xtan  tp      rqb     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ loads its rail like a column's enable gate
+xtbp  tpb     rq      vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
+xtbn  tpb     rq      vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ loads its rail like a column's enable gate
+
+* ----------------------------------------------------------------------------
+* Precharge pulse
+* ----------------------------------------------------------------------------
+
+* delay chains, set the pch width. tpd is tpb delayed and inverted, tpdb is
+* tp delayed and inverted, so each end of the pulse comes from the same rail
+* as its start and both pulse polarities are equally wide.
+xd1p  d1      tpb     vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
+xd1n  d1      tpb     vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
+xd2p  d2      d1      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
+xd2n  d2      d1      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
+xd3p  d3      d2      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
+xd3n  d3      d2      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
+xd4p  d4      d3      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
+xd4n  d4      d3      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
+xd5p  tpd     d4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives two gates
+xd5n  tpd     d4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives two gates
+xe1p  e1      tp      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd1p
+xe1n  e1      tp      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd1n
+xe2p  e2      e1      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd2p
+xe2n  e2      e1      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd2n
+xe3p  e3      e2      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd3p
+xe3n  e3      e2      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd3n
+xe4p  e4      e3      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd4p
+xe4n  e4      e3      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd4n
+xe5p  tpdb    e4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of xd5p
+xe5n  tpdb    e4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of xd5n
+
+* pulse, pcxb = tp xnor tpd
+xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx2n  xx1     tpdb    vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx3n  pcxb    tpb     xx3 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx4n  xx3     tpd     vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx1p  xp1     tp      vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx2p  xp1     tpdb    vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx3p  pcxb    tpb     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx4p  pcxb    tpd     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+
+* drivers to sixteen columns, ~100 fF on each line with wire
+xb1p  pch     pcxb    vdd vdd  sg13_lv_pmos w=8.00u l=0.13u  $ ~80 ps edge into ~100 fF at ss
+xb1n  pch     pcxb    vss vss  sg13_lv_nmos w=4.00u l=0.13u  $ ~80 ps edge into ~100 fF at ss
+xb2p  pcm     pcxb    vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
+xb2n  pcm     pcxb    vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
+xb3p  pchb    pcm     vdd vdd  sg13_lv_pmos w=8.00u l=0.13u  $ ~80 ps edge into ~90 fF at ss, one stage behind pch
+xb3n  pchb    pcm     vss vss  sg13_lv_nmos w=4.00u l=0.13u  $ ~80 ps edge into ~90 fF at ss, one stage behind pch
+
+* ----------------------------------------------------------------------------
+* Wordline enables
+* ----------------------------------------------------------------------------
+* pending, rm1 xor tp delayed by two stages, is high from the fall of clk,
+* when the replica master opens, until shortly after tp toggles. Gated with
+* clk it spans the rising edge to that point. It changes only while clk is low
+* or from one input, so neither enable glitches. It ends early in pch because
+* the decoder and wordline take about as long as the rest of the pulse, so RWL
+* reaches 50% as pch ends.
+
+xw1n  pendx   rm1     xw1 vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, releases RWL
+xw2n  xw1     tp      vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, releases RWL
+xw3n  pendx   rm2     xw3 vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, releases RWL
+xw4n  xw3     tpb     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, releases RWL
+xw1p  wp1     rm1     vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
+xw2p  wp1     tp      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
+xw3p  pendx   rm2     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
+xw4p  pendx   tpb     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
+
+* two stages, so that RWL reaches 50% as pch ends
+xpd1p pendy   pendx   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
+xpd1n pendy   pendx   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
+xpd2p pending pendy   vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the enable gates
+xpd2n pending pendy   vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the enable gates
+
+* read, rwl_en = !(!rd_en + clk pending)
+xrdp  rd_enb  rd_en   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ rd_en settles long before pch ends
+xrdn  rd_enb  rd_en   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ rd_en settles long before pch ends
+xr1p  rr1     clk     vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, sixteen decoder gates and wire
+xr2p  rr1     pending vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, sixteen decoder gates and wire
+xr3p  rwl_en  rd_enb  rr1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, sixteen decoder gates and wire
+xr1n  rwl_en  clk     rr2 vss  sg13_lv_nmos w=1.00u l=0.13u  $ two in series, closes RWL at the edge
+xr2n  rr2     pending vss vss  sg13_lv_nmos w=1.00u l=0.13u  $ two in series, closes RWL at the edge
+xr3n  rwl_en  rd_enb  vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ idle hold only
+
+* write, wwl_en = wr_en & clk & !pendx, from the undelayed pending so that
+* WWL opens as early as the write address allows
+xsp   settled pendx   vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives one nand input
+xsn   settled pendx   vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives one nand input
+xv1p  wwb     wr_en   vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
+xv2p  wwb     clk     vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
+xv3p  wwb     settled vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
+xv1n  wwb     wr_en   v1  vss  sg13_lv_nmos w=0.90u l=0.13u  $ three in series
+xv2n  v1      settled v2  vss  sg13_lv_nmos w=0.90u l=0.13u  $ three in series
+xv3n  v2      clk     vss vss  sg13_lv_nmos w=0.90u l=0.13u  $ three in series, clk nearest ground
+xwep  wwl_en  wwb     vdd vdd  sg13_lv_pmos w=2.00u l=0.13u  $ sixteen decoder gates and wire, ~30 fF
+xwen  wwl_en  wwb     vss vss  sg13_lv_nmos w=1.00u l=0.13u  $ half the pmos
+
+.ends tg_timing

@@ -1,0 +1,228 @@
+.. ---------------------------------------------------------------------------
+.. column.rst : read column, write driver and timing datasheet notes
+.. ---------------------------------------------------------------------------
+
+Column and read timing
+======================
+
+1 Design
+--------
+
+A column contains sixteen differential gain cells on one pair of read lines
+(rbl, rblb) and one pair of write lines (wbl, wblb), the read periphery, and
+the write driver. Each line carries an estimated wire load of 10 fF, taken as
+65 um of minimum-width line at 0.15 fF/um. The read periphery applies
+prediction-based conditional precharge as described in "Energy Efficient
+Reconfigurable SRAM Using Data-Dependency" (C. Duan, MIT, 2015), chapter 3,
+sections 3.2 and 3.4.2, here on a differential gain cell.
+
+During the precharge pulse pch each line is driven to its enable. A
+precharged line is pulled to VDD through two series PMOS devices, and the
+unselected line is pulled to ground through a shared NMOS foot. Every read
+therefore starts from the same line states, whatever the previous read,
+refresh or mode change left. In the predict modes the unselected line is then
+held low by a cross-coupled NMOS keeper whose enable device is off in
+precharge-every-read.
+
+Each line is sensed by a skewed inverter with a strong PMOS and two long NMOS
+devices in series. An AOI set-reset latch is set by the rbl inverter (data 1)
+and reset by the rblb inverter (data 0), and each input is gated by the enable
+of its line. pch presets the latch to the prediction and clears the inverter
+output of each precharged line. The weak inverter NMOS alone would clear it too
+slowly for the next read.
+
+The DOUT flip-flop captures the latch output q at the rising edge of clk_dout.
+Its slave holds both rails, so the line enables follow the new prediction one
+pass gate and one gate after the clock. The write-back flip-flop captures
+q, or wdata when wb_sel is high, at the rising edge of clk_wb.
+
+The timing block derives pch from a replica of the DOUT path. The replica is
+an ungated sg13g2_lgcp_1 loaded like clk_dout, followed by a toggling copy of
+the DOUT flip-flop. Two matched delay chains set the pulse width. RWL is
+enabled from the end of the replica toggle, with two added stages, so that RWL
+reaches 50% as pch ends. It closes at the next rising edge of CLK. WWL is
+enabled from the same point without the added stages until the falling edge of
+CLK.
+
+2 Modes
+-------
+
+The mode pins select the prediction and the lines that are precharged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode1, mode0
+     - mode
+     - prediction p
+     - line precharged
+     - latch preset
+   * - 00, 11
+     - precharge-every-read
+     - none
+     - both, keepers off
+     - 0
+   * - 01
+     - predict-constant
+     - pconst
+     - rblb if p = 1, rbl if p = 0
+     - p
+   * - 10
+     - predict-previous
+     - dout
+     - rblb if p = 1, rbl if p = 0
+     - p
+
+3 Ports
+-------
+
+The subcircuits have the following ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - subcircuit
+     - ports
+   * - tg_colper
+     - rbl rblb pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata dout wb vdd vss
+   * - tg_wdrv
+     - wdata wb wr_sel wr_en wbl wblb vdd vss
+   * - tg_timing
+     - clk rd_en wr_en pch pchb rwl_en wwl_en vdd vss
+   * - tg_column
+     - rwl0 .. rwl15 wwl0 .. wwl15 pch pchb mode0 mode1 pconst clk_dout clk_wb
+       wb_sel wdata wr_sel wr_en dout vdd vss
+
+The write driver selects wb when wr_sel is high and wdata otherwise. Both
+write lines are low while wr_en is low.
+
+4 Read access
+-------------
+
+4.1 Method
+~~~~~~~~~~
+
+The access testbench holds one column, the row decoder with its drivers and
+level shifters, and the timing block. The loads of the other fifteen columns
+and of the wires are placed on pch, pchb, clk_dout, clk_wb and every wordline.
+CLK is buffered by an sg13g2_buf_8, and clk_dout and clk_wb come from
+sg13g2_lgcp_1 clock gates. The controller outputs change 0.3 ns after each
+edge through 1 kOhm with 80 ps edges. The cells that are read hold their
+stored-high node at vret.
+
+Six reads are made, each in its own cycle and at a new address, and each is a
+misprediction. Precharge-every-read reads data 1 and data 0. Predict-constant
+reads 0 with pconst = 1 and 1 with pconst = 0. Predict-previous reads 0 after a
+1 and 1 after a 0. The mode and pconst pins change in idle cycles before the
+reads that use them.
+
+t_acc is taken from RWL at 50% to q at 50%. A precharge-every-read column is
+preset to 0, so its data 0 read is timed to the reset input srblb instead. A
+read fails unless its line was above 90% of VDD when RWL rose, its node
+flipped once and held before the next edge of CLK, the latch held the data at
+that edge, and DOUT captured it. The worst read is printed as t_acc_ns.
+
+4.2 Retention level
+~~~~~~~~~~~~~~~~~~~
+
+V_ret is the lowest stored-high level at which t_acc at ss is at most 3.2 ns,
+the worse of 0 C and 85 C. 0 C is the worse temperature. The level was found
+by running the testbench at ss and 0 C with vret stepped from 0.70 V down. The
+results are given in the following table (schematic, access testbench).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vret
+     - t_acc at ss, 0 C
+   * - 0.680 V
+     - 2.65 ns
+   * - 0.660 V
+     - 3.12 ns
+   * - 0.658 V
+     - 3.17 ns
+   * - 0.655 V
+     - fails, the predict-constant data 1 read misses the capturing edge
+
+The testbench therefore uses V_ret = 0.66 V. Below about 0.657 V a read no
+longer completes within the evaluation window of 3.2 ns, so the limit is set
+by the window as much as by the 3.2 ns budget.
+
+4.3 Access time per corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The following table gives the worst t_acc at V_ret = 0.66 V (schematic,
+access testbench). Only the ss rows are limits of the specification, and the
+other corners show that the column reads correctly there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_acc at 0 C
+     - t_acc at 85 C
+     - pch start
+     - RWL rise
+     - window
+   * - ss, 1.08 V
+     - 3.12 ns
+     - 2.18 ns
+     - 1.29 ns
+     - 1.79 ns
+     - 3.21 ns
+   * - tt, 1.20 V
+     - 1.53 ns
+     - 1.20 ns
+     - 0.78 ns
+     - 1.08 ns
+     - 3.92 ns
+   * - ff, 1.32 V
+     - 0.87 ns
+     - 0.75 ns
+     - 0.50 ns
+     - 0.71 ns
+     - 4.29 ns
+   * - sf, 1.08 V
+     - 1.99 ns
+     - 1.47 ns
+     - 0.93 ns
+     - 1.33 ns
+     - 3.67 ns
+   * - fs, 1.08 V
+     - 1.43 ns
+     - 1.17 ns
+     - 0.94 ns
+     - 1.39 ns
+     - 3.61 ns
+
+pch start and RWL rise are the latest over the reads, measured from CLK at
+50%, and the window is the shortest from RWL at 50% to the next edge. The
+ff, sf and fs rows were run before the final pch and pchb loads were placed
+in the testbench.
+
+4.4 Line and cell
+~~~~~~~~~~~~~~~~~
+
+C_BL is 23.4 fF per read line at ss and 22.2 fF at tt, at VDD, from an AC
+run of one line with its sixteen cells, the periphery and the wire estimate.
+The cell read current at V_ret = 0.66 V with the line at VDD is 5.9 uA at ss
+and 0 C, 9.1 uA at ss and 85 C, and 13.7 uA at tt, from a DC run of the cell's
+storage and read devices. Neither run is a signoff bench.
+
+5 Open items
+------------
+
+The following figures miss their budgets or are not yet measured.
+
+- C_BL is 23.4 fF against a budget of 20 fF. The wire estimate of 10 fF and
+  the sixteen cell drains of 6.7 fF take most of it.
+- At ss and 0 C, RWL rises 1.79 ns after the edge against a budget of about
+  1.0 ns, and the evaluation window is 3.2 ns against 3.9 ns. The clock gate
+  driving clk_dout takes 0.37 ns of it.
+- The latch flips about 0.8 ns after its line reaches 50% at ss and 0 C,
+  against a budget of 0.5 ns for inverter and latch.
+- The pch and pchb gates of one column load 9.0 fF and 6.4 fF. At tt the
+  sixteen columns draw about 0.35 pJ per cycle for these gates alone, against
+  0.30 pJ for all of the column periphery. Read energy has not been simulated.
+- One run of the access testbench takes about 90 s of CPU time against a
+  target of 1 minute.

@@ -1,0 +1,108 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review table of the macro's architecture
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1 Faults and fixes
+------------------
+
+The architecture was read against the specification by reviewers who worked
+concrete cases through it and ran no simulation. Each fault below was fixed in
+the plan before design. The table gives the failing case, its severity, the
+fix, and the test or run that covers it, with whether that test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A write refused at a slot edge and accepted at the next edge lands on
+       the edge at which WB captures the refresh result, so the old word can
+       be written back over the new one.
+     - fatal
+     - The user word is loaded into WB after the capture and wins, and the
+       address compare uses the row just read from the slot edge on.
+     - Logic bench case of a held write (exists). Macro run holds a write
+       through BUSY to the row being refreshed (exists; the run prints how
+       often it happened).
+   * - R2
+     - In predict-previous, DOUT changes t_cq after the edge, while a
+       precharge started by the same edge charges the wrong line.
+     - fatal
+     - pch and the latch preset start after a replica of the DOUT flop's
+       clock-to-output delay.
+     - Macro run with alternating checkerboard reads in predict-previous
+       columns (exists). Access point with the previous read opposite
+       (exists).
+   * - R3
+     - A refresh read leaves a predict column's lines in a state in which the
+       keeper fights the next precharge, so a stored 0 reads as 1.
+     - fatal
+     - Refresh reads use each column's own mode and prediction, and pch pulls
+       the unselected line low.
+     - Macro run with refresh slots between predict reads (exists). Logic
+       bench case of a mode change between reads (not yet).
+   * - R4
+     - The budgeted cycle energy outside the bitlines hides the 72% bitline
+       saving, so the 20% read-energy row fails.
+     - fatal
+     - Energy budget per read cycle, hand-written DOUT and WB flops, clock
+       gating and prescaled counters in the controller.
+     - Energy row of the model and a per-block energy breakdown (not yet).
+   * - R5
+     - The leakage budget was a thousand times too tight and missed gate
+       tunnelling of the storage device, which alone limits a gate-only
+       storage node to about 2 us.
+     - serious
+     - Budget of 1 nA for 2 us, C_SN mostly from the MIM capacitor, small
+       storage device, monitor built of the cell's own devices.
+     - Retention row at ff with mismatch and monitor row at every corner
+       (exist).
+   * - R6
+     - A monitor that trips at once or never trips sets an interval of one
+       cycle or keeps a cold count while the die heats.
+     - serious
+     - Only a trip between 64 cycles and a watchdog of 2^18 cycles sets the
+       interval; otherwise the preset stays.
+     - Logic bench cases of early, missing and chattering trips (exist).
+   * - R7
+     - The row address settles after RWL rises at ss, so the old row's cell
+       discharges the precharged line.
+     - serious
+     - Address clock-to-output plus decode is budgeted below the RWL enable
+       time, and RWL rises about 1.0 ns after the edge.
+     - Access bench through the real decoder at ss (exists). Address changes
+       on every consecutive read of the macro run (exists).
+   * - R8
+     - The whole-macro run at 7000 PSP devices can exceed its CPU budget and
+       fill the CI time.
+     - serious
+     - CPU time per macro cycle is measured at each corner before the
+       benches are fixed, and the macro runs start first.
+     - Run time of each bench printed by CI, whole CI time recorded (exist).
+   * - R9
+     - Successive trip counts of a steady die alternate by one count, and
+       every fall by one starts a burst of 16 refreshes that blocks reads for
+       80 ns.
+     - serious
+     - A lower count is adopted at once, a higher one only when it exceeds the
+       interval by 8 counts, and catch-up slots are two edges apart, so a
+       request waits one cycle.
+     - Logic bench case of 1601/1600 jitter (exists).
+   * - R10
+     - The first slot after START writes a WB that no refresh read has loaded
+       into row 15, over a word that the user may already have written, and a
+       second START writes another row's word into the wrong row.
+     - serious
+     - START clears a write-back-valid flag, the first slot at START's fall
+       reads row 0 and writes nothing, and write-back starts at the second
+       slot.
+     - Logic bench cases of a write right after START and of a second START
+       (exist).

@@ -1,0 +1,265 @@
+.. ---------------------------------------------------------------------------
+.. retention.rst : gain cell, retention monitor and retention figures
+.. ---------------------------------------------------------------------------
+
+Retention
+=========
+
+1 Design
+--------
+
+Each cell holds its data on two storage nodes, sn and snb, of which one is
+high. The stored charge sits mostly on a MIM capacitor (cap_cmim), and the
+thin-oxide storage device that senses the node is kept small, because its gate
+tunnelling is the leading leak above about 1 V. The thick-oxide write device
+has a 0.7 um gate, which puts its subthreshold current and the spread of that
+current between cells well below the tunnelling current. Both write bitlines
+idle low, so a stored high decays towards ground and a stored low stays there.
+
+Retention is the time from the falling edge of WWL at 50% until the
+stored-high node falls to the retention level V_ret. V_ret is 0.66 V, the
+lowest stored-high level that the access testbench still reads within 3.2 ns
+at ss.
+
+The cell contains the devices below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 16 46
+
+   * - device
+     - model
+     - W / L (um)
+     - role
+   * - MW, MWB
+     - sg13_hv_nmos
+     - 0.30 / 0.70
+     - write devices, gate on WWL at VWWL
+   * - MS, MSB
+     - sg13_lv_nmos
+     - 0.50 / 0.13
+     - storage devices, gate on sn and snb
+   * - MR, MRB
+     - sg13_lv_nmos
+     - 0.50 / 0.13
+     - read devices, gate on RWL
+   * - CS, CSB
+     - cap_cmim
+     - 2.6 / 2.6
+     - storage capacitors
+
+2 Storage node
+--------------
+
+The table below gives the storage-node capacitance and the leakage into the
+stored-high node for nominal devices at 85 C. The capacitance comes from an
+AC analysis of the node at 1.25 V and the currents from operating points of
+the separate devices, all on the schematic. Junction leakage of the write
+device is below 6 fA at every corner and is left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 20 20 17 17
+
+   * - corner
+     - C_SN (fF)
+     - MS gate at 1.25 V (pA)
+     - MW at 1.25 V (pA)
+     - MS gate at V_ret (pA)
+     - MW at V_ret (pA)
+   * - ff
+     - 10.8
+     - 83.3
+     - 0.60
+     - 2.29
+     - 0.52
+   * - tt
+     - 11.8
+     - 21.7
+     - 0.17
+     - 0.52
+     - 0.15
+   * - ss
+     - 12.7
+     - 5.39
+     - 0.055
+     - 0.11
+     - 0.047
+   * - sf
+     - 11.7
+     - 10.8
+     - 0.097
+     - 0.24
+     - 0.084
+   * - fs
+     - 11.8
+     - 42.7
+     - 0.32
+     - 1.10
+     - 0.28
+
+The MIM capacitor provides about 90% of C_SN. Gate tunnelling is modelled by
+the PDK's PSP card, which gives 4.0 nA/um^2 at 1.3 V, ff, 85 C on a 2 um by
+2 um device. Integrating C_SN over the leakage curve of the node at ff, 85 C
+predicts 564 us from the written level to V_ret, and the transient of a
+nominal cell gives 539 us, so the decay follows the tunnelling current.
+
+When WWL falls from 3.63 V at ff, the stored-high nodes of the retention
+testbench drop by 60 to 66 mV (46 to 51 mV at tt, 85 C). The 1.5 ns write
+window of that testbench leaves them at 1.304 V of 1.32 V before the fall at
+ff, and at 1.053 V of 1.08 V at ss, 85 C.
+
+3 Retention monitor
+-------------------
+
+The monitor holds a replica node, rep, that carries the hold leakage of 15
+stored-high nodes on about seven times C_SN (75 fF, measured at ff, 85 C
+with 22).
+Its devices are the cell's own: 15 write devices with gate and far side at
+ground and 15 storage devices with drain and source at ground, on three cell
+capacitors. Two of the write devices also set rep. One connects rep to a
+replica WBL for arm, and the other connects it to ground for clear, and both
+gates are driven to VWWL by a tg_lvlshift. A thin-oxide clear device would
+leak about 700 times as much as a write device at ff, 85 C. The replica WBL
+falls after wwl_arm, so rep is isolated at its written level as a cell is.
+
+The comparator compares the current of a thick-oxide input device, whose gate
+is rep, with a reference current from a high-resistance poly resistor. The
+reference current is mirrored from a diode-connected copy of the input
+device, so trip rises when rep falls through a level set by the gate voltage
+of that copy (0.64 to 0.68 V over the corners at 85 C). The comparator is open
+loop.
+
+The monitor has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - port
+     - dir
+     - function
+   * - arm
+     - in
+     - VDD level, writes rep to VDD while high
+   * - clear
+     - in
+     - VDD level, pulls rep to ground while high
+   * - trip
+     - out
+     - 1 while rep is below the trip level
+   * - vdd, vwwl, vss
+     - supply
+     - core and write-wordline supplies, ground
+
+The following timing and current were taken from transients of the monitor
+alone on the schematic, with both inputs fed through 500 Ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - quantity
+     - worst
+     - where
+   * - arm rising to trip falling
+     - 3.5 ns
+     - ss, 0 C
+   * - clear rising to trip rising, after an arm
+     - 10.6 ns
+     - ss, 0 C
+   * - wwl_arm below 0.3 V ahead of the replica WBL fall
+     - 1.8 ns
+     - ff, 85 C
+   * - supply current while rep is high
+     - 2.38 uA
+     - tt, 27 C
+
+At tt, 27 C the monitor draws 14 fJ from VDD in each 5 ns cycle.
+
+4 Results
+---------
+
+With V_ret at 0.66 V and the replica at 15 cells, two fixed-seed mismatch
+samples gave the figures below (schematic, ``signoff sim`` of the retention
+testbench at ff and at fs, 85 C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - corner
+     - worst_us
+     - trip_us
+     - trip_ratio
+   * - ff
+     - 527 to 532
+     - 270 to 289
+     - 0.507 to 0.548
+   * - fs
+     - 1063 to 1065
+     - 702 to 752
+     - 0.659 to 0.707
+
+The table after it was made earlier, with V_ret held at 0.70 V and a replica
+of 22 cells, and shows the spread over the five corners. The figures below come from the retention testbench (256 separately instanced
+cells, half storing 1 and half storing 0, and the monitor) on the schematic,
+run by ``signoff sim`` at each corner at 85 C with four fixed-seed mismatch
+samples. Each entry gives the range over the four samples, and the run time
+is that of one sample on one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 24 24 24 18
+
+   * - corner
+     - worst_us
+     - trip_us
+     - trip_ratio
+     - run time (s)
+   * - ff
+     - 402 to 418
+     - 201 to 220
+     - 0.492 to 0.530
+     - 93 to 98
+   * - tt
+     - 1737 to 1809
+     - 850 to 929
+     - 0.483 to 0.519
+     - 103 to 111
+   * - ss
+     - 7329 to 7684
+     - 3455 to 3784
+     - 0.463 to 0.500
+     - 93 to 113
+   * - sf
+     - 3267 to 3422
+     - 1664 to 1824
+     - 0.503 to 0.541
+     - 90 to 93
+   * - fs
+     - 797 to 830
+     - 526 to 577
+     - 0.652 to 0.701
+     - 83 to 95
+
+The worst cell at ff, 85 C holds for 402 us, against the specification's 2 us
+and its stretch goal of 10 us.
+
+5 Limitations
+-------------
+
+The trip ratio is highest at fs. The threshold of the thick-oxide reference
+device falls by about 40 mV at fs, where the fast NMOS meets the low supply,
+while the retention level of the cells is fixed. At ff the higher supply lifts
+the reference current and cancels the same shift.
+
+At ss and sf, 85 C, the monitor trips after more than 2^18 cycles (1.31 ms),
+so the controller keeps its preset interval there. Gate tunnelling depends
+little on temperature, so the monitor alone with nominal devices still trips
+after 290 us at ff, 27 C and 736 us at fs, 27 C. The trip ratio was not
+measured below 85 C.
+
+The last cell of the slow corner at 85 C reaches V_ret after 15.7 ms, against
+a testbench stop time of 20 ms. A lower V_ret needs a longer stop time,
+because the decay slows as the node falls.

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# ctrl.mk : controller synthesis, SPICE netlist and logic benches
+# ----------------------------------------------------------------------------
+
+YOSYS    ?= yosys
+VVP      ?= vvp
+PDK_ROOT ?= /opt/pdk
+
+CTRL_BUILD := build/ctrl
+CTRL_LOGIC := $(CTRL_BUILD)/logic
+CTRL_KIT   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+CTRL_CELLS := $(CTRL_LOGIC)/sg13g2_stdcell_sim.v $(CTRL_KIT)/verilog/sg13g2_udp.v
+CTRL_RUNS  := tg_ctrl_tb_rtl tg_ctrl_tb_gates tg_ctrl_reset_tb_rtl tg_ctrl_reset_tb_gates
+
+.PHONY: ctrl logic
+
+# ----------------------------------------------------------------------------
+# Synthesis and SPICE netlist
+# ----------------------------------------------------------------------------
+
+ctrl: $(CTRL_BUILD)/tg_ctrl.sp $(CTRL_BUILD)/tg_ctrl_syn.v
+
+$(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_BUILD)/tg_ctrl_syn.json &: rtl/tg_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p $(CTRL_BUILD)
+	TMPDIR=/tmp CTRL_BUILD=$(CTRL_BUILD) $(YOSYS) -q -l $(CTRL_BUILD)/synth.log -c scripts/synth_ctrl.tcl
+
+$(CTRL_BUILD)/tg_ctrl.sp: $(CTRL_BUILD)/tg_ctrl_syn.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(CTRL_KIT)/spice/sg13g2_stdcell.spice $@
+
+# ----------------------------------------------------------------------------
+# Logic benches
+# ----------------------------------------------------------------------------
+
+# Icarus cannot parse the specify blocks of the kit's models, so the benches
+# use a copy without them. Flop and latch outputs get 0.1 ns so that gated
+# clocks see the old state, as the real cells do.
+$(CTRL_LOGIC)/sg13g2_stdcell_sim.v: $(CTRL_KIT)/verilog/sg13g2_stdcell.v
+	mkdir -p $(@D)
+	sed -e '/^\s*specify/,/^\s*endspecify/d' -e 's/delayed_//g' \
+	    -e 's/buf (Q, int_fwire_IQ);/buf #0.1 (Q, int_fwire_IQ);/' $< > $@
+	grep -q 'buf #0.1 (Q' $@
+
+$(CTRL_LOGIC)/%_rtl.vvp: tb/%.sv rtl/tg_ctrl.sv $(CTRL_CELLS)
+	$(IVERILOG) -g2012 -s $* -o $@ $< rtl/tg_ctrl.sv $(CTRL_CELLS)
+
+$(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
+	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
+
+# Each run prints one figure line. The sums are printed last, and a missing
+# line counts as a failed run.
+logic: $(CTRL_RUNS:%=$(CTRL_LOGIC)/%.vvp)
+	@failures=0; unknown=0; broken=0; \
+	for run in $(CTRL_RUNS); do \
+	    $(VVP) -n $(CTRL_LOGIC)/$$run.vvp > $(CTRL_LOGIC)/$$run.log 2>&1; \
+	    case $$run in *reset*) figure=unknown_outputs ;; *) figure=failures ;; esac; \
+	    value=$$(sed -n "s/^$$figure = \([0-9][0-9]*\)$$/\1/p" $(CTRL_LOGIC)/$$run.log); \
+	    if [ -z "$$value" ]; then \
+	        echo "$$run: no $$figure line, see $(CTRL_LOGIC)/$$run.log"; broken=1; continue; \
+	    fi; \
+	    echo "$$run: $$value $$figure"; \
+	    case $$figure in failures) failures=$$((failures + value)) ;; *) unknown=$$((unknown + value)) ;; esac; \
+	done; \
+	if [ $$broken -ne 0 ]; then exit 1; fi; \
+	echo "failures = $$failures"; \
+	echo "unknown_outputs = $$unknown"; \
+	[ $$failures -eq 0 ] && [ $$unknown -eq 0 ]

@@ -1,0 +1,221 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# access.py : read access times from the access bench
+# ----------------------------------------------------------------------------
+"""Reads access.dat and access_reads.txt from $SIGNOFF_DIR (or a folder given)
+and prints t_acc_ns, the worst read, with the timing of each read."""
+
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CLOCK = "clk"
+PRECHARGE = "pch"
+SUPPLY = "vdd"
+LATCH = "xcol.xper.q"
+OUTPUT = "dout"
+
+# DOUT is sampled this long after the capturing edge
+DOUT_SETTLE = 1.0e-9
+
+# the line that a read discharges must be precharged to this share of VDD
+PRECHARGED = 0.9
+
+SCHEDULE_HEADER = ["name", "cycle", "rwl", "line", "node", "edge", "data"]
+
+
+class AccessError(Exception):
+    pass
+
+
+@dataclass
+class Read:
+    name: str
+    cycle: int
+    rwl: str
+    line: str
+    node: str
+    edge: str
+    data: int
+
+
+@dataclass
+class Timing:
+    name: str
+    access: float
+    pch_start: float
+    rwl_rise: float
+    window: float
+
+
+# ----------------------------------------------------------------------------
+# Input files
+# ----------------------------------------------------------------------------
+
+def vector_name(column):
+    """v(xcol.xper.q) and xcol.xper.q name the same node."""
+    column = column.strip().lower()
+    if column.startswith("v(") and column.endswith(")"):
+        return column[2:-1]
+    return column
+
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise AccessError(f"{path}: no waveform data")
+    names = [vector_name(column) for column in lines[0].split()]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise AccessError(f"{path}: header is not a time column and unique vectors")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise AccessError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise AccessError(f"{path} line {number}: not a number") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise AccessError(f"{path}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise AccessError(f"{path}: time does not increase")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def read_schedule(path):
+    """Reads of the bench, one a line under a header."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != SCHEDULE_HEADER:
+        raise AccessError(f"{path}: header must be {' '.join(SCHEDULE_HEADER)}")
+    reads = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(SCHEDULE_HEADER):
+            raise AccessError(f"{path} line {number}: expected {len(SCHEDULE_HEADER)} fields")
+        name, cycle, rwl, line, node, edge, data = fields
+        if not cycle.isdigit() or data not in ("0", "1") or edge not in ("rise", "fall"):
+            raise AccessError(f"{path} line {number}: cycle, edge or data is garbled")
+        read = Read(name, int(cycle), vector_name(rwl), vector_name(line), vector_name(node), edge, int(data))
+        if read.node == LATCH and (edge == "rise") != (read.data == 1):
+            raise AccessError(f"{path} line {number}: a {edge} of the latch cannot give data {data}")
+        reads.append(read)
+    if not reads:
+        raise AccessError(f"{path}: no reads")
+    if len({read.name for read in reads}) != len(reads):
+        raise AccessError(f"{path}: read names repeat")
+    return reads
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def crossings(time, value, level, edge):
+    """Times at which value crosses level in the direction of edge, interpolated."""
+    above = value > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_between(times, start, stop):
+    inside = times[(times >= start) & (times < stop)]
+    return inside[0] if inside.size else None
+
+
+def value_at(waves, name, when):
+    return float(np.interp(when, waves["time"], waves[name]))
+
+
+def measure(waves, read, vdd):
+    """Timing of one read. A read whose line was not precharged when RWL rose,
+    that does not flip its node once, after RWL and before the capturing edge,
+    or that ends on the wrong data, fails."""
+    for name in (CLOCK, PRECHARGE, LATCH, OUTPUT, read.rwl, read.line, read.node):
+        if name not in waves:
+            raise AccessError(f"{read.name}: waveform {name} is missing")
+    time = waves["time"]
+    half = vdd / 2
+
+    edges = crossings(time, waves[CLOCK], half, "rise")
+    if read.cycle + 1 >= edges.size:
+        raise AccessError(f"{read.name}: the run ends before the edge after cycle {read.cycle}")
+    start, stop = edges[read.cycle], edges[read.cycle + 1]
+
+    rwl = first_between(crossings(time, waves[read.rwl], half, "rise"), start, stop)
+    if rwl is None:
+        raise AccessError(f"{read.name}: {read.rwl} never rose")
+    pch = first_between(crossings(time, waves[PRECHARGE], half, "rise"), start, stop)
+    if pch is None or pch > rwl:
+        raise AccessError(f"{read.name}: no precharge pulse before RWL")
+
+    if value_at(waves, read.line, rwl) < PRECHARGED * vdd:
+        raise AccessError(f"{read.name}: {read.line} was not precharged when RWL rose")
+
+    node = waves[read.node]
+    old_high = read.edge == "fall"
+    if (value_at(waves, read.node, rwl) > half) != old_high:
+        raise AccessError(f"{read.name}: {read.node} already held the new value when RWL rose")
+    flip = first_between(crossings(time, node, half, read.edge), rwl, stop)
+    if flip is None:
+        raise AccessError(f"{read.name}: {read.node} never flipped")
+    back = "fall" if read.edge == "rise" else "rise"
+    if first_between(crossings(time, node, half, back), flip, stop) is not None:
+        raise AccessError(f"{read.name}: {read.node} flipped back before the capturing edge")
+
+    if (value_at(waves, LATCH, stop) > half) != bool(read.data):
+        raise AccessError(f"{read.name}: the latch holds the wrong data at the capturing edge")
+    sample = stop + DOUT_SETTLE
+    if sample > time[-1]:
+        raise AccessError(f"{read.name}: the run ends before DOUT is sampled")
+    if (value_at(waves, OUTPUT, sample) > half) != bool(read.data):
+        raise AccessError(f"{read.name}: DOUT captured the wrong data")
+
+    return Timing(read.name, flip - rwl, pch - start, rwl - start, stop - rwl)
+
+
+def measure_all(waves, reads):
+    if SUPPLY not in waves:
+        raise AccessError(f"waveform {SUPPLY} is missing")
+    vdd = float(np.mean(waves[SUPPLY]))
+    if not 0.5 < vdd < 2.0:
+        raise AccessError(f"supply of {vdd:.3f} V is not a core supply")
+    return [measure(waves, read, vdd) for read in reads]
+
+
+def report(timings):
+    worst = max(timings, key=lambda timing: timing.access)
+    lines = [f"t_acc_ns = {worst.access * 1e9:.4f}"]
+    lines += [f"t_acc_{timing.name}_ns = {timing.access * 1e9:.4f}" for timing in timings]
+    lines.append(f"pch_start_ns = {max(timing.pch_start for timing in timings) * 1e9:.4f}")
+    lines.append(f"rwl_rise_ns = {max(timing.rwl_rise for timing in timings) * 1e9:.4f}")
+    lines.append(f"eval_window_ns = {min(timing.window for timing in timings) * 1e9:.4f}")
+    return lines
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise AccessError("no run folder given and SIGNOFF_DIR is not set")
+    waves = read_waveforms(folder / "access.dat")
+    reads = read_schedule(folder / "access_reads.txt")
+    for line in report(measure_all(waves, reads)):
+        print(line)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (AccessError, OSError) as error:
+        print(f"access.py: {error}", file=sys.stderr)
+        sys.exit(1)

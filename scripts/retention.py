@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# retention.py : worst-cell retention and monitor trip from waveforms
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+DATA_FILE = "retention.dat"
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform file
+# ----------------------------------------------------------------------------
+
+def read_waveforms(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds fewer than two time points")
+
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number} has {len(fields)} fields, the header {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number} is not numeric") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+
+    # ngspice repeats the time column when it is saved as a vector too
+    waveforms = {}
+    for index, name in enumerate(names):
+        waveforms.setdefault(name.lower(), data[:, index])
+    if "time" not in waveforms:
+        raise MeasurementError(f"{path} has no time column")
+    if np.any(np.diff(waveforms["time"]) <= 0):
+        raise MeasurementError(f"{path} has time points out of order")
+    return waveforms
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def crossing(time, values, level, rising, after=-math.inf):
+    """First time after `after` at which values pass level, or None."""
+    above = values >= level
+    if rising:
+        edges = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        edges = np.flatnonzero(above[:-1] & ~above[1:])
+    for index in edges:
+        start, end = time[index], time[index + 1]
+        if end <= after:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        moment = start + fraction * (end - start)
+        if moment > after:
+            return moment
+    return None
+
+
+def level_before(time, values, moment):
+    return float(np.interp(moment, time, values))
+
+
+def constant(waveforms, name):
+    if name not in waveforms:
+        raise MeasurementError(f"the waveforms lack {name}")
+    return float(np.median(waveforms[name]))
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def measure(waveforms):
+    for name in ("wwl0", "arm", "clear", "trip"):
+        if name not in waveforms:
+            raise MeasurementError(f"the waveforms lack {name}")
+    time = waveforms["time"]
+    vdd = constant(waveforms, "vdd")
+    vwwl = constant(waveforms, "vwwl")
+    vret = constant(waveforms, "vret_level")
+    half = vdd / 2
+
+    # write end and release
+    wwl_rise = crossing(time, waveforms["wwl0"], vwwl / 2, rising=True)
+    if wwl_rise is None:
+        raise MeasurementError("WWL never rises, so no cell was written")
+    write_end = crossing(time, waveforms["wwl0"], vwwl / 2, rising=False, after=wwl_rise)
+    if write_end is None:
+        raise MeasurementError("WWL never falls after the write")
+    clear_end = crossing(time, waveforms["clear"], half, rising=False)
+    release = crossing(time, waveforms["arm"], half, rising=False)
+    if clear_end is None or release is None:
+        raise MeasurementError("the monitor is never cleared or never released")
+
+    # monitor states before release
+    if level_before(time, waveforms["trip"], clear_end) < half:
+        raise MeasurementError("trip reads 0 after clear")
+    if level_before(time, waveforms["trip"], release) > half:
+        raise MeasurementError("trip reads 1 after arm")
+
+    # stored-high nodes
+    nodes = sorted(name for name in waveforms if name.endswith((".sn", ".snb")))
+    if not nodes:
+        raise MeasurementError("the waveforms hold no stored-high node")
+    worst_node, worst = None, math.inf
+    for node in nodes:
+        values = waveforms[node]
+        if level_before(time, values, write_end) <= vret:
+            raise MeasurementError(f"{node} is below vret when the write ends")
+        moment = crossing(time, values, vret, rising=False, after=write_end)
+        if moment is None:
+            raise MeasurementError(f"{node} never falls to vret; lengthen the run")
+        if moment - write_end < worst:
+            worst_node, worst = node, moment - write_end
+
+    trip = crossing(time, waveforms["trip"], half, rising=True, after=release)
+    if trip is None:
+        raise MeasurementError("trip never rises after release; lengthen the run")
+    trip -= release
+
+    return {
+        "worst_us": worst * 1e6,
+        "trip_us": trip * 1e6,
+        "trip_ratio": trip / worst,
+        "worst_node": worst_node,
+        "nodes": len(nodes),
+    }
+
+
+def main(arguments):
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = measure(read_waveforms(pathlib.Path(folder) / DATA_FILE))
+    except MeasurementError as error:
+        print(f"retention: {error}", file=sys.stderr)
+        return 1
+    print(f"worst cell of {result['nodes']}: {result['worst_node']}")
+    for name in ("worst_us", "trip_us", "trip_ratio"):
+        print(f"{name} = {result[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,135 @@
+// ----------------------------------------------------------------------------
+// tg_ctrl_reset_tb.sv : outputs known after START from an unknown state
+// ----------------------------------------------------------------------------
+`timescale 1ns/10ps
+
+module tg_ctrl_reset_tb;
+
+    localparam real PERIOD = 5.0;
+    localparam int  CYCLES = 64;
+
+    logic        clk   = 1'b0;
+    logic        start = 1'b0;
+    logic        ren   = 1'b0;
+    logic        wen   = 1'b0;
+    logic [3:0]  addr  = 4'd0;
+    logic [15:0] wdata = 16'd0;
+    logic        trip  = 1'b0;
+
+    wire         busy;
+    wire         cal_done;
+    wire  [15:0] interval;
+    wire  [3:0]  rd_row;
+    wire         rd_en;
+    wire  [3:0]  wr_row;
+    wire         wr_en;
+    wire         wr_sel;
+    wire  [15:0] wdata_q;
+    wire         clk_dout;
+    wire         clk_wb;
+    wire         wb_sel;
+    wire         mon_clear;
+    wire         mon_arm;
+
+    tg_ctrl dut (
+        .clk(clk), .start(start), .ren(ren), .wen(wen), .addr(addr), .wdata(wdata), .trip(trip),
+        .busy(busy), .cal_done(cal_done), .interval(interval), .rd_row(rd_row), .rd_en(rd_en),
+        .wr_row(wr_row), .wr_en(wr_en), .wr_sel(wr_sel), .wdata_q(wdata_q), .clk_dout(clk_dout),
+        .clk_wb(clk_wb), .wb_sel(wb_sel), .mon_clear(mon_clear), .mon_arm(mon_arm)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Output sampling
+    // ------------------------------------------------------------------------
+
+    localparam int PORTS = 14;
+
+    string names [PORTS] = '{"busy", "cal_done", "interval", "rd_row", "rd_en", "wr_row", "wr_en", "wr_sel",
+                             "wdata_q", "clk_dout", "clk_wb", "wb_sel", "mon_clear", "mon_arm"};
+    logic [15:0] unknown [PORTS];
+    bit          sampling;
+
+    function automatic logic [15:0] unknown_bits(input logic [15:0] value, input int width);
+        logic [15:0] bits;
+        bits = '0;
+        for (int i = 0; i < width; i++) bits[i] = (value[i] !== 1'b0 && value[i] !== 1'b1);
+        return bits;
+    endfunction
+
+    task automatic sample();
+        logic [15:0] found [PORTS];
+        found[0]  = unknown_bits(busy, 1);
+        found[1]  = unknown_bits(cal_done, 1);
+        found[2]  = unknown_bits(interval, 16);
+        found[3]  = unknown_bits(rd_row, 4);
+        found[4]  = unknown_bits(rd_en, 1);
+        found[5]  = unknown_bits(wr_row, 4);
+        found[6]  = unknown_bits(wr_en, 1);
+        found[7]  = unknown_bits(wr_sel, 1);
+        found[8]  = unknown_bits(wdata_q, 16);
+        found[9]  = unknown_bits(clk_dout, 1);
+        found[10] = unknown_bits(clk_wb, 1);
+        found[11] = unknown_bits(wb_sel, 1);
+        found[12] = unknown_bits(mon_clear, 1);
+        found[13] = unknown_bits(mon_arm, 1);
+        for (int port = 0; port < PORTS; port++) unknown[port] |= found[port];
+    endtask
+
+    // Sampling in both clock phases catches a gated clock whose latch is
+    // still unknown, which shows only while clk is high.
+    always @(clk) begin
+        #1;
+        if (sampling) sample();
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    // The monitor stand-in follows the sequence so that the first checks pass.
+    always @(negedge clk) trip <= #1 (mon_clear === 1'b1);
+
+    task automatic step();
+        @(posedge clk);
+        #1;
+    endtask
+
+    initial begin
+        int count;
+
+        step();
+        start = 1'b1;
+        repeat (2) step();
+        start    = 1'b0;
+        sampling = 1'b1;
+
+        // a write and a read after START, then idle and random requests
+        wen   = 1'b1;
+        addr  = 4'd5;
+        wdata = 16'h1234;
+        step();
+        wen = 1'b0;
+        ren = 1'b1;
+        step();
+        ren = 1'b0;
+        repeat (CYCLES) begin
+            ren   = $urandom % 2;
+            wen   = $urandom % 4 == 0;
+            addr  = $urandom;
+            wdata = $urandom;
+            step();
+        end
+
+        count = 0;
+        for (int port = 0; port < PORTS; port++) begin
+            count += $countones(unknown[port]);
+            if (unknown[port] != 0) $display("unknown: %s bits %b", names[port], unknown[port]);
+        end
+        $display("unknown_outputs = %0d", count);
+        if (count > 0) $fatal(1, "outputs unknown after START");
+        $finish;
+    end
+
+endmodule

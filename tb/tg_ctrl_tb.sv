@@ -1,0 +1,644 @@
+// ----------------------------------------------------------------------------
+// tg_ctrl_tb.sv : self-checking testbench of the controller
+// ----------------------------------------------------------------------------
+`timescale 1ns/10ps
+
+module tg_ctrl_tb;
+
+    localparam real PERIOD   = 5.0;
+    localparam int  PRESET   = 200;
+    localparam int  CEILING  = 4096;
+    localparam int  WATCHDOG = 1 << 18;
+    localparam int  MARGIN   = 8;
+
+    // a catch-up burst and the cycles before it starts
+    localparam int  BURST_CYCLES = 36;
+
+    // The stand-in raises trip this many samples before the count that it is
+    // given, which covers the two synchronizer flops.
+    localparam int  SYNC_CYCLES  = 2;
+
+    typedef enum int {CLEAR, ARM, MEASURE, UNKNOWN} phase_t;
+    typedef enum int {TRIP_AFTER, TRIP_AT_ONCE, TRIP_NEVER, TRIP_CHATTER} round_t;
+
+    // ------------------------------------------------------------------------
+    // Controller
+    // ------------------------------------------------------------------------
+
+    logic        clk   = 1'b0;
+    logic        start = 1'b0;
+    logic        ren   = 1'b0;
+    logic        wen   = 1'b0;
+    logic [3:0]  addr  = 4'd0;
+    logic [15:0] wdata = 16'd0;
+    logic        trip  = 1'b0;
+
+    wire         busy;
+    wire         cal_done;
+    wire  [15:0] interval;
+    wire  [3:0]  rd_row;
+    wire         rd_en;
+    wire  [3:0]  wr_row;
+    wire         wr_en;
+    wire         wr_sel;
+    wire  [15:0] wdata_q;
+    wire         clk_dout;
+    wire         clk_wb;
+    wire         wb_sel;
+    wire         mon_clear;
+    wire         mon_arm;
+
+    tg_ctrl dut (
+        .clk(clk), .start(start), .ren(ren), .wen(wen), .addr(addr), .wdata(wdata), .trip(trip),
+        .busy(busy), .cal_done(cal_done), .interval(interval), .rd_row(rd_row), .rd_en(rd_en),
+        .wr_row(wr_row), .wr_en(wr_en), .wr_sel(wr_sel), .wdata_q(wdata_q), .clk_dout(clk_dout),
+        .clk_wb(clk_wb), .wb_sel(wb_sel), .mon_clear(mon_clear), .mon_arm(mon_arm)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Bookkeeping
+    // ------------------------------------------------------------------------
+
+    int failures = 0;
+    bit verbose  = $test$plusargs("verbose");
+    int cycle    = 0;
+    bit armed;
+
+    always @(posedge clk) cycle <= cycle + 1;
+
+    // A round that never ends would hang the sequence, so the run is capped.
+    localparam int TIMEOUT = 1_000_000;
+
+    always @(posedge clk)
+        if (cycle == TIMEOUT) begin
+            $display("FAIL sequence still running after %0d cycles", TIMEOUT);
+            $display("failures = %0d", failures + 1);
+            $fatal(1, "controller bench timed out");
+        end
+
+    task automatic check(input bit condition, input string name);
+        if (!condition) begin
+            failures++;
+            if (failures <= 40)
+                $display("FAIL %s at cycle %0d (%0t)", name, cycle, $time);
+        end
+    endtask
+
+    task automatic step();
+        @(posedge clk);
+        #1;
+    endtask
+
+    task automatic steps(input int count);
+        repeat (count) step();
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Array model
+    // ------------------------------------------------------------------------
+
+    // Reads resolve and writes complete inside the cycle, so the model acts
+    // at the falling edge and the gated clocks capture at the next rising edge.
+    logic [15:0] memory [16];
+    logic [15:0] write_back;
+    logic [15:0] sense;
+    logic [15:0] dout;
+
+    always @(negedge clk) begin
+        if (rd_en) sense = memory[rd_row];
+        if (wr_en) memory[wr_row] = wr_sel ? write_back : wdata_q;
+    end
+
+    always @(posedge clk_dout) dout <= sense;
+    always @(posedge clk_wb)   write_back <= wb_sel ? wdata_q : sense;
+
+    // wb_sel must not move near a clk_wb edge
+    realtime wb_sel_moved = 0.0;
+
+    always @(wb_sel) wb_sel_moved = $realtime;
+
+    always @(posedge clk_wb) begin
+        realtime rise;
+        rise = $realtime;
+        check(rise - wb_sel_moved > 0.5, "wb_sel stable before clk_wb");
+        #0.5 check(wb_sel_moved < rise, "wb_sel stable after clk_wb");
+    end
+
+    // ------------------------------------------------------------------------
+    // Reference data and refresh gaps
+    // ------------------------------------------------------------------------
+
+    logic [15:0] expected [16];
+    bit          loaded [16];
+    int          last_write [16];
+    int          gap_interval [16];
+    bit          gap_lowered [16];
+    int          worst_gap_margin = 1 << 30;
+
+    function automatic int gap_allowance(input int row);
+        int allowance;
+        allowance = (gap_interval[row] > interval) ? gap_interval[row] : int'(interval);
+        if (gap_lowered[row]) allowance += BURST_CYCLES;
+        return allowance;
+    endfunction
+
+    task automatic restore(input int row);
+        last_write[row]   = cycle;
+        gap_interval[row] = interval;
+        gap_lowered[row]  = 1'b0;
+    endtask
+
+    task automatic check_gap(input int row, input string name);
+        int margin;
+        if (!loaded[row]) return;
+        margin = gap_allowance(row) - (cycle - last_write[row]);
+        if (margin < worst_gap_margin) worst_gap_margin = margin;
+        check(margin >= 0, name);
+    endtask
+
+    // Tracking restarts at START's fall, because START restarts the refresh
+    // pointer like a power-up.
+    task automatic restart_tracking();
+        for (int row = 0; row < 16; row++) restore(row);
+    endtask
+
+    logic [15:0] interval_before = PRESET;
+
+    always @(negedge clk) begin
+        if (interval < interval_before)
+            for (int row = 0; row < 16; row++) gap_lowered[row] = 1'b1;
+        interval_before = interval;
+    end
+
+    // ------------------------------------------------------------------------
+    // Slot observer
+    // ------------------------------------------------------------------------
+
+    bit start_at_edge;
+    bit busy_before;
+    bit first_slot_pending;
+    int last_slot_cycle = -1;
+    int last_slot_row;
+    int burst_run;
+    int bursts;
+    int normal_slots;
+    int slot_history [17];
+    int burst_spacing_errors;
+
+    always @(posedge clk) start_at_edge <= start;
+
+    always @(negedge clk) begin
+        bit slot_now;
+        int spacing;
+        int sum;
+
+        slot_now = rd_en & wr_sel;
+
+        if (!armed)
+            ;
+        else if (start_at_edge)
+            check(busy === 1'b1, "busy high during START");
+        else
+            check(busy_before === slot_now, "busy ahead of every slot");
+
+        if (slot_now) begin
+            if (first_slot_pending) begin
+                check(rd_row === 4'd0 && wr_en === 1'b0, "(e) first slot reads row 0 and writes nothing");
+                first_slot_pending = 1'b0;
+            end else begin
+                check(rd_row === 4'(last_slot_row + 1), "slot row sequence");
+                check(wr_en === 1'b1 && wr_row === 4'(rd_row - 1), "slot writes back the previous row");
+                check(loaded[wr_row] === 1'b0 || write_back === expected[wr_row], "write-back data");
+                check_gap(wr_row, "(f) refresh gap");
+                restore(wr_row);
+            end
+
+            spacing = cycle - last_slot_cycle;
+            if (last_slot_cycle >= 0) begin
+                check(spacing >= 2, "slots at least two edges apart");
+                if (spacing == 2) begin
+                    if (burst_run == 0) bursts++;
+                    burst_run++;
+                    normal_slots = 0;
+                end else begin
+                    if (burst_run > 0)
+                        check(burst_run == 15 || burst_run == 16, "burst of 16 slots two edges apart");
+                    burst_run = 0;
+                    normal_slots++;
+                end
+            end
+
+            for (int i = 16; i > 0; i--) slot_history[i] = slot_history[i - 1];
+            slot_history[0] = cycle;
+            if (normal_slots > 17) begin
+                sum = slot_history[0] - slot_history[16];
+                check(sum == interval, "16 slots per interval");
+                check(spacing == interval / 16 || spacing == (interval + 15) / 16, "slot spacing floor or ceiling");
+            end
+
+            last_slot_cycle = cycle;
+            last_slot_row   = rd_row;
+        end
+
+        busy_before = busy;
+    end
+
+    // any change of interval restarts the spacing check
+    always @(interval) normal_slots = 0;
+
+    // ------------------------------------------------------------------------
+    // DOUT clock and read data
+    // ------------------------------------------------------------------------
+
+    bit          read_due [4];
+    logic [15:0] read_value [4];
+    bit          dout_pulsed;
+    bit          user_read_before;
+
+    always @(posedge clk_dout) dout_pulsed = 1'b1;
+
+    always @(negedge clk) begin
+        if (armed) check(dout_pulsed == user_read_before, "clk_dout only after user reads");
+        dout_pulsed      = 1'b0;
+        user_read_before = rd_en & ~wr_sel;
+    end
+
+    always @(posedge clk) begin
+        #0.5;
+        if (read_due[cycle % 4]) begin
+            check(dout === read_value[cycle % 4], "read data");
+            read_due[cycle % 4] = 1'b0;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // User requests
+    // ------------------------------------------------------------------------
+
+    int holds;
+
+    task automatic do_write(input logic [3:0] row, input logic [15:0] data, input bit with_read = 1'b0);
+        wen   = 1'b1;
+        ren   = with_read;
+        addr  = row;
+        wdata = data;
+        while (busy) begin
+            step();
+            holds++;
+        end
+        step();
+        check(wr_en === 1'b1 && wr_sel === 1'b0 && wr_row === row && rd_en === 1'b0, "write accepted");
+        check(wdata_q === data, "write data registered");
+        expected[row] = data;
+        loaded[row]   = 1'b1;
+        restore(row);
+        wen   = 1'b0;
+        ren   = 1'b0;
+        wdata = $urandom;
+    endtask
+
+    task automatic do_read(input logic [3:0] row);
+        ren  = 1'b1;
+        wen  = 1'b0;
+        addr = row;
+        while (busy) begin
+            step();
+            holds++;
+        end
+        step();
+        check(rd_en === 1'b1 && wr_sel === 1'b0 && rd_row === row && wr_en === 1'b0, "read accepted");
+        if (loaded[row]) begin
+            read_due[(cycle + 1) % 4]   = 1'b1;
+            read_value[(cycle + 1) % 4] = expected[row];
+        end
+        ren = 1'b0;
+    endtask
+
+    // Random traffic runs until the flag drops. Reads and writes come back to
+    // back or with idle cycles, and every one is held through busy.
+    bit traffic_on;
+
+    task automatic traffic();
+        int choice;
+        while (traffic_on) begin
+            choice = $urandom % 10;
+            if (choice < 4)
+                do_write($urandom, $urandom, choice == 0);
+            else if (choice < 9)
+                do_read($urandom);
+            else
+                steps(1 + $urandom % 3);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Monitor stand-in
+    // ------------------------------------------------------------------------
+
+    // Each release takes the next round from the queue, or trips after
+    // default_count. The clear and arm faults hold while their flag is set.
+    int     round_kind [$];
+    int     round_count [$];
+    round_t default_kind  = TRIP_AFTER;
+    int     default_count = 1601;
+    bit     clear_broken;
+    bit     arm_broken;
+
+    round_t kind_now;
+    int     count_now;
+    int     since_release;
+    phase_t phase_before = UNKNOWN;
+    int     releases;
+    int     rounds_ended;
+    int     expected_interval = PRESET;
+    int     expected_bursts;
+
+    function automatic phase_t phase_of();
+        if (mon_clear === 1'b1 && mon_arm === 1'b0) return CLEAR;
+        if (mon_clear === 1'b0 && mon_arm === 1'b1) return ARM;
+        if (mon_clear === 1'b0 && mon_arm === 1'b0) return MEASURE;
+        return UNKNOWN;
+    endfunction
+
+    function automatic bit chatter(input int n);
+        return (n >= 5 && n < 7) || (n >= 10 && n < 12) || n >= 300;
+    endfunction
+
+    // reference rule for one finished round
+    task automatic expect_round(input bit failed, input int count);
+        int capped;
+        int previous;
+        previous = expected_interval;
+        if (failed || count < 64 || count >= WATCHDOG) begin
+            expected_interval = PRESET;
+            if (PRESET < previous) expected_bursts++;
+        end else begin
+            capped = (count < CEILING) ? count : CEILING;
+            if (capped < previous) begin
+                expected_interval = capped;
+                expected_bursts++;
+            end else if (capped >= previous + MARGIN) begin
+                expected_interval = capped;
+            end
+        end
+        check(interval === 16'(expected_interval), "interval after a round");
+        check(cal_done === 1'b1, "cal_done after a round");
+    endtask
+
+    always @(negedge clk) begin
+        phase_t phase;
+        phase = phase_of();
+
+        case (phase)
+            CLEAR: trip <= #1 ~clear_broken;
+            ARM:   trip <= #1 arm_broken;
+            MEASURE: begin
+                if (phase_before == ARM) begin
+                    since_release = 0;
+                    releases++;
+                    if (round_kind.size() > 0) begin
+                        kind_now  = round_t'(round_kind.pop_front());
+                        count_now = round_count.pop_front();
+                    end else begin
+                        kind_now  = default_kind;
+                        count_now = default_count;
+                    end
+                end
+                since_release++;
+                case (kind_now)
+                    TRIP_AFTER:   trip <= #1 (since_release >= count_now - SYNC_CYCLES);
+                    TRIP_AT_ONCE: trip <= #1 1'b1;
+                    TRIP_NEVER:   trip <= #1 1'b0;
+                    TRIP_CHATTER: trip <= #1 chatter(since_release);
+                endcase
+            end
+            default: trip <= #1 1'b0;
+        endcase
+
+        if (!start_at_edge && phase == CLEAR && phase_before == MEASURE) begin
+            if (verbose) $display("round %0d: kind %0d count %0d interval %0d", rounds_ended, kind_now, count_now, interval);
+            expect_round(kind_now != TRIP_AFTER, count_now);
+            rounds_ended++;
+        end
+        if (!start_at_edge && phase == CLEAR && phase_before == ARM) begin
+            expect_round(1'b1, 0);
+            rounds_ended++;
+        end
+
+        phase_before = phase;
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequences
+    // ------------------------------------------------------------------------
+
+    task automatic do_start(input int length);
+        start = 1'b1;
+        ren   = 1'b0;
+        wen   = 1'b0;
+        steps(2);
+        armed = 1'b1;
+        steps(length - 2);
+        start              = 1'b0;
+        first_slot_pending = 1'b1;
+        expected_interval  = PRESET;
+        step();
+        restart_tracking();
+        check(cal_done === 1'b0, "cal_done low after START");
+        check(interval === 16'(PRESET), "preset interval after START");
+    endtask
+
+    task automatic run_rounds(input int count);
+        int target;
+        target     = rounds_ended + count;
+        traffic_on = 1'b1;
+        fork
+            traffic();
+            begin
+                wait (rounds_ended >= target);
+                traffic_on = 1'b0;
+            end
+        join
+    endtask
+
+    task automatic queue_round(input round_t kind, input int count);
+        round_kind.push_back(kind);
+        round_count.push_back(count);
+    endtask
+
+    task automatic fill_array();
+        for (int row = 0; row < 16; row++) do_write(row, $urandom);
+    endtask
+
+    task automatic read_all();
+        for (int row = 0; row < 16; row++) do_read(row);
+        steps(2);
+    endtask
+
+    // (a) a write refused at slot edge s to the row that s reads
+    task automatic write_through_slot();
+        logic [15:0] data;
+        logic [3:0]  row;
+        int          holds_before;
+        int          round_start;
+        while (!busy) step();
+        row          = last_slot_row + 1;
+        data         = $urandom;
+        holds_before = holds;
+        do_write(row, data);
+        check(holds == holds_before + 1, "(a) write held exactly one cycle");
+        round_start = last_slot_cycle;
+        while (last_slot_cycle == round_start) step();
+        steps(2);
+        do_read(row);
+        steps(2);
+        check(expected[row] === data, "(a) reference kept");
+    endtask
+
+    // waits for the round under way, so that a queued round is the next one
+    task automatic finish_round();
+        run_rounds(1);
+    endtask
+
+    initial begin
+        int bursts_before;
+        int bursts_after;
+        int releases_before;
+
+        for (int row = 0; row < 16; row++) loaded[row] = 1'b0;
+        clear_broken = 1'b0;
+        arm_broken   = 1'b0;
+
+        // (e) start-up, first slot and a write to row 15 at once
+        steps(2);
+        do_start(3);
+        do_write(4'd15, 16'hA5C3);
+        fill_array();
+        read_all();
+
+        // first measurement, accepted
+        run_rounds(1);
+        check(interval === 16'd1601, "(c) accepted trip sets the interval");
+        read_all();
+
+        // (a) three times at the settled interval
+        repeat (3) write_through_slot();
+
+        // (d) jitter around 1600
+        finish_round();
+        queue_round(TRIP_AFTER, 1600);
+        queue_round(TRIP_AFTER, 1601);
+        queue_round(TRIP_AFTER, 1600);
+        bursts_before = bursts;
+        run_rounds(1);
+        steps(40);
+        bursts_after = bursts;
+        check(bursts_after - bursts_before <= 1, "(d) one burst at most after the first lowering");
+        run_rounds(2);
+        steps(40);
+        check(bursts == bursts_after, "(d) no burst on jitter");
+        check(interval === 16'd1600, "(d) interval kept on jitter");
+        finish_round();
+
+        // (c) lower, ceiling and the edges of the margin
+        queue_round(TRIP_AFTER, 500);
+        queue_round(TRIP_AFTER, 5000);
+        queue_round(TRIP_AFTER, 4100);
+        queue_round(TRIP_AFTER, 4095);
+        queue_round(TRIP_AFTER, 8000);
+        queue_round(TRIP_AFTER, 4087);
+        queue_round(TRIP_AFTER, 4200);
+        run_rounds(7);
+        check(interval === 16'd4096, "(c) interval capped at 4096");
+        queue_round(TRIP_AFTER, 63);
+        queue_round(TRIP_AFTER, 64);
+        queue_round(TRIP_AFTER, 71);
+        queue_round(TRIP_AFTER, 72);
+        run_rounds(4);
+        check(interval === 16'd72, "(c) shortest intervals");
+        write_through_slot();
+        read_all();
+
+        // (b) monitor faults return the interval to the preset
+        finish_round();
+        queue_round(TRIP_AT_ONCE, 0);
+        run_rounds(1);
+        check(interval === 16'(PRESET), "(b) trip at once keeps the preset");
+        queue_round(TRIP_AFTER, 1000);
+        queue_round(TRIP_NEVER, 0);
+        run_rounds(2);
+        check(interval === 16'(PRESET), "(b) watchdog returns the preset");
+        queue_round(TRIP_AFTER, 900);
+        queue_round(TRIP_CHATTER, 0);
+        run_rounds(2);
+        check(interval === 16'(PRESET), "(b) chatter returns the preset");
+
+        // the clear check after an accepted round fails
+        queue_round(TRIP_AFTER, 800);
+        releases_before = releases;
+        fork
+            run_rounds(1);
+            begin
+                wait (releases > releases_before);
+                clear_broken = 1'b1;
+            end
+        join
+        check(interval === 16'd800, "(b) accepted before a failed clear check");
+        steps(20);
+        expect_round(1'b1, 0);
+        steps(20);
+        check(interval === 16'(PRESET) && cal_done === 1'b1, "(b) failed clear check returns the preset");
+
+        // the arm check after an accepted round fails
+        queue_round(TRIP_AFTER, 700);
+        releases_before = releases;
+        clear_broken    = 1'b0;
+        fork
+            run_rounds(1);
+            begin
+                wait (releases > releases_before);
+                arm_broken = 1'b1;
+            end
+        join
+        check(interval === 16'd700, "(b) recovery after a failed clear check");
+        run_rounds(1);
+        arm_broken = 1'b0;
+        check(interval === 16'(PRESET), "(b) failed arm check returns the preset");
+
+        default_count = 1200;
+        run_rounds(1);
+        read_all();
+
+        // (e) second START on a loaded array, first round fails at once
+        do_start(2);
+        queue_round(TRIP_AT_ONCE, 0);
+        run_rounds(1);
+        check(interval === 16'(PRESET) && cal_done === 1'b1, "(b) first round failing keeps the preset");
+        read_all();
+        do_write(4'd15, 16'h3C5A);
+        run_rounds(1);
+        read_all();
+
+        // (b) first round with a broken clear check
+        clear_broken = 1'b1;
+        do_start(2);
+        steps(30);
+        expect_round(1'b1, 0);
+        clear_broken = 1'b0;
+        run_rounds(2);
+        read_all();
+
+        // closing checks
+        check(bursts == expected_bursts, "bursts match the lowerings");
+        for (int row = 0; row < 16; row++) check_gap(row, "(f) refresh gap at the end");
+
+        $display("rounds = %0d, bursts = %0d, holds = %0d, worst gap margin = %0d cycles",
+                 rounds_ended, bursts, holds, worst_gap_margin);
+        $display("failures = %0d", failures);
+        if (failures > 0) $fatal(1, "controller bench failed");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_retention.py : tests of the retention measurement script
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parents[1] / "scripts" / "retention.py"
+specification = importlib.util.spec_from_file_location("retention", SCRIPT)
+retention = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(retention)
+
+VDD = 1.2
+VWWL = 3.3
+VRET = 0.7
+WRITE_END = 52e-9
+RELEASE = 50e-9
+
+
+# ----------------------------------------------------------------------------
+# Synthetic waveforms
+# ----------------------------------------------------------------------------
+
+def pulse(time, start, stop, high, edge=0.1e-9):
+    return np.interp(time, [0, start, start + edge, stop - edge, stop, time[-1]], [0, 0, high, high, 0, 0])
+
+
+def decay(time, crossing_delay):
+    """Stored-high node written to VDD, falling linearly through VRET at WRITE_END + crossing_delay."""
+    slope = (VDD - VRET) / crossing_delay
+    return np.where(time < WRITE_END, VDD, VDD - slope * (time - WRITE_END))
+
+
+def waveforms(node_delays, trip_delay=30e-6, trip_after_clear=VDD, trip_after_arm=0.0):
+    time = np.unique(np.concatenate([np.linspace(0, 60e-9, 601), np.linspace(60e-9, 200e-6, 2001)]))
+    trip = np.where(time < 28e-9, trip_after_clear, trip_after_arm)
+    if trip_delay is not None:
+        ramp = np.clip((time - RELEASE - trip_delay) / 1e-6 + 0.5, 0, 1)
+        trip = trip + ramp * (VDD - trip)
+    columns = {
+        "time": time,
+        "arm": pulse(time, 30e-9, RELEASE + 0.05e-9, VDD),
+        "clear": pulse(time, 5e-9, 25e-9, VDD),
+        "trip": trip,
+        "vdd": np.full_like(time, VDD),
+        "vret_level": np.full_like(time, VRET),
+        "vwwl": np.full_like(time, VWWL),
+        "wwl0": pulse(time, 50e-9, WRITE_END + 0.05e-9, VWWL),
+    }
+    for index, delay in enumerate(node_delays):
+        columns[f"xr0c{index}." + ("sn" if index % 2 == 0 else "snb")] = decay(time, delay)
+    return columns
+
+
+def write(folder, columns, names=None):
+    names = names or list(columns)
+    header = "time " + " ".join(names)
+    table = np.column_stack([columns["time"]] + [columns[name] for name in names])
+    np.savetxt(folder / retention.DATA_FILE, table, header=header, comments="", fmt="%.9e")
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def test_known_answer(tmp_path):
+    result = retention.measure(retention.read_waveforms(write(tmp_path, waveforms([80e-6, 50e-6]))
+                                                        / retention.DATA_FILE))
+    assert result["worst_us"] == pytest.approx(50.0, rel=1e-3)
+    assert result["trip_us"] == pytest.approx(30.0, rel=1e-3)
+    assert result["trip_ratio"] == pytest.approx(0.6, rel=2e-3)
+    assert result["worst_node"] == "xr0c1.snb"
+
+
+@pytest.mark.parametrize("delays, node", [([40e-6, 90e-6], "xr0c0.sn"), ([90e-6, 40e-6], "xr0c1.snb")])
+def test_worst_in_both_orders(tmp_path, delays, node):
+    result = retention.measure(retention.read_waveforms(write(tmp_path, waveforms(delays)) / retention.DATA_FILE))
+    assert result["worst_us"] == pytest.approx(40.0, rel=1e-3)
+    assert result["worst_node"] == node
+
+
+def test_rising_edge_only():
+    time = np.linspace(0, 10, 11)
+    values = np.array([0, 0, 1, 1, 0, 0, 0, 1, 1, 1, 1], dtype=float)
+    assert retention.crossing(time, values, 0.5, rising=True, after=2.0) == pytest.approx(6.5)
+    assert retention.crossing(time, values, 0.5, rising=False) == pytest.approx(3.5)
+
+
+def test_main_prints_figures(tmp_path, capsys):
+    assert retention.main([str(write(tmp_path, waveforms([80e-6, 50e-6])))]) == 0
+    printed = capsys.readouterr().out
+    assert "worst_us = 50" in printed
+    assert "trip_ratio = 0.6" in printed
+
+
+# ----------------------------------------------------------------------------
+# Inputs that must fail
+# ----------------------------------------------------------------------------
+
+def test_missing_file_fails(tmp_path):
+    completed = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
+    assert completed.returncode != 0
+    assert "missing" in completed.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    write(tmp_path, waveforms([80e-6, 50e-6]))
+    path = tmp_path / retention.DATA_FILE
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_truncated_row_fails(tmp_path):
+    write(tmp_path, waveforms([80e-6, 50e-6]))
+    path = tmp_path / retention.DATA_FILE
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:-2])
+    path.write_text("\n".join(lines) + "\n")
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_node_that_never_crosses_fails(tmp_path):
+    write(tmp_path, waveforms([80e-6, 500e-6]))
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_trip_that_never_rises_fails(tmp_path):
+    write(tmp_path, waveforms([80e-6, 50e-6], trip_delay=None))
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_trip_low_after_clear_fails(tmp_path):
+    write(tmp_path, waveforms([80e-6, 50e-6], trip_after_clear=0.0))
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_trip_high_after_arm_fails(tmp_path):
+    write(tmp_path, waveforms([80e-6, 50e-6], trip_after_arm=VDD))
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_no_stored_nodes_fails(tmp_path):
+    columns = waveforms([80e-6])
+    names = [name for name in columns if name != "time" and not name.endswith(".sn")]
+    write(tmp_path, columns, names)
+    assert retention.main([str(tmp_path)]) == 1
