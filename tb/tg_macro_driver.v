@@ -59,7 +59,23 @@ module tg_macro_driver (
         end
     endtask
 
-    always @(negedge clk) begin
+    // The bridge passes an unknown level while the clock crosses between its
+    // thresholds, and 0->x->1 would count as two rising edges. Only a change
+    // between clean levels counts as an edge.
+    reg clk_level = 1'b0;
+
+    always @(clk) begin
+        if (clk === 1'b1 && !clk_level) begin
+            clk_level = 1'b1;
+            rising;
+        end else if (clk === 1'b0 && clk_level) begin
+            clk_level = 1'b0;
+            falling;
+        end
+    end
+
+    task falling;
+    begin
         // a write held through busy goes to the row that the slot reads, while that row is still to come
         if (busy && edges >= 2 && next < OPS && !op_read[next]) begin
             for (index = next; index < OPS && !op_read[index]; index = index + 1)
@@ -91,8 +107,10 @@ module tg_macro_driver (
             done = 1;
         end
     end
+    endtask
 
-    always @(posedge clk) begin
+    task rising;
+    begin
         edges = edges + 1;
         checking = pending;
         checking_addr = pending_addr;
@@ -107,4 +125,5 @@ module tg_macro_driver (
             accept = 0;
         end
     end
+    endtask
 endmodule
