@@ -168,8 +168,10 @@ xldc  cal_done 0 cparasitic c=10f
 * Tolerances are looser than in the block benches because the run is CPU bound.
 * A controller run at reltol=1e-4 gave the same logic levels at every quarter
 * nanosecond in 2.3 times the iterations. KLU is used because Sparse 1.3 took
-* over ten times as long per iteration on the whole macro.
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu
+* over ten times as long per iteration on the whole macro. The storage nodes
+* float at DC once their leakage falls to femtoamperes at ss and 0 C, so rshunt
+* gives every node 1 pA/V; over the run that moves a storage node by 0.1 mV.
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
 .save v(clk) i(vdd) i(vwwl)
 .tran 0.5n 385n
 .meas tran idd  avg i(vdd)  from=12.5n to=382.5n

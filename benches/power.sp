@@ -165,7 +165,8 @@ xldc  cal_done 0 cparasitic c=10f
 
 
 * run: 2 START cycles, 4 cycles to settle, then 25 cycles (two refresh slots at the preset) averaged
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu
+* solver and tolerances as in the macro function run
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
 .save v(clk) i(vdd) i(vwwl)
 .tran 0.5n 157.5n
 .meas tran idd  avg i(vdd)  from=32.5n to=157.5n

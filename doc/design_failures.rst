@@ -49,3 +49,25 @@ from the access bench, the worst cell held longer and the ratio fell to 0.40,
 exactly the specification's lower limit, because the monitor's reference does
 not move with V_ret. The replica now carries the leakage of 15 cells instead of
 22 on the same capacitance.
+
+5 Reads one word late in the macro run
+--------------------------------------
+
+In the first whole-macro runs the checker found each word where the previous
+read belonged, and one read was never checked. The waveforms showed the macro
+correct: DOUT held each word from the edge after its read. The adc_bridge
+that feeds CLK to the d_cosim driver gives an unknown level while the clock
+is between its thresholds, and Verilog counts 0 to x and x to 1 as two rising
+edges whenever a time point falls inside the crossing, so the driver's
+pipeline advanced twice. The drivers now act only on a change between clean
+levels.
+
+6 No operating point at ss
+--------------------------
+
+The macro run at ss, 1.08 V and 0 C stopped before its first time point with a
+singular matrix at the storage nodes. At that corner the leakage into a
+storage node is a few femtoamperes, so the node floats at DC, and gmin and
+source stepping both failed. The macro and power runs now set rshunt to
+1 TOhm, which adds 1 pA/V to every node and moves a storage node by about
+0.1 mV over the 385 ns run.

@@ -95,7 +95,8 @@ fix, and the test or run that covers it, with whether that test exists.
      - A lower count is adopted at once, a higher one only when it exceeds the
        interval by 8 counts, and catch-up slots are two edges apart, so a
        request waits one cycle.
-     - Logic bench case of 1601/1600 jitter (exists).
+     - Logic bench case of 1601/1600 jitter, judged as the row
+       jitter_no_burst of the project's configuration (exists).
    * - R10
      - The first slot after START writes a WB that no refresh read has loaded
        into row 15, over a word that the user may already have written, and a
@@ -104,5 +105,6 @@ fix, and the test or run that covers it, with whether that test exists.
      - START clears a write-back-valid flag, the first slot at START's fall
        reads row 0 and writes nothing, and write-back starts at the second
        slot.
-     - Logic bench cases of a write right after START and of a second START
+     - Logic bench cases of a write right after START and of a second START,
+       judged as the row start_writeback of the project's configuration
        (exist).

@@ -46,21 +46,31 @@ $(CTRL_LOGIC)/%_rtl.vvp: tb/%.sv rtl/tg_ctrl.sv $(CTRL_CELLS)
 $(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
 	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
 
-# Each run prints one figure line. The sums are printed last, and a missing
-# line counts as a failed run.
+# Each run prints its figure lines, and the bench of the controller also the
+# failures of the jitter and start-up cases. The sums are printed last, and a
+# missing line counts as a failed run.
 logic: $(CTRL_RUNS:%=$(CTRL_LOGIC)/%.vvp)
-	@failures=0; unknown=0; broken=0; \
+	@failures=0; unknown=0; jitter=0; start=0; broken=0; \
 	for run in $(CTRL_RUNS); do \
 	    $(VVP) -n $(CTRL_LOGIC)/$$run.vvp > $(CTRL_LOGIC)/$$run.log 2>&1; \
-	    case $$run in *reset*) figure=unknown_outputs ;; *) figure=failures ;; esac; \
-	    value=$$(sed -n "s/^$$figure = \([0-9][0-9]*\)$$/\1/p" $(CTRL_LOGIC)/$$run.log); \
-	    if [ -z "$$value" ]; then \
-	        echo "$$run: no $$figure line, see $(CTRL_LOGIC)/$$run.log"; broken=1; continue; \
-	    fi; \
-	    echo "$$run: $$value $$figure"; \
-	    case $$figure in failures) failures=$$((failures + value)) ;; *) unknown=$$((unknown + value)) ;; esac; \
+	    case $$run in *reset*) figures=unknown_outputs ;; *) figures="failures jitter_failures start_failures" ;; esac; \
+	    for figure in $$figures; do \
+	        value=$$(sed -n "s/^$$figure = \([0-9][0-9]*\)$$/\1/p" $(CTRL_LOGIC)/$$run.log); \
+	        if [ -z "$$value" ]; then \
+	            echo "$$run: no $$figure line, see $(CTRL_LOGIC)/$$run.log"; broken=1; continue; \
+	        fi; \
+	        echo "$$run: $$value $$figure"; \
+	        case $$figure in \
+	            failures) failures=$$((failures + value)) ;; \
+	            jitter_failures) jitter=$$((jitter + value)) ;; \
+	            start_failures) start=$$((start + value)) ;; \
+	            *) unknown=$$((unknown + value)) ;; \
+	        esac; \
+	    done; \
 	done; \
 	if [ $$broken -ne 0 ]; then exit 1; fi; \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$unknown"; \
+	echo "jitter_failures = $$jitter"; \
+	echo "start_failures = $$start"; \
 	[ $$failures -eq 0 ] && [ $$unknown -eq 0 ]

@@ -62,6 +62,8 @@ module tg_ctrl_tb;
     // ------------------------------------------------------------------------
 
     int failures = 0;
+    int jitter_failures = 0;
+    int start_failures = 0;
     bit verbose  = $test$plusargs("verbose");
     int cycle    = 0;
     bit armed;
@@ -81,6 +83,8 @@ module tg_ctrl_tb;
     task automatic check(input bit condition, input string name);
         if (!condition) begin
             failures++;
+            if (name.substr(0, 2) == "(d)") jitter_failures++;
+            if (name.substr(0, 2) == "(e)") start_failures++;
             if (failures <= 40)
                 $display("FAIL %s at cycle %0d (%0t)", name, cycle, $time);
         end
@@ -636,6 +640,8 @@ module tg_ctrl_tb;
 
         $display("rounds = %0d, bursts = %0d, holds = %0d, worst gap margin = %0d cycles",
                  rounds_ended, bursts, holds, worst_gap_margin);
+        $display("jitter_failures = %0d", jitter_failures);
+        $display("start_failures = %0d", start_failures);
         $display("failures = %0d", failures);
         if (failures > 0) $fatal(1, "controller bench failed");
         $finish;
