@@ -46,12 +46,16 @@ build/tb/tg_power_driver.vvp: tb/tg_power_driver.v
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The CPU time of every simulation is printed after each run, pass or fail.
 check: test
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		start=$$(date +%s); \
-		$(SIGNOFF) run $$config || exit 1; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+		$(SIGNOFF) run $$config; verdict=$$?; \
+		echo "== $$config took $$(( $$(date +%s) - start )) s; CPU time of each run:"; \
+		grep -H "Total analysis time" build/signoff/$$(basename $$config .toml)/spec/*/*/run.log \
+			| sed -e 's#^build/signoff/[^/]*/spec/##' -e 's#/run.log:Total analysis time (seconds)##'; \
+		[ $$verdict -eq 0 ] || exit 1; \
 	done
 
 clean:

@@ -86,7 +86,10 @@ fix, and the test or run that covers it, with whether that test exists.
      - serious
      - CPU time per macro cycle is measured at each corner before the
        benches are fixed, and the macro runs start first.
-     - Run time of each bench printed by CI, whole CI time recorded (exist).
+     - CPU time of each macro and power run printed by make check, and the
+       whole CI time printed by .ci/run (exist). A macro run took 41 to 46
+       minutes at one corner and the whole CI 49 minutes, both over their
+       targets, and the pending list holds the figures.
    * - R9
      - Successive trip counts of a steady die alternate by one count, and
        every fall by one starts a burst of 16 refreshes that blocks reads for

@@ -77,20 +77,23 @@ The macro has the following ports.
 
 The table below gives each row of the specification with its best figure on
 this design. Every figure comes from the schematic (no block is drawn yet) and
-names the run that made it. `signoff sim` runs are single benches of this
-configuration, and the CI run is the whole `signoff run` of signoff/telltale.toml
-that `make check` makes.
+names the run that made it. The CI run is a whole `signoff run` of
+signoff/telltale.toml made by .ci/run on a clean clone, before the macro and
+power decks gained rshunt (Design failures, section 6). In that run
+the macro stopped at 164 ns at tt and found no operating point at ss, so those
+two corners were run again with `signoff sim signoff/telltale.toml macro` on
+the present decks.
 
 | row | limit | figure | source and run |
 |---|---|---|---|
 | function_tt | 0 bits | FUNCTION_TT | schematic, FUNCTION_RUN |
-| function | 0 bits at every corner | FUNCTION_ALL | schematic, CI run |
-| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 3.12 ns at 0 C, 2.18 ns at 85 C | schematic, `signoff sim ... access --corner ss --at temp=0,85` |
-| access_stretch | at most 2.5 ns | 3.12 ns, missed | schematic, same run |
-| retention | at least 2 us, ff, 1.32 V, 85 C | 527 us, worst of 2 mismatch samples of 256 cells | schematic, `signoff sim ... retention --corner ff --samples 2` |
-| retention_stretch | at least 10 us | 527 us | schematic, same run |
-| monitor_trip | 0.4 to 0.8 at 85 C | 0.51 to 0.55 at ff, 0.66 to 0.71 at fs | schematic, `signoff sim ... retention --samples 2` at ff and at fs, 85 C |
-| power | at most 1.0 mW, tt | POWER_TT | schematic, POWER_RUN |
+| function | 0 bits at every corner | 0 bits at ff, sf and fs; 0 bits at ss | schematic; ff, sf, fs from the CI run, ss from `signoff sim ... macro --corner ss` |
+| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 3.12 ns at 0 C, 2.18 ns at 85 C | schematic, CI run |
+| access_stretch | at most 2.5 ns | 3.12 ns, missed | schematic, CI run |
+| retention | at least 2 us, ff, 1.32 V, 85 C | 527 us, worst of 4 mismatch samples of 256 cells | schematic, CI run |
+| retention_stretch | at least 10 us | 527 us | schematic, CI run |
+| monitor_trip | 0.4 to 0.8 at 85 C | 0.50 to 0.53 at tt and 0.51 to 0.55 at ff (CI run); 0.66 to 0.71 at fs | schematic; fs from `signoff sim ... retention --corner fs --at temp=85 --samples 2` |
+| power | at most 1.0 mW, tt | 0.559 mW | schematic, CI run |
 | energy | saving at least 20% | not built | the model and the extracted column are not built |
 | model_access | at most 10% | not built | the model is not built |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus on the RTL and the synthesised netlist, `make logic` |
