@@ -86,14 +86,14 @@ the present decks.
 
 | row | limit | figure | source and run |
 |---|---|---|---|
-| function_tt | 0 bits | FUNCTION_TT | schematic, FUNCTION_RUN |
+| function_tt | 0 bits | 0 bits (32 reads, 7 refresh slots, 2 writes held through BUSY to the row being refreshed) | schematic, `signoff sim signoff/telltale.toml macro --corner tt` |
 | function | 0 bits at every corner | 0 bits at ff, sf and fs; 0 bits at ss | schematic; ff, sf, fs from the CI run, ss from `signoff sim ... macro --corner ss` |
 | access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 3.12 ns at 0 C, 2.18 ns at 85 C | schematic, CI run |
 | access_stretch | at most 2.5 ns | 3.12 ns, missed | schematic, CI run |
 | retention | at least 2 us, ff, 1.32 V, 85 C | 527 us, worst of 4 mismatch samples of 256 cells | schematic, CI run |
 | retention_stretch | at least 10 us | 527 us | schematic, CI run |
 | monitor_trip | 0.4 to 0.8 at 85 C | 0.50 to 0.53 at tt and 0.51 to 0.55 at ff (CI run); 0.66 to 0.71 at fs | schematic; fs from `signoff sim ... retention --corner fs --at temp=85 --samples 2` |
-| power | at most 1.0 mW, tt | 0.559 mW | schematic, CI run |
+| power | at most 1.0 mW, tt | 0.559 mW | schematic, CI run and `signoff sim ... power --corner tt` |
 | energy | saving at least 20% | not built | the model and the extracted column are not built |
 | model_access | at most 10% | not built | the model is not built |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus on the RTL and the synthesised netlist, `make logic` |
