@@ -2,39 +2,48 @@
 # Makefile : builds every view of telltale-gain and runs its checks
 # ----------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 PYTHON  ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+CROSSING_CORES ?= 4
 export TMPDIR := /tmp
 export PDK ?= ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists drivers test check clean
+.PHONY: all netlists drivers setup test check crossings clean
 
-all: netlists ctrl drivers
+all: netlists ctrl drivers energy layout
 
 include mk/ctrl.mk
+include mk/energy.mk
+include mk/layout.mk
 
 # ----------------------------------------------------------------------------
 # Generated netlists
 # ----------------------------------------------------------------------------
-netlists: cells/tg_rowdec.sp cells/tg_macro.sp
+netlists: cells/tg_rowdec.sp cells/tg_macro.sp cells/tg_macro_power.sp
 
 cells/tg_rowdec.sp: scripts/gen_rowdec.py
 	$(PYTHON) $< $@
 
-cells/tg_macro.sp: scripts/gen_macro.py
-	$(PYTHON) $< $@
+cells/tg_macro.sp cells/tg_macro_power.sp &: scripts/gen_macro.py
+	$(PYTHON) $< cells/tg_macro.sp cells/tg_macro_power.sp
 
 # ----------------------------------------------------------------------------
 # Bench drivers for d_cosim
 # ----------------------------------------------------------------------------
-drivers: build/tb/tg_macro_driver.vvp build/tb/tg_power_driver.vvp
+drivers: build/tb/tg_macro_cosim.vvp build/tb/tg_power_driver.vvp
 
-build/tb/tg_macro_driver.vvp: tb/tg_macro_driver.v tests/cases/macro_random_words.hex
+# ngspice runs one Icarus simulation per process, so the function run's
+# driver and the controller's state logic are built into one image.
+MACRO_COSIM := tb/tg_macro_cosim.v tb/tg_macro_driver.v tb/tg_ctrl_cosim.v $(CTRL_BUILD)/tg_ctrl_syn.v
+
+build/tb/tg_macro_cosim.vvp: $(MACRO_COSIM) $(CTRL_CELLS) tests/cases/macro_random_words.hex
 	mkdir -p $(@D)
-	$(IVERILOG) -g2005 -o $@ -Ptg_macro_driver.WORDS_FILE=\"$(abspath tests/cases/macro_random_words.hex)\" $<
+	$(IVERILOG) -g2012 -s tg_macro_cosim -o $@ \
+	    -Ptg_macro_cosim.WORDS_FILE=\"$(abspath tests/cases/macro_random_words.hex)\" $(MACRO_COSIM) $(CTRL_CELLS)
 
 build/tb/tg_power_driver.vvp: tb/tg_power_driver.v
 	mkdir -p $(@D)
@@ -43,20 +52,44 @@ build/tb/tg_power_driver.vvp: tb/tg_power_driver.v
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-test: all
+# The tests need pytest and NumPy, which a fresh machine lacks.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
+test: all setup
 	$(PYTHON) -m pytest -q tests
 
-# The CPU time of every simulation is printed after each run, pass or fail.
+# The CPU time of every configuration's run, its simulations included, and
+# their sum are printed, pass or fail, with the analysis time of each run that
+# reports one. Each run's times go through a file, because times in a
+# subshell would not see the children of this shell.
 check: test
-	@for config in $(CONFIGS); do \
+	@cpu_seconds() { times > build/times.txt; \
+		awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); \
+			total += part[1] * 60 + part[2] } printf "%.2f", total }' build/times.txt; }; \
+	failed=0; sum=0; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		start=$$(date +%s); \
+		start=$$(date +%s); cpu_seconds > build/cpu_before.txt; \
 		$(SIGNOFF) run $$config; verdict=$$?; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s; CPU time of each run:"; \
-		grep -H "Total analysis time" build/signoff/$$(basename $$config .toml)/spec/*/*/run.log \
+		cpu_seconds > build/cpu_after.txt; \
+		cpu=$$(awk '{ value[NR] = $$1 } END { printf "%.0f", value[2] - value[1] }' build/cpu_before.txt build/cpu_after.txt); \
+		sum=$$(( sum + cpu )); \
+		echo "== $$config took $$(( $$(date +%s) - start )) s and $$cpu s of CPU; analysis time of each run:"; \
+		grep -H "Total analysis time" build/signoff/$$(basename $$config .toml)/spec/*/*/run.log 2>/dev/null \
 			| sed -e 's#^build/signoff/[^/]*/spec/##' -e 's#/run.log:Total analysis time (seconds)##'; \
-		[ $$verdict -eq 0 ] || exit 1; \
-	done
+		[ $$verdict -eq 0 ] || failed=1; \
+	done; \
+	echo "== CPU time of every signoff run: $$sum s"; \
+	exit $$failed
+
+# ----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ----------------------------------------------------------------------------
+# The block benches at fast and hot with low supply and with the passives
+# against the transistors, recorded in the Crossings document.
+crossings: all
+	$(SIGNOFF) run -j $(CROSSING_CORES) crossings/telltale_crossings.toml
 
 clean:
 	rm -rf build

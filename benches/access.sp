@@ -11,7 +11,10 @@ telltale-gain read access of one column at the retention level
 .include cells/tg_column.sp
 .include cells/tg_timing.sp
 
-.param vret = 0.66
+.param vret = 0.70
+
+* estimated wire of each read and write line; 0 where the column is extracted
+.param line_wire = 10f
 
 * ----------------------------------------------------------------------------
 * Supplies and clock
@@ -93,7 +96,14 @@ xdec   ra0 ra1 ra2 ra3 rwl_en wa0 wa1 wa2 wa3 wwl_en
 
 xcol   rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +      wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+      pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata wr_sel wr_en dout vdd vss  tg_column
++      pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata wr_sel wr_en dout
++      rbl rblb wbl wblb vdd vss  tg_column
+
+* estimated wire of the column's own lines, ~65 um at 0.15 fF/um
+xw_rbl    rbl       vss  cparasitic c={line_wire}
+xw_rblb   rblb      vss  cparasitic c={line_wire}
+xw_wbl    wbl       vss  cparasitic c={line_wire}
+xw_wblb   wblb      vss  cparasitic c={line_wire}
 
 * other fifteen columns and wire, from their gate widths
 xl_pch    pch       vss  cparasitic c=159f                           $ 15 x 9.0 fF of gate, 24 fF of wire
@@ -178,21 +188,21 @@ xl_w15  wwl15  vss cparasitic c=37f
 * read is timed to the rising reset input srblb instead.
 
 .option method=gear reltol=1e-4
-.save v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(xcol.rbl) v(xcol.rblb)
+.save v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb)
 +     v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
 
 .control
 set wr_vecnames
 set wr_singlescale
-tran 20p 55n
-wrdata access.dat v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(xcol.rbl) v(xcol.rblb) v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
+tran 20p 56n
+wrdata access.dat v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb) v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
 echo "name    cycle  rwl    line       node               edge  data" > access_reads.txt
-echo "per_1   1      rwl3   xcol.rbl   xcol.xper.q        rise  1" >> access_reads.txt
-echo "per_0   2      rwl12  xcol.rblb  xcol.xper.srblb    rise  0" >> access_reads.txt
-echo "pc1_0   4      rwl5   xcol.rblb  xcol.xper.q        fall  0" >> access_reads.txt
-echo "pc0_1   6      rwl10  xcol.rbl   xcol.xper.q        rise  1" >> access_reads.txt
-echo "pp1_0   8      rwl6   xcol.rblb  xcol.xper.q        fall  0" >> access_reads.txt
-echo "pp0_1   9      rwl9   xcol.rbl   xcol.xper.q        rise  1" >> access_reads.txt
+echo "per_1   1      rwl3   rbl        xcol.xper.q        rise  1" >> access_reads.txt
+echo "per_0   2      rwl12  rblb       xcol.xper.srblb    rise  0" >> access_reads.txt
+echo "pc1_0   4      rwl5   rblb       xcol.xper.q        fall  0" >> access_reads.txt
+echo "pc0_1   6      rwl10  rbl        xcol.xper.q        rise  1" >> access_reads.txt
+echo "pp1_0   8      rwl6   rblb       xcol.xper.q        fall  0" >> access_reads.txt
+echo "pp0_1   9      rwl9   rbl        xcol.xper.q        rise  1" >> access_reads.txt
 .endc
 
 .end

@@ -113,11 +113,20 @@ vpc15    pc15_src  0 {vdd}
 rpc15    pc15_src  pconst15 1k
 
 * request driver and read checker, 100 ps edges through 500 ohm
+* The same d_cosim instance runs the controller's state logic on the digital
+* nets of tg_macro.sp, because ngspice runs one Icarus simulation per process.
+* Its outputs follow an input or a clock edge by 0.3 ns.
 .model sense_bridge adc_bridge(in_low=0.4 in_high=0.7 rise_delay=1p fall_delay=1p)
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
-.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/tg_macro_driver.vvp"]
+.model driver d_cosim simulation="ivlng" delay=0.3n sim_args=["$ROOT/build/tb/tg_macro_cosim.vvp"]
 asense [cal_done dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 busy clk] [cal_done_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d busy_d clk_d] sense_bridge
-adriver [cal_done_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d busy_d clk_d] [wdata15_q wdata14_q wdata13_q wdata12_q wdata11_q wdata10_q wdata9_q wdata8_q wdata7_q wdata6_q wdata5_q wdata4_q wdata3_q wdata2_q wdata1_q wdata0_q addr3_q addr2_q addr1_q addr0_q wen_q ren_q start_q] driver
+adriver [trip_ds addr3_ds addr2_ds addr1_ds addr0_ds wen_ds ren_ds start_ds clk_core_ds
++ cal_done_d dout15_d dout14_d dout13_d dout12_d dout11_d dout10_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d busy_d clk_d]
++ [mon_arm_dq mon_clear_dq wb_load_dq data_load_dq row_load_dq wr_sel_d_dq wr_en_d_dq wr_row_d3_dq wr_row_d2_dq wr_row_d1_dq wr_row_d0_dq
++ rd_en_d_dq rd_row_d3_dq rd_row_d2_dq rd_row_d1_dq rd_row_d0_dq cal_done_dq busy_dq
++ interval15_dq interval14_dq interval13_dq interval12_dq interval11_dq interval10_dq interval9_dq interval8_dq
++ interval7_dq interval6_dq interval5_dq interval4_dq interval3_dq interval2_dq interval1_dq interval0_dq
++ wdata15_q wdata14_q wdata13_q wdata12_q wdata11_q wdata10_q wdata9_q wdata8_q wdata7_q wdata6_q wdata5_q wdata4_q wdata3_q wdata2_q wdata1_q wdata0_q addr3_q addr2_q addr1_q addr0_q wen_q ren_q start_q] driver
 adrive [wdata15_q wdata14_q wdata13_q wdata12_q wdata11_q wdata10_q wdata9_q wdata8_q wdata7_q wdata6_q wdata5_q wdata4_q wdata3_q wdata2_q wdata1_q wdata0_q addr3_q addr2_q addr1_q addr0_q wen_q ren_q start_q] [wdata15_src wdata14_src wdata13_src wdata12_src wdata11_src wdata10_src wdata9_src wdata8_src wdata7_src wdata6_src wdata5_src wdata4_src wdata3_src wdata2_src wdata1_src wdata0_src addr3_src addr2_src addr1_src addr0_src wen_src ren_src start_src] drive_bridge
 rwdata15  wdata15_src wdata15 500
 rwdata14  wdata14_src wdata14 500

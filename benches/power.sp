@@ -1,9 +1,9 @@
 telltale-gain macro power run
 * ----------------------------------------------------------------------------
-* power.sp : whole macro, back-to-back random reads
+* power.sp : whole macro, random words then back-to-back reads
 * ----------------------------------------------------------------------------
 
-.include ../cells/tg_macro.sp
+.include ../cells/tg_macro_power.sp
 
 * supplies
 vdd   vdd   0 {vdd}
@@ -112,7 +112,7 @@ rpc14    pc14_src  pconst14 1k
 vpc15    pc15_src  0 0
 rpc15    pc15_src  pconst15 1k
 
-* random read driver, 100 ps edges through 500 ohm
+* write and read driver, 100 ps edges through 500 ohm
 .model sense_bridge adc_bridge(in_low=0.4 in_high=0.7 rise_delay=1p fall_delay=1p)
 .model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
 .model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/tg_power_driver.vvp"]
@@ -164,12 +164,36 @@ xldb  busy 0 cparasitic c=10f
 xldc  cal_done 0 cparasitic c=10f
 
 
-* run: 2 START cycles, 4 cycles to settle, then 25 cycles (two refresh slots at the preset) averaged
-* solver and tolerances as in the macro function run
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* 2 START cycles, sixteen random words written into rows 0 to 15 (held through
+* BUSY), then random reads. Power is averaged over the 20 cycles from edge 23,
+* after the last write, with refresh slots at the preset interval among them.
+* count_swings.py checks that every column's line falls on every read there.
+* Solver and tolerances as in the macro function run.
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
-.save v(clk) i(vdd) i(vwwl)
-.tran 0.5n 157.5n
-.meas tran idd  avg i(vdd)  from=32.5n to=157.5n
-.meas tran iwwl avg i(vwwl) from=32.5n to=157.5n
-.meas tran total_mw param='-(idd*vdd + iwwl*vwwl)*1e3'
+.save v(clk) i(vdd) i(vwwl) v(rbl0) v(rblb0) v(rbl1) v(rblb1) v(rbl2)
++ v(rblb2) v(rbl3) v(rblb3) v(rbl4) v(rblb4) v(rbl5) v(rblb5)
++ v(rbl6) v(rblb6) v(rbl7) v(rblb7) v(rbl8) v(rblb8) v(rbl9)
++ v(rblb9) v(rbl10) v(rblb10) v(rbl11) v(rblb11) v(rbl12)
++ v(rblb12) v(rbl13) v(rblb13) v(rbl14) v(rblb14) v(rbl15)
++ v(rblb15)
+.csparam supply_core = {vdd}
+.csparam supply_wwl  = {vwwl}
+
+* The analysis and its measures run from the control section alone, because
+* .tran and .meas cards beside a control section make ngspice in batch mode
+* run the whole transient twice.
+.control
+set wr_vecnames
+set wr_singlescale
+tran 0.5n 215n
+meas tran idd  avg i(vdd)  from=112.5n to=212.5n
+meas tran iwwl avg i(vwwl) from=112.5n to=212.5n
+let total_mw = -(idd * supply_core + iwwl * supply_wwl) * 1e3
+print total_mw
+wrdata power_lines.dat v(clk) v(rbl0) v(rblb0) v(rbl1) v(rblb1) v(rbl2) v(rblb2) v(rbl3) v(rblb3) v(rbl4) v(rblb4) v(rbl5) v(rblb5) v(rbl6) v(rblb6) v(rbl7) v(rblb7) v(rbl8) v(rblb8) v(rbl9) v(rblb9) v(rbl10) v(rblb10) v(rbl11) v(rblb11) v(rbl12) v(rblb12) v(rbl13) v(rblb13) v(rbl14) v(rblb14) v(rbl15) v(rblb15)
+.endc
+
 .end

@@ -5,7 +5,8 @@
 .subckt tg_column
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata wr_sel wr_en dout vdd vss
++ pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata wr_sel wr_en dout
++ rbl rblb wbl wblb vdd vss
 
 * cells, row i on rwl<i> and wwl<i>
 xc0    wwl0   rwl0   wbl wblb rbl rblb vss tg_cell
@@ -30,16 +31,5 @@ xper  rbl rblb pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata dout wb 
 
 * write driver
 xdrv  wdata wb wr_sel wr_en wbl wblb vdd vss tg_wdrv
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* Sixteen rows at a 4 um pitch give ~65 um of line. At an estimated 0.15 fF/um
-* for a minimum-width line between two neighbours, each line carries ~10 fF.
-
-xw_rbl   rbl   vss cparasitic c=10f
-xw_rblb  rblb  vss cparasitic c=10f
-xw_wbl   wbl   vss cparasitic c=10f
-xw_wblb  wblb  vss cparasitic c=10f
 
 .ends tg_column

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Replica of the DOUT path
 * ----------------------------------------------------------------------------
-* The DOUT flip-flops are clocked through the controller's clock gate, so the
+* The DOUT flip-flops are clocked through the DOUT gate of tg_ifreg, so the
 * replica is one ungated sg13g2_lgcp_1 and a toggling copy of the DOUT
 * flip-flop. A buffer on each slave rail stands in for a column's line-enable
 * gate, and the pulse gate and driver follow it, so pch reaches the columns

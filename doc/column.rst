@@ -10,8 +10,11 @@ Column and read timing
 
 A column contains sixteen differential gain cells on one pair of read lines
 (rbl, rblb) and one pair of write lines (wbl, wblb), the read periphery, and
-the write driver. Each line carries an estimated wire load of 10 fF, taken as
-65 um of minimum-width line at 0.15 fF/um. The read periphery applies
+the write driver. The four lines are ports of the column, so that the
+benches that simulate its schematic place an estimated wire load of 10 fF on
+each (65 um of minimum-width line at 0.15 fF/um), and the schematic itself
+holds only what is drawn. The extracted wire of the drawn column is given in
+Column layout, section 6. The read periphery applies
 prediction-based conditional precharge as described in "Energy Efficient
 Reconfigurable SRAM Using Data-Dependency" (C. Duan, MIT, 2015), chapter 3,
 sections 3.2 and 3.4.2, here on a differential gain cell.
@@ -125,16 +128,18 @@ that edge, and DOUT captured it. The worst read is printed as t_acc_ns.
 4.2 Retention level
 ~~~~~~~~~~~~~~~~~~~
 
-V_ret is the lowest stored-high level at which t_acc at ss is at most 3.2 ns,
-the worse of 0 C and 85 C. 0 C is the worse temperature. The level was found
-by running the testbench at ss and 0 C with vret stepped from 0.70 V down. The
-results are given in the following table (schematic, access testbench).
+V_ret is the stored-high level at which every read of the testbench must
+still end within 3.5 ns at ss, the worse of 0 C and 85 C, in each of four
+fixed-seed mismatch samples of the column. 0 C is the worse temperature. On
+the nominal schematic the level was first found by stepping vret down from
+0.70 V at ss and 0 C, as the following table shows (schematic, access
+testbench).
 
 .. list-table::
    :header-rows: 1
 
    * - vret
-     - t_acc at ss, 0 C
+     - t_acc at ss, 0 C, nominal
    * - 0.680 V
      - 2.65 ns
    * - 0.660 V
@@ -144,16 +149,38 @@ results are given in the following table (schematic, access testbench).
    * - 0.655 V
      - fails, the predict-constant data 1 read misses the capturing edge
 
-The testbench therefore uses V_ret = 0.66 V. Below about 0.657 V a read no
-longer completes within the evaluation window of 3.2 ns, so the limit is set
-by the window as much as by the 3.2 ns budget.
+At 0.66 V three of the four mismatch samples failed, because a line still
+stood at 0.46 to 0.56 V when the window closed. V_ret is therefore 0.70 V,
+where the mismatch samples read within the times below (schematic, ``signoff
+sim signoff/telltale.toml access --corner ss --at temp=0,85 --samples 4``,
+the row access_mismatch of the project's configuration). Levels between 0.66
+and 0.70 V were not run with mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature
+     - nominal
+     - four mismatch samples
+     - DOUT clock-to-output
+   * - 0 C
+     - 2.28 ns
+     - 2.23 to 2.59 ns
+     - 0.95 to 1.00 ns
+   * - 85 C
+     - 1.74 ns
+     - 1.71 to 1.87 ns
+     - 0.94 to 0.99 ns
 
 4.3 Access time per corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table gives the worst t_acc at V_ret = 0.66 V (schematic,
-access testbench). Only the ss rows are limits of the specification, and the
-other corners show that the column reads correctly there.
+The following table gives the worst t_acc on the schematic. The ss row was
+run at V_ret = 0.70 V with the same command as above. The other rows were run
+at 0.66 V before the final pch and pchb loads were placed in the testbench,
+and a higher stored level only shortens a read. Only the ss row is a limit of
+the specification, and the other corners show that the column reads
+correctly there.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +192,8 @@ other corners show that the column reads correctly there.
      - RWL rise
      - window
    * - ss, 1.08 V
-     - 3.12 ns
-     - 2.18 ns
+     - 2.28 ns
+     - 1.74 ns
      - 1.29 ns
      - 1.79 ns
      - 3.21 ns
@@ -196,16 +223,16 @@ other corners show that the column reads correctly there.
      - 3.61 ns
 
 pch start and RWL rise are the latest over the reads, measured from CLK at
-50%, and the window is the shortest from RWL at 50% to the next edge. The
-ff, sf and fs rows were run before the final pch and pchb loads were placed
-in the testbench.
+50%, and the window is the shortest from RWL at 50% to the next edge. DOUT is
+checked at the falling edge of CLK after the capturing edge, where the macro's
+checker samples it.
 
 4.4 Line and cell
 ~~~~~~~~~~~~~~~~~
 
 C_BL is 23.4 fF per read line at ss and 22.2 fF at tt, at VDD, from an AC
 run of one line with its sixteen cells, the periphery and the wire estimate.
-The cell read current at V_ret = 0.66 V with the line at VDD is 5.9 uA at ss
+The cell read current at 0.66 V with the line at VDD is 5.9 uA at ss
 and 0 C, 9.1 uA at ss and 85 C, and 13.7 uA at tt, from a DC run of the cell's
 storage and read devices. Neither run is a signoff bench.
 
@@ -223,6 +250,5 @@ The following figures miss their budgets or are not yet measured.
   against a budget of 0.5 ns for inverter and latch.
 - The pch and pchb gates of one column load 9.0 fF and 6.4 fF. At tt the
   sixteen columns draw about 0.35 pJ per cycle for these gates alone, against
-  0.30 pJ for all of the column periphery. Read energy has not been simulated.
-- One run of the access testbench takes about 90 s of CPU time against a
-  target of 1 minute.
+  0.30 pJ for all of the column periphery. The read energy by block is given
+  in Read energy, section 3.

@@ -71,3 +71,81 @@ storage node is a few femtoamperes, so the node floats at DC, and gmin and
 source stepping both failed. The macro and power runs now set rshunt to
 1 TOhm, which adds 1 pA/V to every node and moves a storage node by about
 0.1 mV over the 385 ns run.
+
+7 Reads missed under mismatch at the retention level
+----------------------------------------------------
+
+The retention level V_ret of 0.66 V was found on nominal devices. A
+fixed-seed mismatch run of the access bench at ss, 1.08 V and 0 C then failed
+in three of four samples: the discharging line ended the 3.2 ns evaluation
+window at 0.46 to 0.56 V, at or above the trip point of the skewed inverter,
+so the latch never flipped (schematic, ``signoff sim signoff/telltale.toml
+access --corner ss --at temp=0 --samples 4``). The storage device holds
+V_ret only 0.15 to 0.2 V above its threshold at ss and 0 C, so a few tens of
+millivolts of threshold mismatch change the cell current by tens of percent.
+V_ret is now 0.70 V, at which every mismatch sample reads within the window
+(2.59 ns at worst), and the replica of the monitor carries the leakage of 22
+storage nodes instead of 15, so that the trip keeps its place against the
+shorter worst-cell retention (0.50 to 0.70 over the five corners at 85 C).
+
+The same runs showed DOUT, which the access script sampled 1.0 ns after the
+capturing edge, crossing half the supply 0.95 ns after it in one sample. That
+instant had no basis in the macro's timing, which presents DOUT to the user
+for the cycle after the edge. The script now samples DOUT at the falling
+clock edge, where the macro's own checker samples it, and prints its
+clock-to-output time as a figure of the datasheet.
+
+8 Controller in Icarus refused or hung in the function run
+----------------------------------------------------------
+
+The first function run with the controller's state logic in Icarus gave the
+controller a d_cosim instance of its own in the macro top, beside the bench
+driver's. ngspice stopped before the first time point with "This VVP
+simulation has already run and can not be reused" and a driver with no ports,
+because its Icarus library runs one simulation per process. The driver and the
+controller were then built into one image (tb/tg_macro_cosim.v), which the
+deck's single d_cosim instance runs, and the macro top holds only the bridges
+and kit buffers around the controller's digital nets.
+
+That image had one output port of 57 bits, and the run then made no progress:
+ngspice spun inside the Icarus bridge at the first time point while Icarus
+waited for it. A deck of a few bridges showed the cause. A pass-through module
+with a 30-bit output ran in a second, and the same module with 34 bits hung,
+whatever the logic behind it. The image now has five ports of at most 23 bits,
+which the bridge takes in declaration order, each most significant bit first.
+
+9 Interface registers that never fell
+-------------------------------------
+
+In the first function run with tg_ifreg every read returned FFFF. The
+waveforms showed rd_en, the read rows and the write rows held high from the
+operating point on, while their D inputs toggled. In the slave of each
+flip-flop the holding inverter (0.15/0.30 um) kept the slave node at 0.51 V
+at tt against the minimum pass gate and the master inverter, below the trip
+point of the output stage, so a stored 1 was never overwritten. The holding
+inverters of master and slave now have 1.0 um channels. A deck of tg_ifreg
+alone then loaded 0 and 1 into rd_en and rd_row0 at tt, ss, ff, sf and fs.
+
+10 Column schematic not comparable with its layout
+--------------------------------------------------
+
+The column's schematic carried the estimated wire of its read and write lines
+as four kit parasitic capacitors, so LVS of the drawn column failed with
+"the schematic holds ideal elements". Removing them would have left the
+function, access and power runs of the schematic with no wire on the lines.
+rbl, rblb, wbl and wblb are now ports of the column. The macro top and the
+access bench place the estimate on those nets, the access bench through the
+parameter line_wire, which the row on the extracted column sets to 0, and the
+benches probe the lines by the same names in the schematic and the extracted
+column.
+
+11 Planted monitor fault no longer caught
+----------------------------------------
+
+With the replica at 22 leaking nodes, the planted fault that gave it seven
+cell capacitors instead of three moved the trip ratio at tt, 85 C only to
+0.74 to 0.76, inside the 0.8 limit, so the CI run reported that no item of
+monitor_trip went from pass to fail. The fault now gives the replica ten
+capacitors, a count a designer could take from the other nodes of the block,
+and moves the ratio to 0.96 to 0.98 against 0.51 to 0.52 on the design
+(schematic, the fault's own retention runs at tt, 85 C).

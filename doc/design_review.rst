@@ -111,3 +111,97 @@ fix, and the test or run that covers it, with whether that test exists.
      - Logic bench cases of a write right after START and of a second START,
        judged as the row start_writeback of the project's configuration
        (exist).
+
+2 Review of the first macro
+---------------------------
+
+The first whole macro at transistor level was read in full (netlists,
+benches, the controller and its testbench, the sign-off configuration and the
+open items), with the access bench run at ss, a power run repeated at tt with
+its read lines and storage nodes saved, and a retention run tried at tt,
+27 C. The faults below were fixed in the plan, and none eases a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - The power run read an array that was never written. Both storage
+       nodes of every cell sat near 0 V, no read line fell below 1.18 V in
+       twelve cycles, and the 0.56 mW reported held no bitline energy.
+     - serious
+     - The power run writes a random word into every row in its first
+       cycles and averages only the read cycles after the last write.
+     - Power row on the fixed run, and its post script, which fails when a
+       column's line does not fall in a read of the averaged window
+       (exists).
+   * - R12
+     - Below 85 C and at the slow corners the monitor trips after more than
+       2^18 cycles, which the first controller took as a fault, so the macro
+       refreshed at the 1 us preset wherever it was cool or slow.
+     - serious
+     - No trip by the cap C sets C, and a watchdog guards only the clear and
+       arm checks.
+     - Logic bench cases of a trip just below C, no trip by C and a
+       comparator stuck low (exist).
+   * - R13
+     - A replica whose leak path is open never trips, and the interval
+       becomes C. A cap above the worst-cell retention then lets a row go
+       unrefreshed past its retention.
+     - serious
+     - C is at most 0.8 of the lowest worst-cell retention at 85 C over ff
+       and fs at 1.08 V and 1.32 V, and is stated in the trip counter's
+       units.
+     - Row cap_below_retention of the project's configuration, which
+       compares C with the retention measured at those four points
+       (exists).
+   * - R14
+     - A read cycle at tt drew 2.4 to 3.0 pJ with no bitline swing, against
+       about 0.35 pJ that tree-chosen modes save on the bitlines, so the
+       saving was near 11% against the 20% row.
+     - fatal
+     - Overhead budget of 0.98 pJ a read cycle, every-cycle request bits as
+       hand-written latches, everything else in the state logic clocked at a
+       slot or a prescaled rate, precharge devices and drivers sized for
+       their load.
+     - Energy run at tt that prints the energy of a read cycle by block and
+       mode with the estimated saving (see the open items for its state).
+   * - R15
+     - The DOUT latches and address registers were clocked through the
+       controller's clock gates, so clock-tree insertion delay after
+       synthesis would move the address past the RWL enable and DOUT into
+       the pch pulse.
+     - serious
+     - Every register that times the array becomes an interface register in
+       the macro top, clocked from the buffer that clocks the timing block.
+     - Function runs at every corner with the interface registers at
+       transistor level (exist).
+   * - R16
+     - A function run took 41 to 46 minutes of CPU at one corner and the
+       whole CI about 6 hours of CPU, which cannot finish inside 2 hours on a
+       2-core machine.
+     - serious
+     - The function runs simulate the state logic in Icarus through
+       d_cosim, each further lever is measured before it is adopted, and CI
+       prints each run's CPU time and the sum.
+     - CPU time of every run and their sum, printed by make check, and the
+       function runs with the state logic in Icarus (exist). A function run
+       still takes about 21 minutes of CPU against 15 (see the open items).
+   * - R17
+     - On a fresh machine with an empty HOME, ``make check`` stopped at once
+       because only .ci/run installed pytest.
+     - minor
+     - The test target installs the Python packages that the tests import.
+     - CI runs the commands of the README as written (exists).
+   * - R18
+     - The macro top carried no wire on RWL and WWL, so the function and
+       power runs saw only the gates of the wordlines.
+     - minor
+     - The macro top carries an estimated 16 fF of wire on every RWL and WWL
+       until the row decoder is drawn.
+     - Function and power runs (exist).

@@ -17,9 +17,9 @@ current between cells well below the tunnelling current. Both write bitlines
 idle low, so a stored high decays towards ground and a stored low stays there.
 
 Retention is the time from the falling edge of WWL at 50% until the
-stored-high node falls to the retention level V_ret. V_ret is 0.66 V, the
-lowest stored-high level that the access testbench still reads within 3.2 ns
-at ss.
+stored-high node falls to the retention level V_ret. V_ret is 0.70 V. At
+that level every read of the access testbench ends within 3.5 ns at ss, 0 C
+in each of four fixed-seed mismatch samples (Column and read timing, section 4.2).
 
 The cell contains the devices below.
 
@@ -112,11 +112,10 @@ ff, and at 1.053 V of 1.08 V at ss, 85 C.
 3 Retention monitor
 -------------------
 
-The monitor holds a replica node, rep, that carries the hold leakage of 15
-stored-high nodes on about seven times C_SN (75 fF, measured at ff, 85 C
-with 22).
-Its devices are the cell's own: 15 write devices with gate and far side at
-ground and 15 storage devices with drain and source at ground, on three cell
+The monitor holds a replica node, rep, that carries the hold leakage of 22
+stored-high nodes on about seven times C_SN (75 fF, measured at ff, 85 C).
+Its devices are the cell's own: 22 write devices with gate and far side at
+ground and 22 storage devices with drain and source at ground, on three cell
 capacitors. Two of the write devices also set rep. One connects rep to a
 replica WBL for arm, and the other connects it to ground for clear, and both
 gates are driven to VWWL by a tg_lvlshift. A thin-oxide clear device would
@@ -180,71 +179,70 @@ At tt, 27 C the monitor draws 14 fJ from VDD in each 5 ns cycle.
 4 Results
 ---------
 
-With V_ret at 0.66 V and the replica at 15 cells, two fixed-seed mismatch
-samples gave the figures below (schematic, ``signoff sim`` of the retention
-testbench at ff and at fs, 85 C).
+With V_ret at 0.70 V and the replica at 22 cells, two fixed-seed mismatch
+samples at each point gave the figures below. They come from the retention
+testbench (256 separately instanced cells, half storing 1 and half storing 0,
+and the monitor) on the schematic, run with ``signoff sim
+signoff/telltale.toml retention --corner C --at temp=85 --at vdd=1.08,1.32
+--samples 2``. Each entry gives the range over both samples, and cap_ratio is
+the controller's cap C of 50,000 cycles (250 us) over the worst cell.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 30 30 30
+   :widths: 14 8 20 20 20 18
 
    * - corner
+     - VDD (V)
      - worst_us
      - trip_us
      - trip_ratio
+     - cap_ratio
    * - ff
-     - 527 to 532
-     - 270 to 289
-     - 0.507 to 0.548
+     - 1.32
+     - 402.3 to 417.1
+     - 213.4 to 213.6
+     - 0.512 to 0.530
+     - 0.599 to 0.621
+   * - ff
+     - 1.08
+     - 352.2 to 360.8
+     - 261.2 to 262.3
+     - 0.724 to 0.745
+     - 0.693 to 0.710
    * - fs
-     - 1063 to 1065
-     - 702 to 752
-     - 0.659 to 0.707
-
-The table after it was made earlier, with V_ret held at 0.70 V and a replica
-of 22 cells, and shows the spread over the five corners. The figures below come from the retention testbench (256 separately instanced
-cells, half storing 1 and half storing 0, and the monitor) on the schematic,
-run by ``signoff sim`` at each corner at 85 C with four fixed-seed mismatch
-samples. Each entry gives the range over the four samples, and the run time
-is that of one sample on one thread.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 24 24 24 18
-
-   * - corner
-     - worst_us
-     - trip_us
-     - trip_ratio
-     - run time (s)
-   * - ff
-     - 402 to 418
-     - 201 to 220
-     - 0.492 to 0.530
-     - 93 to 98
+     - 1.32
+     - 889.1 to 917.4
+     - 466.3 to 466.4
+     - 0.508 to 0.525
+     - 0.273 to 0.281
+   * - fs
+     - 1.08
+     - 796.7 to 813.3
+     - 557.2 to 558.4
+     - 0.685 to 0.701
+     - 0.307 to 0.314
    * - tt
-     - 1737 to 1809
-     - 850 to 929
-     - 0.483 to 0.519
-     - 103 to 111
+     - 1.20
+     - 1737 to 1773
+     - 901.1 to 901.7
+     - 0.508 to 0.519
+     - 0.141 to 0.144
    * - ss
-     - 7329 to 7684
-     - 3455 to 3784
-     - 0.463 to 0.500
-     - 93 to 113
+     - 1.08
+     - 7329 to 7342
+     - 3652 to 3667
+     - 0.497 to 0.500
+     - 0.034
    * - sf
-     - 3267 to 3422
-     - 1664 to 1824
-     - 0.503 to 0.541
-     - 90 to 93
-   * - fs
-     - 797 to 830
-     - 526 to 577
-     - 0.652 to 0.701
-     - 83 to 95
+     - 1.08
+     - 3267 to 3277
+     - 1765 to 1767
+     - 0.539 to 0.541
+     - 0.076 to 0.077
 
-The worst cell at ff, 85 C holds for 402 us, against the specification's 2 us
-and its stretch goal of 10 us.
+The worst cell at ff, 1.32 V, 85 C holds for 402 us, against the
+specification's 2 us and its stretch goal of 10 us. The lowest retention of
+the four points of the cap rule is 352.2 us at ff, 1.08 V, so C is 0.71 of it.
 
 5 Limitations
 -------------
@@ -254,11 +252,13 @@ device falls by about 40 mV at fs, where the fast NMOS meets the low supply,
 while the retention level of the cells is fixed. At ff the higher supply lifts
 the reference current and cancels the same shift.
 
-At ss and sf, 85 C, the monitor trips after more than 2^18 cycles (1.31 ms),
-so the controller keeps its preset interval there. Gate tunnelling depends
-little on temperature, so the monitor alone with nominal devices still trips
-after 290 us at ff, 27 C and 736 us at fs, 27 C. The trip ratio was not
-measured below 85 C.
+At tt, ss and sf, 85 C, the monitor trips after more than the cap C
+(250 us), so the controller ends each measurement at C and refreshes at that
+interval, which is at most 0.14 of the retention there. With VDD at 1.32 V
+the trip ratio falls to 0.376 to 0.379 at ss and 0.395 to 0.399 at sf, 85 C
+(same runs), because the higher supply lifts the reference current. The
+monitor then trips early, which only shortens the interval, and the cap
+applies there in any case. The trip ratio was not measured below 85 C.
 
 The last cell of the slow corner at 85 C reaches V_ret after 15.7 ms, against
 a testbench stop time of 20 ms. A lower V_ret needs a longer stop time,

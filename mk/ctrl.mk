@@ -40,11 +40,15 @@ $(CTRL_LOGIC)/sg13g2_stdcell_sim.v: $(CTRL_KIT)/verilog/sg13g2_stdcell.v
 	    -e 's/buf (Q, int_fwire_IQ);/buf #0.1 (Q, int_fwire_IQ);/' $< > $@
 	grep -q 'buf #0.1 (Q' $@
 
-$(CTRL_LOGIC)/%_rtl.vvp: tb/%.sv rtl/tg_ctrl.sv $(CTRL_CELLS)
-	$(IVERILOG) -g2012 -s $* -o $@ $< rtl/tg_ctrl.sv $(CTRL_CELLS)
+# The interface registers are transistors in the macro top, so the benches
+# model them in tb/tg_ifreg_model.sv.
+CTRL_IFREG := tb/tg_ifreg_model.sv
 
-$(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
-	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
+$(CTRL_LOGIC)/%_rtl.vvp: tb/%.sv rtl/tg_ctrl.sv $(CTRL_IFREG) $(CTRL_CELLS)
+	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_IFREG) rtl/tg_ctrl.sv $(CTRL_CELLS)
+
+$(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_IFREG) $(CTRL_CELLS)
+	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_IFREG) $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
 
 # Each run prints its figure lines, and the bench of the controller also the
 # failures of the jitter and start-up cases. The sums are printed last, and a

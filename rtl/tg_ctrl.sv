@@ -8,27 +8,42 @@ module tg_ctrl (
     input  logic        ren,
     input  logic        wen,
     input  logic [3:0]  addr,
-    input  logic [15:0] wdata,
     input  logic        trip,
     output logic        busy,
     output logic        cal_done,
     output logic [15:0] interval,
-    output logic [3:0]  rd_row,
-    output logic        rd_en,
-    output logic [3:0]  wr_row,
-    output logic        wr_en,
-    output logic        wr_sel,
-    output logic [15:0] wdata_q,
-    output logic        clk_dout,
-    output logic        clk_wb,
-    output logic        wb_sel,
+    output logic [3:0]  rd_row_d,
+    output logic        rd_en_d,
+    output logic [3:0]  wr_row_d,
+    output logic        wr_en_d,
+    output logic        wr_sel_d,
+    output logic        row_load,
+    output logic        data_load,
+    output logic        wb_load,
     output logic        mon_clear,
     output logic        mon_arm
 );
 
-    localparam logic [12:0] PRESET      = 13'd200;
-    localparam logic [12:0] CEILING     = 13'd4096;
-    localparam logic [12:0] RAISE_LIMIT = 13'd4088;
+    // The cap is read from this line by a post script, so it stays one
+    // integer literal in cycles. The trip counter counts single cycles, so
+    // the cap, the floor and the step need no rounding to its units.
+    localparam int unsigned CAP_CYCLES = 50000;
+
+    localparam int unsigned PRESET_CYCLES = 200;
+    localparam int unsigned FLOOR_CYCLES  = 64;
+    localparam int unsigned STEP_CYCLES   = 8;
+    localparam int unsigned STEP_BITS     = $clog2(STEP_CYCLES);
+
+    localparam logic [15:0] PRESET = 16'(PRESET_CYCLES);
+    localparam logic [15:0] CAP    = 16'(CAP_CYCLES);
+    localparam logic [15:0] FLOOR  = 16'(FLOOR_CYCLES);
+
+    // The count reaches the cap before it can wrap, and the margin flags
+    // assume a power-of-two step.
+    if (CAP_CYCLES > 16'hFFFF || CAP_CYCLES < 2 * FLOOR_CYCLES)
+        $error("CAP_CYCLES out of range");
+    if (STEP_CYCLES != (1 << STEP_BITS))
+        $error("STEP_CYCLES is not a power of two");
 
     // ------------------------------------------------------------------------
     // Declarations
@@ -38,14 +53,13 @@ module tg_ctrl (
     logic        accept_read;
     logic        accept_write;
     logic        control_change;
-    logic        wb_load;
 
     logic [3:0]  pending_row;
     logic        wb_valid;
 
-    logic [8:0]  countdown;
-    logic [8:0]  countdown_next;
-    logic [8:0]  countdown_load;
+    logic [11:0] countdown;
+    logic [1:0]  countdown_next;
+    logic [11:0] countdown_load;
     logic        slot_due;
     logic        load_countdown;
 
@@ -57,13 +71,14 @@ module tg_ctrl (
     logic        burst_next;
     logic        burst_start;
 
-    logic [12:0] interval_value;
+    logic [15:0] interval_value;
 
     logic        trip_meta;
     logic        trip_sync;
-    logic [17:0] cycles;
+    logic [15:0] cycles;
     logic        measuring;
     logic        phase_done;
+    logic        at_cap;
     logic        measure_done;
     logic        restart_cycles;
     logic        monitor_change;
@@ -71,21 +86,18 @@ module tg_ctrl (
     logic        reached_margin;
     logic        low_match;
     logic        full_match;
-    logic        saturated;
     logic        long_enough;
     logic        accept;
     logic        fail;
     logic        lower;
     logic        raise;
     logic        load_interval;
-    logic [12:0] capped_count;
 
     logic        clk_late;
     logic        clk_control;
-    logic        clk_rows;
-    logic        clk_data;
     logic        clk_schedule;
-    logic        clk_countdown;
+    logic        clk_countdown_mid;
+    logic        clk_countdown_high;
     logic        clk_interval;
     logic        clk_monitor;
     logic        clk_cycles_mid;
@@ -104,51 +116,34 @@ module tg_ctrl (
     // Requests
     // ------------------------------------------------------------------------
 
+    // The registers of the read and write ports are the interface registers
+    // of the macro top, clocked from the clock buffer of the array. This block
+    // gives their D and clock-gate enable inputs, which settle well before
+    // the edge that loads them.
+
     // busy registered for this edge marks it as a slot edge
     assign slot         = busy & ~start;
     assign accept_write = wen & ~busy & ~start;
     assign accept_read  = ren & ~wen & ~busy & ~start;
 
-    always_ff @(posedge clk) begin
-        rd_en  <= slot | accept_read;
-        rd_row <= busy ? pending_row + 4'd1 : addr;
-    end
+    // read and write ports
+    assign rd_en_d   = slot | accept_read;
+    assign rd_row_d  = busy ? pending_row + 4'd1 : addr;
+    assign wr_en_d   = slot ? wb_valid : accept_write;
+    assign wr_sel_d  = slot;
+    assign wr_row_d  = busy ? pending_row : addr;
+    assign row_load  = slot | accept_write | start;
+    assign data_load = accept_write | start;
 
-    // slot and write flags, clocked only around a slot or a write
-    assign control_change = start | slot_due | busy | wr_en | wb_load | accept_write;
+    // slot flag and write-back load, clocked only around a slot or a write
+    assign control_change = start | slot_due | busy | wb_load | accept_write;
 
     sg13g2_lgcp_1 control_gate (.GCLK(clk_control), .CLK(clk), .GATE(control_change));
 
     always_ff @(posedge clk_control) begin
         busy    <= start | (~busy & slot_due);
-        wr_en   <= slot ? wb_valid : accept_write;
-        wr_sel  <= slot;
         wb_load <= slot | (accept_write & (addr == pending_row));
     end
-
-    // write row and data
-    sg13g2_lgcp_1 rows_gate (.GCLK(clk_rows), .CLK(clk), .GATE(slot | accept_write | start));
-
-    always_ff @(posedge clk_rows)
-        wr_row <= busy ? pending_row : addr;
-
-    sg13g2_lgcp_1 data_gate (.GCLK(clk_data), .CLK(clk), .GATE(accept_write | start));
-
-    always_ff @(posedge clk_data)
-        wdata_q <= wdata;
-
-    // ------------------------------------------------------------------------
-    // Array clocks
-    // ------------------------------------------------------------------------
-
-    // The enables come from registers only, so they settle early in the
-    // high phase, long before the clock-gate latch opens.
-    sg13g2_lgcp_1 dout_gate (.GCLK(clk_dout), .CLK(clk), .GATE(rd_en & ~wr_sel));
-    sg13g2_lgcp_1 wb_gate   (.GCLK(clk_wb),   .CLK(clk), .GATE(wb_load));
-
-    // A merge can follow a capture at the next edge, so wb_sel changes in the
-    // low phase, through a latch, and never next to a clk_wb edge.
-    sg13g2_dllrq_1 wb_select (.Q(wb_sel), .D(wb_load & ~wr_sel), .GATE_N(clk), .RESET_B(1'b1));
 
     // ------------------------------------------------------------------------
     // Refresh pointer and slot spacing
@@ -173,20 +168,26 @@ module tg_ctrl (
         burst        <= burst_next;
     end
 
-    // countdown, upper bits stepped only on a borrow or a load
+    // countdown, prescaled in three groups
     assign load_countdown = slot | burst_start;
-    assign countdown_load = burst_next ? 9'd2 : interval_value[12:4];
-    assign countdown_next = load_countdown ? countdown_load : countdown - 9'd1;
-    assign slot_due       = long_spacing ? (countdown == 9'd1) : (countdown == 9'd2);
+    assign countdown_load = burst_next ? 12'd2 : interval_value[15:4];
+    assign countdown_next = load_countdown ? countdown_load[1:0] : countdown[1:0] - 2'd1;
+    assign slot_due       = long_spacing ? (countdown == 12'd1) : (countdown == 12'd2);
 
     always_ff @(posedge clk_late)
-        countdown[1:0] <= countdown_next[1:0];
+        countdown[1:0] <= countdown_next;
 
-    sg13g2_lgcp_1 countdown_gate (.GCLK(clk_countdown), .CLK(clk),
-                                  .GATE(load_countdown | (countdown[1:0] == 2'd0)));
+    sg13g2_lgcp_1 countdown_mid_gate (.GCLK(clk_countdown_mid), .CLK(clk),
+                                      .GATE(load_countdown | (countdown[1:0] == 2'd0)));
 
-    always_ff @(posedge clk_countdown)
-        countdown[8:2] <= load_countdown ? countdown_load[8:2] : countdown[8:2] - 7'd1;
+    always_ff @(posedge clk_countdown_mid)
+        countdown[5:2] <= load_countdown ? countdown_load[5:2] : countdown[5:2] - 4'd1;
+
+    sg13g2_lgcp_1 countdown_high_gate (.GCLK(clk_countdown_high), .CLK(clk),
+                                       .GATE(load_countdown | (countdown[5:0] == 6'd0)));
+
+    always_ff @(posedge clk_countdown_high)
+        countdown[11:6] <= load_countdown ? countdown_load[11:6] : countdown[11:6] - 6'd1;
 
     // ------------------------------------------------------------------------
     // Monitor sequence
@@ -197,14 +198,19 @@ module tg_ctrl (
         trip_sync <= trip_meta;
     end
 
+    // The count rises by one from 1 and restarts at the cap, so the bits that
+    // are set in the cap are all set first at the cap itself.
     assign measuring      = ~mon_clear & ~mon_arm;
     assign phase_done     = (mon_clear | mon_arm) & cycles[2];
-    assign measure_done   = measuring & (trip_sync | (&cycles));
+    assign at_cap         = (cycles & CAP) == CAP;
+    assign measure_done   = measuring & (trip_sync | at_cap);
     assign restart_cycles = start | phase_done | measure_done;
 
-    // The sequence and its flags change only between phases and at the two
-    // matches, so their clock is off for most of a measurement.
-    assign monitor_change = start | ~measuring | measure_done | full_match | (reached_interval & low_match);
+    // The sequence and its flags change only between phases, at the match of
+    // the interval and at the low matches up to the margin, so their clock is
+    // off for most of a measurement.
+    assign monitor_change = start | ~measuring | measure_done | full_match
+                          | (reached_interval & ~reached_margin & low_match);
 
     sg13g2_lgcp_1 monitor_gate (.GCLK(clk_monitor), .CLK(clk), .GATE(monitor_change));
 
@@ -238,7 +244,7 @@ module tg_ctrl (
                                     .GATE(restart_cycles | (&cycles[5:0])));
 
     always_ff @(posedge clk_cycles_high)
-        cycles[17:6] <= restart_cycles ? 12'd0 : cycles[17:6] + 12'd1;
+        cycles[15:6] <= restart_cycles ? 10'd0 : cycles[15:6] + 10'd1;
 
     // ------------------------------------------------------------------------
     // Count against the interval
@@ -246,28 +252,26 @@ module tg_ctrl (
 
     // The count passes every value, so equality flags replace a subtractor.
     // The margin flag is set at the first low match after the interval, which
-    // is exactly the interval plus 8.
-    assign low_match   = cycles[2:0] == interval_value[2:0];
-    assign full_match  = low_match & (cycles[12:3] == interval_value[12:3]);
-    assign saturated   = |cycles[17:12];
-    assign long_enough = |cycles[17:6];
+    // is exactly the interval plus the step.
+    assign low_match   = cycles[STEP_BITS-1:0] == interval_value[STEP_BITS-1:0];
+    assign full_match  = low_match & (cycles[15:STEP_BITS] == interval_value[15:STEP_BITS]);
+    assign long_enough = cycles >= FLOOR;
 
     always_ff @(posedge clk_monitor) begin
         reached_interval <= measuring & (reached_interval | full_match);
         reached_margin   <= measuring & (reached_margin | (reached_interval & low_match));
     end
 
-    assign accept = ~start & measuring & trip_sync & long_enough;
+    // A measurement that reaches the cap ends like a trip at the cap.
+    assign accept = ~start & measure_done & long_enough;
     assign fail   = ~start & ((mon_clear & phase_done & ~trip_sync)
                             | (mon_arm & phase_done & trip_sync)
-                            | (measure_done & ~(trip_sync & long_enough)));
+                            | (measure_done & ~long_enough));
 
     assign lower = ~reached_interval & ~full_match;
-    assign raise = saturated ? (interval_value <= RAISE_LIMIT)
-                             : (reached_margin | (reached_interval & low_match));
+    assign raise = reached_margin | (reached_interval & low_match);
 
-    assign capped_count = saturated ? CEILING : {1'b0, cycles[11:0]};
-    assign burst_start  = (accept & lower) | (fail & (interval_value > PRESET));
+    assign burst_start = (accept & lower) | (fail & (interval_value > PRESET));
 
     // ------------------------------------------------------------------------
     // Interval and calibration flag
@@ -278,11 +282,11 @@ module tg_ctrl (
     sg13g2_lgcp_1 interval_gate (.GCLK(clk_interval), .CLK(clk), .GATE(load_interval));
 
     always_ff @(posedge clk_interval)
-        interval_value <= (start | fail) ? PRESET : capped_count;
+        interval_value <= (start | fail) ? PRESET : cycles;
 
     always_ff @(posedge clk_monitor)
         cal_done <= ~start & (cal_done | accept | fail);
 
-    assign interval = {3'd0, interval_value};
+    assign interval = interval_value;
 
 endmodule

@@ -18,8 +18,8 @@ SUPPLY = "vdd"
 LATCH = "xcol.xper.q"
 OUTPUT = "dout"
 
-# DOUT is sampled this long after the capturing edge
-DOUT_SETTLE = 1.0e-9
+# DOUT is sampled at the falling clock edge after the capturing edge, where
+# the macro's own checker samples it
 
 # the line that a read discharges must be precharged to this share of VDD
 PRECHARGED = 0.9
@@ -49,6 +49,7 @@ class Timing:
     pch_start: float
     rwl_rise: float
     window: float
+    dout_cq: float | None = None
 
 
 # ----------------------------------------------------------------------------
@@ -133,6 +134,26 @@ def first_between(times, start, stop):
     return inside[0] if inside.size else None
 
 
+def flattened(name):
+    """Names that a node of a subcircuit may take in a flat extracted netlist,
+    where xcol.xper.q becomes xcol.xper_q."""
+    parts = name.split(".")
+    if len(parts) < 3:
+        return []
+    return [parts[0] + "." + "_".join(parts[1:]), ".".join(parts[:-2] + [parts[-2] + "_" + parts[-1]])]
+
+
+def alias_flattened(waves, names):
+    """Gives each missing hierarchical name the waveform of its flat name,
+    where exactly one flat name is present."""
+    for name in names:
+        if name in waves:
+            continue
+        found = {flat for flat in flattened(name) if flat in waves}
+        if len(found) == 1:
+            waves[name] = waves[found.pop()]
+
+
 def value_at(waves, name, when):
     return float(np.interp(when, waves["time"], waves[name]))
 
@@ -175,19 +196,26 @@ def measure(waves, read, vdd):
 
     if (value_at(waves, LATCH, stop) > half) != bool(read.data):
         raise AccessError(f"{read.name}: the latch holds the wrong data at the capturing edge")
-    sample = stop + DOUT_SETTLE
-    if sample > time[-1]:
+    sample = first_between(crossings(time, waves[CLOCK], half, "fall"), stop, time[-1])
+    if sample is None:
         raise AccessError(f"{read.name}: the run ends before DOUT is sampled")
     if (value_at(waves, OUTPUT, sample) > half) != bool(read.data):
         raise AccessError(f"{read.name}: DOUT captured the wrong data")
 
-    return Timing(read.name, flip - rwl, pch - start, rwl - start, stop - rwl)
+    # clock-to-output of DOUT, where the read changes it
+    dout_cq = None
+    if (value_at(waves, OUTPUT, stop) > half) != bool(read.data):
+        change = first_between(crossings(time, waves[OUTPUT], half, "rise" if read.data else "fall"), stop, sample)
+        dout_cq = change - stop
+
+    return Timing(read.name, flip - rwl, pch - start, rwl - start, stop - rwl, dout_cq)
 
 
 def measure_all(waves, reads):
     if SUPPLY not in waves:
         raise AccessError(f"waveform {SUPPLY} is missing")
     vdd = float(np.mean(waves[SUPPLY]))
+    alias_flattened(waves, [LATCH] + [name for read in reads for name in (read.line, read.node)])
     if not 0.5 < vdd < 2.0:
         raise AccessError(f"supply of {vdd:.3f} V is not a core supply")
     return [measure(waves, read, vdd) for read in reads]
@@ -200,6 +228,10 @@ def report(timings):
     lines.append(f"pch_start_ns = {max(timing.pch_start for timing in timings) * 1e9:.4f}")
     lines.append(f"rwl_rise_ns = {max(timing.rwl_rise for timing in timings) * 1e9:.4f}")
     lines.append(f"eval_window_ns = {min(timing.window for timing in timings) * 1e9:.4f}")
+    changes = [timing.dout_cq for timing in timings if timing.dout_cq is not None]
+    if not changes:
+        raise AccessError("no read changes DOUT, so its clock-to-output is not measured")
+    lines.append(f"dout_cq_ns = {max(changes) * 1e9:.4f}")
     return lines
 
 

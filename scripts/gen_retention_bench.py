@@ -36,7 +36,7 @@ def deck():
     add(".include cells/tg_monitor.sp")
     add("")
     add("* retention level: lowest stored-high level read within 3.2 ns at ss")
-    add(".param vret = 0.66")
+    add(".param vret = 0.70")
     add(".csparam vret = {vret}")
     add("")
 

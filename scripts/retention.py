@@ -6,11 +6,15 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
 
 DATA_FILE = "retention.dat"
+CONTROLLER = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "tg_ctrl.sv"
+CLOCK_PERIOD_US = 5e-3
+CAP_LINE = re.compile(r"^\s*localparam\s+int\s+unsigned\s+CAP_CYCLES\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
 class MeasurementError(Exception):
@@ -148,15 +152,36 @@ def measure(waveforms):
     }
 
 
+# ----------------------------------------------------------------------------
+# Refresh cap of the controller
+# ----------------------------------------------------------------------------
+
+def cap_cycles(path=None):
+    """The cap C of the trip count, in clock cycles, as the controller's RTL states it."""
+    path = pathlib.Path(CONTROLLER if path is None else path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = CAP_LINE.findall(path.read_text())
+    if len(found) != 1:
+        raise MeasurementError(f"{path} states CAP_CYCLES {len(found)} times, not once")
+    cycles = int(found[0])
+    if cycles <= 0:
+        raise MeasurementError(f"{path} states a cap of {cycles} cycles")
+    return cycles
+
+
 def main(arguments):
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", ".")
     try:
         result = measure(read_waveforms(pathlib.Path(folder) / DATA_FILE))
+        cap_us = cap_cycles() * CLOCK_PERIOD_US
     except MeasurementError as error:
         print(f"retention: {error}", file=sys.stderr)
         return 1
+    result["cap_ratio"] = cap_us / result["worst_us"]
     print(f"worst cell of {result['nodes']}: {result['worst_node']}")
-    for name in ("worst_us", "trip_us", "trip_ratio"):
+    print(f"refresh cap: {cap_us:.6g} us")
+    for name in ("worst_us", "trip_us", "trip_ratio", "cap_ratio"):
         print(f"{name} = {result[name]:.6g}")
     return 0
 

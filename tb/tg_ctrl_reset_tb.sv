@@ -31,7 +31,7 @@ module tg_ctrl_reset_tb;
     wire         mon_clear;
     wire         mon_arm;
 
-    tg_ctrl dut (
+    tg_ctrl_with_ifreg pair (
         .clk(clk), .start(start), .ren(ren), .wen(wen), .addr(addr), .wdata(wdata), .trip(trip),
         .busy(busy), .cal_done(cal_done), .interval(interval), .rd_row(rd_row), .rd_en(rd_en),
         .wr_row(wr_row), .wr_en(wr_en), .wr_sel(wr_sel), .wdata_q(wdata_q), .clk_dout(clk_dout),
@@ -44,10 +44,12 @@ module tg_ctrl_reset_tb;
     // Output sampling
     // ------------------------------------------------------------------------
 
-    localparam int PORTS = 14;
+    localparam int PORTS = 22;
 
     string names [PORTS] = '{"busy", "cal_done", "interval", "rd_row", "rd_en", "wr_row", "wr_en", "wr_sel",
-                             "wdata_q", "clk_dout", "clk_wb", "wb_sel", "mon_clear", "mon_arm"};
+                             "wdata_q", "clk_dout", "clk_wb", "wb_sel", "mon_clear", "mon_arm",
+                             "rd_row_d", "rd_en_d", "wr_row_d", "wr_en_d", "wr_sel_d", "row_load",
+                             "data_load", "wb_load"};
     logic [15:0] unknown [PORTS];
     bit          sampling;
 
@@ -74,6 +76,14 @@ module tg_ctrl_reset_tb;
         found[11] = unknown_bits(wb_sel, 1);
         found[12] = unknown_bits(mon_clear, 1);
         found[13] = unknown_bits(mon_arm, 1);
+        found[14] = unknown_bits(pair.rd_row_d, 4);
+        found[15] = unknown_bits(pair.rd_en_d, 1);
+        found[16] = unknown_bits(pair.wr_row_d, 4);
+        found[17] = unknown_bits(pair.wr_en_d, 1);
+        found[18] = unknown_bits(pair.wr_sel_d, 1);
+        found[19] = unknown_bits(pair.row_load, 1);
+        found[20] = unknown_bits(pair.data_load, 1);
+        found[21] = unknown_bits(pair.wb_load, 1);
         for (int port = 0; port < PORTS; port++) unknown[port] |= found[port];
     endtask
 

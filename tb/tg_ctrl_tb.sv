@@ -7,8 +7,8 @@ module tg_ctrl_tb;
 
     localparam real PERIOD   = 5.0;
     localparam int  PRESET   = 200;
-    localparam int  CEILING  = 4096;
-    localparam int  WATCHDOG = 1 << 18;
+    localparam int  CAP      = 50000;
+    localparam int  FLOOR    = 64;
     localparam int  MARGIN   = 8;
 
     // a catch-up burst and the cycles before it starts
@@ -48,7 +48,7 @@ module tg_ctrl_tb;
     wire         mon_clear;
     wire         mon_arm;
 
-    tg_ctrl dut (
+    tg_ctrl_with_ifreg pair (
         .clk(clk), .start(start), .ren(ren), .wen(wen), .addr(addr), .wdata(wdata), .trip(trip),
         .busy(busy), .cal_done(cal_done), .interval(interval), .rd_row(rd_row), .rd_en(rd_en),
         .wr_row(wr_row), .wr_en(wr_en), .wr_sel(wr_sel), .wdata_q(wdata_q), .clk_dout(clk_dout),
@@ -71,7 +71,7 @@ module tg_ctrl_tb;
     always @(posedge clk) cycle <= cycle + 1;
 
     // A round that never ends would hang the sequence, so the run is capped.
-    localparam int TIMEOUT = 1_000_000;
+    localparam int TIMEOUT = 2_000_000;
 
     always @(posedge clk)
         if (cycle == TIMEOUT) begin
@@ -186,7 +186,10 @@ module tg_ctrl_tb;
     int last_slot_cycle = -1;
     int last_slot_row;
     int burst_run;
+    int burst_base;
+    int restart_base = -1;
     int bursts;
+    int interval_seen = PRESET;
     int normal_slots;
     int slot_history [17];
     int burst_spacing_errors;
@@ -199,6 +202,11 @@ module tg_ctrl_tb;
         int sum;
 
         slot_now = rd_en & wr_sel;
+
+        // A lowering during a burst restarts it when the next slot is still
+        // two edges away, and the restarted burst counts 16 slots from there.
+        if (interval < interval_seen && burst_run > 0) restart_base = burst_run;
+        interval_seen = interval;
 
         if (!armed)
             ;
@@ -224,15 +232,24 @@ module tg_ctrl_tb;
                 check(spacing >= 2, "slots at least two edges apart");
                 if (spacing == 2) begin
                     if (burst_run == 0) bursts++;
+                    if (restart_base >= 0) begin
+                        bursts++;
+                        burst_base = restart_base;
+                    end
                     burst_run++;
                     normal_slots = 0;
                 end else begin
+                    if (verbose && burst_run > 0)
+                        $display("burst at cycle %0d: run %0d base %0d", cycle, burst_run, burst_base);
                     if (burst_run > 0)
-                        check(burst_run == 15 || burst_run == 16, "burst of 16 slots two edges apart");
-                    burst_run = 0;
+                        check(burst_run - burst_base == 15 || burst_run - burst_base == 16,
+                              "burst of 16 slots two edges apart");
+                    burst_run  = 0;
+                    burst_base = 0;
                     normal_slots++;
                 end
             end
+            restart_base = -1;
 
             for (int i = 16; i > 0; i--) slot_history[i] = slot_history[i - 1];
             slot_history[0] = cycle;
@@ -349,6 +366,7 @@ module tg_ctrl_tb;
     int     default_count = 1601;
     bit     clear_broken;
     bit     arm_broken;
+    bit     stuck_low;
 
     round_t kind_now;
     int     count_now;
@@ -358,6 +376,14 @@ module tg_ctrl_tb;
     int     rounds_ended;
     int     expected_interval = PRESET;
     int     expected_bursts;
+    int     measure_length;
+    int     release_cycle;
+    int     cal_done_cycle;
+
+    always @(posedge cal_done) begin
+        #0.5;
+        cal_done_cycle = cycle;
+    end
 
     function automatic phase_t phase_of();
         if (mon_clear === 1'b1 && mon_arm === 1'b0) return CLEAR;
@@ -375,11 +401,11 @@ module tg_ctrl_tb;
         int capped;
         int previous;
         previous = expected_interval;
-        if (failed || count < 64 || count >= WATCHDOG) begin
+        capped   = (count < CAP) ? count : CAP;
+        if (failed || capped < FLOOR) begin
             expected_interval = PRESET;
             if (PRESET < previous) expected_bursts++;
         end else begin
-            capped = (count < CEILING) ? count : CEILING;
             if (capped < previous) begin
                 expected_interval = capped;
                 expected_bursts++;
@@ -396,11 +422,12 @@ module tg_ctrl_tb;
         phase = phase_of();
 
         case (phase)
-            CLEAR: trip <= #1 ~clear_broken;
-            ARM:   trip <= #1 arm_broken;
+            CLEAR: trip <= #1 ~clear_broken & ~stuck_low;
+            ARM:   trip <= #1 arm_broken & ~stuck_low;
             MEASURE: begin
                 if (phase_before == ARM) begin
                     since_release = 0;
+                    release_cycle = cycle;
                     releases++;
                     if (round_kind.size() > 0) begin
                         kind_now  = round_t'(round_kind.pop_front());
@@ -411,7 +438,9 @@ module tg_ctrl_tb;
                     end
                 end
                 since_release++;
-                case (kind_now)
+                if (stuck_low)
+                    trip <= #1 1'b0;
+                else case (kind_now)
                     TRIP_AFTER:   trip <= #1 (since_release >= count_now - SYNC_CYCLES);
                     TRIP_AT_ONCE: trip <= #1 1'b1;
                     TRIP_NEVER:   trip <= #1 1'b0;
@@ -421,9 +450,18 @@ module tg_ctrl_tb;
             default: trip <= #1 1'b0;
         endcase
 
+        // A measurement lasts as many cycles as its count, and one that sees no
+        // trip ends at the cap.
         if (!start_at_edge && phase == CLEAR && phase_before == MEASURE) begin
-            if (verbose) $display("round %0d: kind %0d count %0d interval %0d", rounds_ended, kind_now, count_now, interval);
-            expect_round(kind_now != TRIP_AFTER, count_now);
+            int count;
+            count = (kind_now == TRIP_NEVER || stuck_low) ? CAP : count_now;
+            measure_length = since_release;
+            if (verbose)
+                $display("round %0d: kind %0d count %0d length %0d interval %0d",
+                         rounds_ended, kind_now, count_now, measure_length, interval);
+            if (kind_now == TRIP_AFTER || kind_now == TRIP_NEVER || stuck_low)
+                check(measure_length == ((count < CAP) ? count : CAP), "measurement ends at the trip or the cap");
+            expect_round(!stuck_low && (kind_now == TRIP_AT_ONCE || kind_now == TRIP_CHATTER), count);
             rounds_ended++;
         end
         if (!start_at_edge && phase == CLEAR && phase_before == ARM) begin
@@ -514,6 +552,7 @@ module tg_ctrl_tb;
         for (int row = 0; row < 16; row++) loaded[row] = 1'b0;
         clear_broken = 1'b0;
         arm_broken   = 1'b0;
+        stuck_low    = 1'b0;
 
         // (e) start-up, first slot and a write to row 15 at once
         steps(2);
@@ -546,22 +585,36 @@ module tg_ctrl_tb;
         check(interval === 16'd1600, "(d) interval kept on jitter");
         finish_round();
 
-        // (c) lower, ceiling and the edges of the margin
+        // (c) lower, raise and the edges of the margin
         queue_round(TRIP_AFTER, 500);
         queue_round(TRIP_AFTER, 5000);
         queue_round(TRIP_AFTER, 4100);
         queue_round(TRIP_AFTER, 4095);
         queue_round(TRIP_AFTER, 8000);
         queue_round(TRIP_AFTER, 4087);
-        queue_round(TRIP_AFTER, 4200);
-        run_rounds(7);
-        check(interval === 16'd4096, "(c) interval capped at 4096");
+        queue_round(TRIP_AFTER, 4095);
+        queue_round(TRIP_AFTER, 4102);
+        run_rounds(8);
+        check(interval === 16'd4095, "(c) raised at exactly the margin");
         queue_round(TRIP_AFTER, 63);
         queue_round(TRIP_AFTER, 64);
         queue_round(TRIP_AFTER, 71);
         queue_round(TRIP_AFTER, 72);
         run_rounds(4);
         check(interval === 16'd72, "(c) shortest intervals");
+        write_through_slot();
+        read_all();
+
+        // (g) trips just below the cap, at it and past it
+        finish_round();
+        queue_round(TRIP_AFTER, CAP - 3);
+        run_rounds(1);
+        check(interval === 16'(CAP - 3), "(g) trip just below the cap sets the trip count");
+        queue_round(TRIP_NEVER, 0);
+        queue_round(TRIP_AFTER, CAP);
+        queue_round(TRIP_AFTER, CAP + 500);
+        run_rounds(3);
+        check(interval === 16'(CAP - 3), "(g) the cap within the margin keeps the interval");
         write_through_slot();
         read_all();
 
@@ -573,7 +626,7 @@ module tg_ctrl_tb;
         queue_round(TRIP_AFTER, 1000);
         queue_round(TRIP_NEVER, 0);
         run_rounds(2);
-        check(interval === 16'(PRESET), "(b) watchdog returns the preset");
+        check(interval === 16'(CAP), "(g) no trip by the cap sets the cap");
         queue_round(TRIP_AFTER, 900);
         queue_round(TRIP_CHATTER, 0);
         run_rounds(2);
@@ -631,6 +684,57 @@ module tg_ctrl_tb;
         steps(30);
         expect_round(1'b1, 0);
         clear_broken = 1'b0;
+        run_rounds(2);
+        read_all();
+
+        // (g) no trip in the first measurement, then a trip just below the cap
+        do_start(2);
+        queue_round(TRIP_NEVER, 0);
+        releases_before = releases;
+        run_rounds(1);
+        check(interval === 16'(CAP) && cal_done === 1'b1, "(g) no trip by the cap after START sets the cap");
+        check(cal_done_cycle - release_cycle == CAP, "(g) cal_done rises when the measurement reaches the cap");
+        queue_round(TRIP_AFTER, CAP - 3);
+        read_all();
+        run_rounds(1);
+        check(interval === 16'(CAP - 3), "(g) trip just below the cap lowers the interval to the count");
+        read_all();
+
+        // (b) comparator stuck low from START
+        stuck_low       = 1'b1;
+        releases_before = releases;
+        do_start(2);
+        steps(40);
+        check(interval === 16'(PRESET) && cal_done === 1'b1, "(b) stuck-low comparator keeps the preset");
+        expect_round(1'b1, 0);
+        traffic_on = 1'b1;
+        fork
+            traffic();
+            begin
+                steps(400);
+                traffic_on = 1'b0;
+            end
+        join
+        check(interval === 16'(PRESET) && releases == releases_before, "(b) stuck-low comparator never released");
+        stuck_low = 1'b0;
+        run_rounds(1);
+        check(interval === 16'd1200, "(b) recovery after a stuck-low comparator");
+
+        // (b) comparator sticks low during a measurement
+        releases_before = releases;
+        fork
+            run_rounds(1);
+            begin
+                wait (releases > releases_before);
+                stuck_low = 1'b1;
+            end
+        join
+        check(interval === 16'(CAP), "(b) stuck low in a measurement reaches the cap");
+        steps(20);
+        expect_round(1'b1, 0);
+        check(interval === 16'(PRESET) && cal_done === 1'b1, "(b) stuck low then fails the clear check");
+        read_all();
+        stuck_low = 1'b0;
         run_rounds(2);
         read_all();
 

@@ -35,7 +35,7 @@ def pulse(time, start, stop):
     return ramp(time, start, 0.0, VDD) - ramp(time, stop, 0.0, VDD)
 
 
-def run(access_of_cycle, flip_late=None, dout_wrong=None, line_low=None):
+def run(access_of_cycle, flip_late=None, dout_wrong=None, line_low=None, dout_delay=(0.4e-9, 0.4e-9)):
     """Waveforms of a bench with a read of data 1 in cycle 1 and of data 0 in
     cycle 2, whose latch output flips the given time after RWL at 50%."""
     time = np.arange(0.0, (CYCLES + 0.5) * PERIOD, STEP)
@@ -57,7 +57,7 @@ def run(access_of_cycle, flip_late=None, dout_wrong=None, line_low=None):
     q = ramp(time, rise, 0.0, VDD) - ramp(time, fall, 0.0, VDD)
     waves["xcol.xper.q"] = q
 
-    dout = ramp(time, edges[2] + 0.4e-9, 0.0, VDD) - ramp(time, edges[3] + 0.4e-9, 0.0, VDD)
+    dout = ramp(time, edges[2] + dout_delay[0], 0.0, VDD) - ramp(time, edges[3] + dout_delay[1], 0.0, VDD)
     if dout_wrong:
         dout = np.zeros_like(time)
     waves["dout"] = dout
@@ -66,14 +66,14 @@ def run(access_of_cycle, flip_late=None, dout_wrong=None, line_low=None):
     rblb = np.full_like(time, VDD)
     if line_low:
         rbl[time < edges[2]] = 0.5
-    waves["xcol.rbl"] = rbl
-    waves["xcol.rblb"] = rblb
+    waves["rbl"] = rbl
+    waves["rblb"] = rblb
     return waves
 
 
 SCHEDULE = """name  cycle  rwl    line       node          edge  data
-one   1      rwl3   xcol.rbl   xcol.xper.q   rise  1
-zero  2      rwl12  xcol.rblb  xcol.xper.q   fall  0
+one   1      rwl3   rbl        xcol.xper.q   rise  1
+zero  2      rwl12  rblb       xcol.xper.q   fall  0
 """
 
 
@@ -175,3 +175,42 @@ def test_missing_files_exit_non_zero(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert "t_acc_ns" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# DOUT clock-to-output
+# ----------------------------------------------------------------------------
+
+def test_dout_cq_is_edge_to_dout(tmp_path):
+    write_run(tmp_path, run({1: 2.0e-9, 2: 1.5e-9}))
+    # clock and DOUT ramps alike, DOUT starting 0.4 ns after the clock
+    assert float(figures(tmp_path)["dout_cq_ns"]) == pytest.approx(0.40, abs=0.01)
+
+
+@pytest.mark.parametrize("delays", [(0.6e-9, 1.2e-9), (1.2e-9, 0.6e-9)])
+def test_dout_cq_takes_the_worst_in_both_orders(tmp_path, delays):
+    write_run(tmp_path, run({1: 2.0e-9, 2: 1.5e-9}, dout_delay=delays))
+    assert float(figures(tmp_path)["dout_cq_ns"]) == pytest.approx(1.20, abs=0.01)
+
+
+def test_dout_after_the_falling_edge_fails(tmp_path):
+    with pytest.raises(access.AccessError, match="DOUT"):
+        measure(tmp_path, run({1: 2.0e-9, 2: 1.5e-9}, dout_delay=(2.6e-9, 0.4e-9)))
+
+
+# ----------------------------------------------------------------------------
+# Flat names of an extracted column
+# ----------------------------------------------------------------------------
+
+def test_flat_latch_name_of_an_extracted_column_is_read(tmp_path):
+    waves = run({1: 2.0e-9, 2: 1.5e-9})
+    waves["xcol.xper_q"] = waves.pop("xcol.xper.q")
+    write_run(tmp_path, waves)
+    assert float(figures(tmp_path)["t_acc_ns"]) == pytest.approx(2.0, abs=0.01)
+
+
+def test_latch_missing_under_both_names_fails(tmp_path):
+    waves = run({1: 2.0e-9, 2: 1.5e-9})
+    waves["xcol.xper_qb"] = waves.pop("xcol.xper.q")
+    with pytest.raises(access.AccessError, match="xcol.xper.q is missing"):
+        measure(tmp_path, waves)

@@ -92,11 +92,41 @@ def test_rising_edge_only():
     assert retention.crossing(time, values, 0.5, rising=False) == pytest.approx(3.5)
 
 
-def test_main_prints_figures(tmp_path, capsys):
+def controller(folder, text="    localparam int unsigned CAP_CYCLES = 6000;\n"):
+    path = folder / "tg_ctrl.sv"
+    path.write_text("module tg_ctrl;\n" + text + "endmodule\n")
+    return path
+
+
+def test_main_prints_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(retention, "CONTROLLER", controller(tmp_path))
     assert retention.main([str(write(tmp_path, waveforms([80e-6, 50e-6])))]) == 0
     printed = capsys.readouterr().out
     assert "worst_us = 50" in printed
     assert "trip_ratio = 0.6" in printed
+    # 6000 cycles of 5 ns are 30 us against the worst cell's 50 us
+    assert "cap_ratio = 0.6\n" in printed
+
+
+def test_cap_read_from_the_controller(tmp_path):
+    assert retention.cap_cycles(controller(tmp_path, "  localparam int unsigned CAP_CYCLES = 60000;\n")) == 60000
+
+
+def test_project_controller_states_its_cap():
+    assert retention.cap_cycles() > 0
+
+
+@pytest.mark.parametrize("text", ["", "localparam int unsigned CAP_CYCLES = 0;\n",
+                                  "localparam int unsigned CAP_CYCLES = 100;\nlocalparam int unsigned CAP_CYCLES = 200;\n",
+                                  "// localparam int unsigned CAP_CYCLES = 100;\n"])
+def test_cap_missing_twice_or_zero_fails(tmp_path, text):
+    with pytest.raises(retention.MeasurementError):
+        retention.cap_cycles(controller(tmp_path, text))
+
+
+def test_missing_controller_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(retention, "CONTROLLER", tmp_path / "absent.sv")
+    assert retention.main([str(write(tmp_path, waveforms([80e-6, 50e-6])))]) == 1
 
 
 # ----------------------------------------------------------------------------
