@@ -12,9 +12,9 @@ export PDK ?= ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists drivers setup test check crossings clean
+.PHONY: all netlists drivers trace plots setup test check crossings clean
 
-all: netlists ctrl drivers energy layout
+all: netlists ctrl drivers energy layout trace
 
 include mk/ctrl.mk
 include mk/energy.mk
@@ -50,11 +50,33 @@ build/tb/tg_power_driver.vvp: tb/tg_power_driver.v
 	$(IVERILOG) -g2005 -o $@ $<
 
 # ----------------------------------------------------------------------------
+# Coefficient trace of the specification
+# ----------------------------------------------------------------------------
+trace: tests/cases/spec_trace.txt
+
+tests/cases/spec_trace.txt: scripts/gen_trace.py
+	$(PYTHON) $< $@
+
+# ----------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ----------------------------------------------------------------------------
+# Drawn from finished runs: the energy bench's run folder at tt, and one or
+# more folders whose spec/values.csv holds the retention and monitor_trip
+# rows at the same points, as left by a run of the retention bench at every
+# corner with --at temp=85 --samples 2 --out build/runs/retention.
+ENERGY_RUN    ?= build/signoff/telltale/spec/energy/tt
+RETENTION_RUN ?= build/runs/retention
+
+plots:
+	$(PYTHON) scripts/plot_energy.py $(ENERGY_RUN) doc/read_energy.png
+	$(PYTHON) scripts/plot_retention.py $(RETENTION_RUN) doc/retention_corners.png
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
-# The tests need pytest and NumPy, which a fresh machine lacks.
+# The tests need pytest, NumPy and matplotlib, which a fresh machine lacks.
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy matplotlib
 
 test: all setup
 	$(PYTHON) -m pytest -q tests
