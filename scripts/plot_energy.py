@@ -7,8 +7,10 @@ column's read cycle by mode, and the read cycle by block.
 
 Usage: plot_energy.py RUN OUTPUT.png
 
-RUN is the run folder of the energy bench or its run.log, in which
-scripts/energy.py printed its figures as name = number lines in pJ.
+RUN is the run folder of the energy bench, or a log of it, in which
+scripts/energy.py printed its figures as name = number lines in pJ. In a
+folder both run.log and post.log are read, as signoff puts the post
+script's output in the latter.
 """
 
 import re
@@ -49,30 +51,31 @@ class PlotError(Exception):
     pass
 
 
-def run_log(path):
+def logs(path):
     path = Path(path)
-    if path.is_dir():
-        path = path / "run.log"
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    return path
+    if path.is_file():
+        return [path]
+    found = [path / name for name in ("run.log", "post.log") if (path / name).is_file()]
+    if not found:
+        raise PlotError(f"{path} is missing or holds no run.log or post.log")
+    return found
 
 
 def read_figures(path, names):
     """Values of the named figures; each must be printed once and be a number."""
-    path = run_log(path)
     found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        match = FIGURE_LINE.fullmatch(line)
-        if not match or match[1] not in names:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise PlotError(f"{path} line {number}: {match[1]} is not a number: {match[2]!r}") from None
-        if match[1] in found:
-            raise PlotError(f"{path} line {number}: {match[1]} is printed twice")
-        found[match[1]] = value
+    for log in logs(path):
+        for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+            match = FIGURE_LINE.fullmatch(line)
+            if not match or match[1] not in names:
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise PlotError(f"{log} line {number}: {match[1]} is not a number: {match[2]!r}") from None
+            if match[1] in found:
+                raise PlotError(f"{log} line {number}: {match[1]} is printed twice")
+            found[match[1]] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise PlotError(f"{path}: no {', '.join(missing)}")

@@ -104,13 +104,14 @@ def plot(figures, output):
     axes.bar([x - width / 2 for x in positions], retention, width, label="worst-cell retention", color="#4c78a8")
     axes.bar([x + width / 2 for x in positions], trip, width, label="monitor trip", color="#f58518")
     for x, (worst, value) in enumerate(zip(retention, trip)):
-        axes.text(x - width / 2, worst, f"{worst:.3g}", ha="center", va="bottom", fontsize=7)
-        axes.text(x + width / 2, value, f"{value:.3g}", ha="center", va="bottom", fontsize=7)
+        axes.text(x - width / 2, worst, f"{worst:.4g}", ha="center", va="bottom", fontsize=7)
+        axes.text(x + width / 2, value, f"{value:.4g}", ha="center", va="bottom", fontsize=7)
 
     axes.set_xticks(list(positions), [corner.replace(" ", "\n") for corner, _, _ in figures], fontsize=7)
     axes.set_ylabel("time after write, us", fontsize=8)
     axes.tick_params(axis="y", labelsize=7)
-    axes.legend(fontsize=7, frameon=False)
+    axes.set_ylim(0, 1.25 * max(retention + trip))
+    axes.legend(fontsize=7, frameon=False, ncol=2, loc="upper center")
     axes.spines[["top", "right"]].set_visible(False)
     figure.tight_layout()
     figure.savefig(output)

@@ -28,11 +28,11 @@ NOISE = ["Circuit: * energy run at tt", "Note: Starting dynamic gmin stepping", 
          "Total analysis time (seconds) = 812.3"]
 
 
-def run_folder(tmp_path, figures=FIGURES, extra=()):
+def run_folder(tmp_path, figures=FIGURES, extra=(), log="run.log"):
     folder = tmp_path / "energy_tt"
     folder.mkdir()
     lines = NOISE + [f"{name} = {value}" for name, value in figures.items()] + list(extra)
-    (folder / "run.log").write_text("\n".join(lines) + "\n")
+    (folder / log).write_text("\n".join(lines) + "\n")
     return folder
 
 
@@ -43,6 +43,17 @@ def test_known_figures(tmp_path):
     assert blocks[0] == pytest.approx(0.806)
     assert blocks[2] == pytest.approx(0.3478)
     assert blocks[5] == pytest.approx(1.424)
+
+
+def test_post_log_is_read_beside_run_log(tmp_path):
+    folder = run_folder(tmp_path, log="post.log")
+    (folder / "run.log").write_text("\n".join(NOISE) + "\n")
+    modes, _ = plot_energy.energy_figures(folder)
+    assert modes[1] == (0.0278, 0.1279)
+
+    (folder / "run.log").write_text("timing_pj = 0.806\n")
+    with pytest.raises(plot_energy.PlotError, match="twice"):
+        plot_energy.energy_figures(folder)
 
 
 def test_png_is_small(tmp_path):

@@ -91,3 +91,12 @@ def test_missing_or_wrong_file_exits_non_zero(tmp_path, capsys, text):
     assert plot_retention.main([str(folder), str(output)]) != 0
     assert "plot_retention.py:" in capsys.readouterr().err
     assert not output.exists()
+
+
+def test_values_of_a_signoff_sim_run():
+    # retention bench at tt and 85 C, two samples, as signoff sim wrote it
+    values = plot_retention.read_values([ROOT / "tests" / "cases" / "retention_values_tt.csv"])
+    figures = plot_retention.corner_figures(values)
+
+    # the trip of sample 2, 1772.54 us at 0.508381, is the lower: 901.12 us
+    assert figures == [("tt temp=85.0", 1737.16, pytest.approx(901.123, abs=0.01))]
