@@ -219,7 +219,8 @@ def thresholds(energies):
 def choose(stats, energies, limits):
     """Mode of one column. A predict mode qualifies when its hit probability
     is above its break-even; of two that qualify the higher hit probability
-    wins, with a tie going to predict-previous."""
+    wins, with a tie going to predict-previous. PCONST is the majority bit,
+    or where there is none the level of the cheaper predict-constant."""
     precharge = precharge_energy(energies, stats.change)
 
     # predict-constant level
