@@ -218,9 +218,10 @@ def thresholds(energies):
 
 def choose(stats, energies, limits):
     """Mode of one column. A predict mode qualifies when its hit probability
-    is above its break-even; of two that qualify the higher hit probability
-    wins, with a tie going to predict-previous. PCONST is the majority bit,
-    or where there is none the level of the cheaper predict-constant."""
+    is above its break-even; of two that qualify the one with the lower
+    expected energy wins, with a tie going to predict-previous. PCONST is the
+    majority bit, or where there is none the level of the cheaper
+    predict-constant."""
     precharge = precharge_energy(energies, stats.change)
 
     # predict-constant level
@@ -241,7 +242,7 @@ def choose(stats, energies, limits):
 
     if not candidates:
         return Choice(PRECHARGE, 0, 1 - stats.change, precharge, precharge)
-    return max(candidates, key=lambda choice: (choice.hit, choice.mode == PREVIOUS))
+    return min(candidates, key=lambda choice: (choice.energy, choice.mode != PREVIOUS))
 
 
 def decide(words, energies):

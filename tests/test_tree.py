@@ -130,13 +130,15 @@ def test_each_mode_by_hand(tmp_path):
     assert stats[1].change == pytest.approx(39 / 399)
     assert stats[2].repeat == pytest.approx(200 / 399)
 
-    # both predict modes qualify; the larger hit probability wins
+    # both predict modes qualify; the lower expected energy wins
     assert (picked[0].mode, picked[0].pconst) == ("predict_constant", 1)
     assert (picked[3].mode, picked[3].pconst) == ("predict_constant", 0)
     assert (picked[1].mode, picked[1].pconst) == ("predict_previous", 0)
 
-    # 200/399 against 1/2: predict-previous by a hair
-    assert picked[2].mode == "predict_previous"
+    # a hit probability of 200/399 against 1/2, but a predict-previous miss
+    # costs more: 0.0965 pJ against 0.0772 pJ for PCONST 1
+    assert (picked[2].mode, picked[2].pconst) == ("predict_constant", 1)
+    assert picked[2].energy == pytest.approx(0.5 * 0.0386 + 0.5 * 0.1158)
 
     # expected energies
     assert picked[0].energy == pytest.approx(0.0386 * 0.875 + 0.1158 * 0.125)
@@ -178,9 +180,9 @@ def test_specification_trace(tmp_path):
     assert [int(row[0]) for row in rows] == list(range(16))
 
     # upper byte repeats at 0.95; the lower byte is random, where predict-constant
-    # wins on six columns and predict-previous on columns 4 and 7 by hit probability
+    # is the cheaper predict mode on every column
     assert [row[1] for row in rows[8:]] == ["10"] * 8
-    assert [row[1] for row in rows[:8]] == ["01", "01", "01", "01", "10", "01", "01", "10"]
+    assert [row[1] for row in rows[:8]] == ["01"] * 8
     assert float(figures["breakeven_repeat"]) == pytest.approx(0.4423, abs=1e-4)
     assert float(figures["tree_column_pj"]) < 0.6 * float(figures["per_column_pj"])
 
