@@ -19,6 +19,7 @@ all: netlists ctrl drivers energy layout
 include mk/ctrl.mk
 include mk/energy.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # ----------------------------------------------------------------------------
 # Generated netlists

@@ -377,9 +377,9 @@ and the lowest bits of both counters feed gated registers, so they are clocked
 by the late clock (marked late in section 4), which passes a clock gate that is
 always on. Their outputs then change after every gated clock edge. The logic
 testbenches of section 8 run without cell delays and cannot show this margin,
-and static timing of the netlist is left to the flow. The flow must constrain
+and static timing of the netlist is left to the flow. The flow constrains
 the D and enable outputs with output delays taken from the setup of the
-interface registers at ss.
+interface registers at ss (Controller flow, section 3).
 
 6 Interface registers
 ---------------------

@@ -104,7 +104,7 @@ of that configuration.
 | model_access | at most 10% | not built | the model is not built |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus on the RTL and the synthesised netlist, `make logic` |
 | jitter_no_burst, start_writeback (project rows) | 0 | 0 failures | Icarus, `make logic` |
-| flow rows | 0 violations, slack at least 0 | not run | the controller has not been through the OpenROAD flow |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.213 ns at slow, 0.074 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, `signoff sim signoff/telltale.toml flow --corner tt` |
 
 The retention level V_ret is 0.70 V. At that level every read of the access
 bench at ss, 1.08 V ends within 3.5 ns in each of four fixed-seed mismatch
@@ -120,8 +120,9 @@ The project needs the sign-off command `signoff`, which judges every figure
 against the specification's locked limits. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the list of open items in signoff/pending. The project also uses ngspice
-with d_cosim and Icarus Verilog, Yosys, and the IHP SG13G2 kit under
-$PDK_ROOT, as installed on the project's machine.
+with d_cosim and Icarus Verilog, Yosys, the OpenROAD flow scripts under
+$FLOW_HOME with OpenSTA, and the IHP SG13G2 kit under $PDK_ROOT, as installed
+on the project's machine.
 
 The main job builds every view (the controller netlist, the generated
 netlists and the bench drivers):
@@ -148,3 +149,4 @@ signoff/pending.
 | doc/energy.rst | read energy by block and column mode, saving estimate |
 | doc/crossings.rst | benches at the crossings of the operating ranges |
 | doc/layout.rst | drawn column, its checks and extracted loads |
+| doc/flow.rst | controller through the stock OpenROAD flow, constraints and slack |
