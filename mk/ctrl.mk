@@ -41,8 +41,9 @@ $(CTRL_LOGIC)/sg13g2_stdcell_sim.v: $(CTRL_KIT)/verilog/sg13g2_stdcell.v
 	grep -q 'buf #0.1 (Q' $@
 
 # The interface registers are transistors in the macro top, so the benches
-# model them in tb/tg_ifreg_model.sv.
-CTRL_IFREG := tb/tg_ifreg_model.sv
+# model them in tb/tg_ifreg_model.sv. The benches drive the controller through
+# the macro's real-number model.
+CTRL_IFREG := tb/tg_ifreg_model.sv model/tg_model.sv
 
 $(CTRL_LOGIC)/%_rtl.vvp: tb/%.sv rtl/tg_ctrl.sv $(CTRL_IFREG) $(CTRL_CELLS)
 	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_IFREG) rtl/tg_ctrl.sv $(CTRL_CELLS)
@@ -51,13 +52,13 @@ $(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_IFREG) $(C
 	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_IFREG) $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
 
 # Each run prints its figure lines, and the bench of the controller also the
-# failures of the jitter and start-up cases. The sums are printed last, and a
+# failures of the jitter, start-up and mode-change cases. The sums are printed last, and a
 # missing line counts as a failed run.
 logic: $(CTRL_RUNS:%=$(CTRL_LOGIC)/%.vvp)
-	@failures=0; unknown=0; jitter=0; start=0; broken=0; \
+	@failures=0; unknown=0; jitter=0; start=0; mode=0; broken=0; \
 	for run in $(CTRL_RUNS); do \
 	    $(VVP) -n $(CTRL_LOGIC)/$$run.vvp > $(CTRL_LOGIC)/$$run.log 2>&1; \
-	    case $$run in *reset*) figures=unknown_outputs ;; *) figures="failures jitter_failures start_failures" ;; esac; \
+	    case $$run in *reset*) figures=unknown_outputs ;; *) figures="failures jitter_failures start_failures mode_change_failures" ;; esac; \
 	    for figure in $$figures; do \
 	        value=$$(sed -n "s/^$$figure = \([0-9][0-9]*\)$$/\1/p" $(CTRL_LOGIC)/$$run.log); \
 	        if [ -z "$$value" ]; then \
@@ -68,6 +69,7 @@ logic: $(CTRL_RUNS:%=$(CTRL_LOGIC)/%.vvp)
 	            failures) failures=$$((failures + value)) ;; \
 	            jitter_failures) jitter=$$((jitter + value)) ;; \
 	            start_failures) start=$$((start + value)) ;; \
+	            mode_change_failures) mode=$$((mode + value)) ;; \
 	            *) unknown=$$((unknown + value)) ;; \
 	        esac; \
 	    done; \
@@ -77,4 +79,5 @@ logic: $(CTRL_RUNS:%=$(CTRL_LOGIC)/%.vvp)
 	echo "unknown_outputs = $$unknown"; \
 	echo "jitter_failures = $$jitter"; \
 	echo "start_failures = $$start"; \
+	echo "mode_change_failures = $$mode"; \
 	[ $$failures -eq 0 ] && [ $$unknown -eq 0 ]

@@ -8,35 +8,36 @@ module tg_ctrl_reset_tb;
     localparam real PERIOD = 5.0;
     localparam int  CYCLES = 64;
 
-    logic        clk   = 1'b0;
-    logic        start = 1'b0;
-    logic        ren   = 1'b0;
-    logic        wen   = 1'b0;
-    logic [3:0]  addr  = 4'd0;
-    logic [15:0] wdata = 16'd0;
-    logic        trip  = 1'b0;
+    logic        clk    = 1'b0;
+    logic        start  = 1'b0;
+    logic        ren    = 1'b0;
+    logic        wen    = 1'b0;
+    logic [3:0]  addr   = 4'd0;
+    logic [15:0] wdata  = 16'd0;
+    logic [31:0] mode   = {4{8'b00_01_10_11}};
+    logic [15:0] pconst = 16'hA5A5;
 
     wire         busy;
     wire         cal_done;
     wire  [15:0] interval;
-    wire  [3:0]  rd_row;
-    wire         rd_en;
-    wire  [3:0]  wr_row;
-    wire         wr_en;
-    wire         wr_sel;
-    wire  [15:0] wdata_q;
-    wire         clk_dout;
-    wire         clk_wb;
-    wire         wb_sel;
-    wire         mon_clear;
-    wire         mon_arm;
+    wire  [15:0] dout;
 
-    tg_ctrl_with_ifreg pair (
-        .clk(clk), .start(start), .ren(ren), .wen(wen), .addr(addr), .wdata(wdata), .trip(trip),
-        .busy(busy), .cal_done(cal_done), .interval(interval), .rd_row(rd_row), .rd_en(rd_en),
-        .wr_row(wr_row), .wr_en(wr_en), .wr_sel(wr_sel), .wdata_q(wdata_q), .clk_dout(clk_dout),
-        .clk_wb(clk_wb), .wb_sel(wb_sel), .mon_clear(mon_clear), .mon_arm(mon_arm)
+    tg_model model (
+        .clk(clk), .addr(addr), .wdata(wdata), .ren(ren), .wen(wen), .start(start), .mode(mode),
+        .pconst(pconst), .dout(dout), .cal_done(cal_done), .busy(busy), .interval(interval)
     );
+
+    wire  [3:0]  rd_row    = model.rd_row;
+    wire         rd_en     = model.rd_en;
+    wire  [3:0]  wr_row    = model.wr_row;
+    wire         wr_en     = model.wr_en;
+    wire         wr_sel    = model.wr_sel;
+    wire  [15:0] wdata_q   = model.wdata_q;
+    wire         clk_dout  = model.clk_dout;
+    wire         clk_wb    = model.clk_wb;
+    wire         wb_sel    = model.wb_sel;
+    wire         mon_clear = model.mon_clear;
+    wire         mon_arm   = model.mon_arm;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -44,14 +45,15 @@ module tg_ctrl_reset_tb;
     // Output sampling
     // ------------------------------------------------------------------------
 
-    localparam int PORTS = 22;
+    localparam int PORTS = 24;
 
     string names [PORTS] = '{"busy", "cal_done", "interval", "rd_row", "rd_en", "wr_row", "wr_en", "wr_sel",
                              "wdata_q", "clk_dout", "clk_wb", "wb_sel", "mon_clear", "mon_arm",
                              "rd_row_d", "rd_en_d", "wr_row_d", "wr_en_d", "wr_sel_d", "row_load",
-                             "data_load", "wb_load"};
+                             "data_load", "wb_load", "dout", "trip"};
     logic [15:0] unknown [PORTS];
     bit          sampling;
+    bit          dout_valid;
 
     function automatic logic [15:0] unknown_bits(input logic [15:0] value, input int width);
         logic [15:0] bits;
@@ -76,14 +78,16 @@ module tg_ctrl_reset_tb;
         found[11] = unknown_bits(wb_sel, 1);
         found[12] = unknown_bits(mon_clear, 1);
         found[13] = unknown_bits(mon_arm, 1);
-        found[14] = unknown_bits(pair.rd_row_d, 4);
-        found[15] = unknown_bits(pair.rd_en_d, 1);
-        found[16] = unknown_bits(pair.wr_row_d, 4);
-        found[17] = unknown_bits(pair.wr_en_d, 1);
-        found[18] = unknown_bits(pair.wr_sel_d, 1);
-        found[19] = unknown_bits(pair.row_load, 1);
-        found[20] = unknown_bits(pair.data_load, 1);
-        found[21] = unknown_bits(pair.wb_load, 1);
+        found[14] = unknown_bits(model.pair.rd_row_d, 4);
+        found[15] = unknown_bits(model.pair.rd_en_d, 1);
+        found[16] = unknown_bits(model.pair.wr_row_d, 4);
+        found[17] = unknown_bits(model.pair.wr_en_d, 1);
+        found[18] = unknown_bits(model.pair.wr_sel_d, 1);
+        found[19] = unknown_bits(model.pair.row_load, 1);
+        found[20] = unknown_bits(model.pair.data_load, 1);
+        found[21] = unknown_bits(model.pair.wb_load, 1);
+        found[22] = dout_valid ? unknown_bits(dout, 16) : 16'd0;
+        found[23] = unknown_bits(model.trip, 1);
         for (int port = 0; port < PORTS; port++) unknown[port] |= found[port];
     endtask
 
@@ -98,8 +102,18 @@ module tg_ctrl_reset_tb;
     // Sequence
     // ------------------------------------------------------------------------
 
-    // The monitor stand-in follows the sequence so that the first checks pass.
-    always @(negedge clk) trip <= #1 (mon_clear === 1'b1);
+    // DOUT must be known after a read of a row written since START. A row
+    // never written holds no defined word, so its read is not judged.
+    bit written [16];
+    bit read_written;
+
+    always @(negedge clk)
+        if (sampling) begin
+            if (wr_en === 1'b1 && wr_sel === 1'b0) written[wr_row] = 1'b1;
+            if (rd_en === 1'b1 && wr_sel === 1'b0) read_written = written[rd_row];
+        end
+
+    always @(posedge clk_dout) dout_valid <= #1 read_written;
 
     task automatic step();
         @(posedge clk);

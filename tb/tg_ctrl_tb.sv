@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// tg_ctrl_tb.sv : self-checking testbench of the controller
+// tg_ctrl_tb.sv : self-checking testbench of the controller in the model
 // ----------------------------------------------------------------------------
 `timescale 1ns/10ps
 
@@ -14,46 +14,48 @@ module tg_ctrl_tb;
     // a catch-up burst and the cycles before it starts
     localparam int  BURST_CYCLES = 36;
 
-    // The stand-in raises trip this many samples before the count that it is
-    // given, which covers the two synchronizer flops.
-    localparam int  SYNC_CYCLES  = 2;
+    // DOUT is checked this long after the edge that follows a read
+    localparam real DOUT_SAMPLE  = 2.0;
 
     typedef enum int {CLEAR, ARM, MEASURE, UNKNOWN} phase_t;
     typedef enum int {TRIP_AFTER, TRIP_AT_ONCE, TRIP_NEVER, TRIP_CHATTER} round_t;
 
     // ------------------------------------------------------------------------
-    // Controller
+    // Macro model
     // ------------------------------------------------------------------------
 
-    logic        clk   = 1'b0;
-    logic        start = 1'b0;
-    logic        ren   = 1'b0;
-    logic        wen   = 1'b0;
-    logic [3:0]  addr  = 4'd0;
-    logic [15:0] wdata = 16'd0;
-    logic        trip  = 1'b0;
+    logic        clk    = 1'b0;
+    logic        start  = 1'b0;
+    logic        ren    = 1'b0;
+    logic        wen    = 1'b0;
+    logic [3:0]  addr   = 4'd0;
+    logic [15:0] wdata  = 16'd0;
+    logic [31:0] mode   = 32'h0000_0000;
+    logic [15:0] pconst = 16'h0000;
 
     wire         busy;
     wire         cal_done;
     wire  [15:0] interval;
-    wire  [3:0]  rd_row;
-    wire         rd_en;
-    wire  [3:0]  wr_row;
-    wire         wr_en;
-    wire         wr_sel;
-    wire  [15:0] wdata_q;
-    wire         clk_dout;
-    wire         clk_wb;
-    wire         wb_sel;
-    wire         mon_clear;
-    wire         mon_arm;
+    wire  [15:0] dout;
 
-    tg_ctrl_with_ifreg pair (
-        .clk(clk), .start(start), .ren(ren), .wen(wen), .addr(addr), .wdata(wdata), .trip(trip),
-        .busy(busy), .cal_done(cal_done), .interval(interval), .rd_row(rd_row), .rd_en(rd_en),
-        .wr_row(wr_row), .wr_en(wr_en), .wr_sel(wr_sel), .wdata_q(wdata_q), .clk_dout(clk_dout),
-        .clk_wb(clk_wb), .wb_sel(wb_sel), .mon_clear(mon_clear), .mon_arm(mon_arm)
+    tg_model model (
+        .clk(clk), .addr(addr), .wdata(wdata), .ren(ren), .wen(wen), .start(start), .mode(mode),
+        .pconst(pconst), .dout(dout), .cal_done(cal_done), .busy(busy), .interval(interval)
     );
+
+    // The checks below watch the controller's outputs inside the model.
+    wire  [3:0]  rd_row     = model.rd_row;
+    wire         rd_en      = model.rd_en;
+    wire  [3:0]  wr_row     = model.wr_row;
+    wire         wr_en      = model.wr_en;
+    wire         wr_sel     = model.wr_sel;
+    wire  [15:0] wdata_q    = model.wdata_q;
+    wire         clk_dout   = model.clk_dout;
+    wire         clk_wb     = model.clk_wb;
+    wire         wb_sel     = model.wb_sel;
+    wire         mon_clear  = model.mon_clear;
+    wire         mon_arm    = model.mon_arm;
+    wire  [15:0] write_back = model.write_back;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -64,6 +66,7 @@ module tg_ctrl_tb;
     int failures = 0;
     int jitter_failures = 0;
     int start_failures = 0;
+    int mode_failures = 0;
     bit verbose  = $test$plusargs("verbose");
     int cycle    = 0;
     bit armed;
@@ -85,6 +88,7 @@ module tg_ctrl_tb;
             failures++;
             if (name.substr(0, 2) == "(d)") jitter_failures++;
             if (name.substr(0, 2) == "(e)") start_failures++;
+            if (name.substr(0, 2) == "(h)") mode_failures++;
             if (failures <= 40)
                 $display("FAIL %s at cycle %0d (%0t)", name, cycle, $time);
         end
@@ -98,25 +102,6 @@ module tg_ctrl_tb;
     task automatic steps(input int count);
         repeat (count) step();
     endtask
-
-    // ------------------------------------------------------------------------
-    // Array model
-    // ------------------------------------------------------------------------
-
-    // Reads resolve and writes complete inside the cycle, so the model acts
-    // at the falling edge and the gated clocks capture at the next rising edge.
-    logic [15:0] memory [16];
-    logic [15:0] write_back;
-    logic [15:0] sense;
-    logic [15:0] dout;
-
-    always @(negedge clk) begin
-        if (rd_en) sense = memory[rd_row];
-        if (wr_en) memory[wr_row] = wr_sel ? write_back : wdata_q;
-    end
-
-    always @(posedge clk_dout) dout <= sense;
-    always @(posedge clk_wb)   write_back <= wb_sel ? wdata_q : sense;
 
     // wb_sel must not move near a clk_wb edge
     realtime wb_sel_moved = 0.0;
@@ -287,7 +272,7 @@ module tg_ctrl_tb;
     end
 
     always @(posedge clk) begin
-        #0.5;
+        #(DOUT_SAMPLE);
         if (read_due[cycle % 4]) begin
             check(dout === read_value[cycle % 4], "read data");
             read_due[cycle % 4] = 1'b0;
@@ -355,11 +340,12 @@ module tg_ctrl_tb;
     endtask
 
     // ------------------------------------------------------------------------
-    // Monitor stand-in
+    // Monitor rounds
     // ------------------------------------------------------------------------
 
-    // Each release takes the next round from the queue, or trips after
-    // default_count. The clear and arm faults hold while their flag is set.
+    // Each arm takes the next round from the queue, or trips after
+    // default_count, and sets the model's trip time before the release. The
+    // clear and arm faults hold while their flag is set.
     int     round_kind [$];
     int     round_count [$];
     round_t default_kind  = TRIP_AFTER;
@@ -370,6 +356,9 @@ module tg_ctrl_tb;
 
     round_t kind_now;
     int     count_now;
+    round_t kind_next;
+    int     count_next;
+    bit     next_queued;
     int     since_release;
     phase_t phase_before = UNKNOWN;
     int     releases;
@@ -417,38 +406,55 @@ module tg_ctrl_tb;
         check(cal_done === 1'b1, "cal_done after a round");
     endtask
 
+    // A trip half a cycle before the edge that is count cycles after the
+    // release is synchronized at that edge less two, so the measurement ends
+    // at exactly count.
+    function automatic real trip_us(input round_t kind, input int count);
+        case (kind)
+            TRIP_AFTER:   return (count - 2.5) * PERIOD / 1000.0;
+            TRIP_AT_ONCE: return 0.0;
+            default:      return 1.0e6;
+        endcase
+    endfunction
+
     always @(negedge clk) begin
         phase_t phase;
         phase = phase_of();
 
-        case (phase)
-            CLEAR: trip <= #1 ~clear_broken & ~stuck_low;
-            ARM:   trip <= #1 arm_broken & ~stuck_low;
-            MEASURE: begin
-                if (phase_before == ARM) begin
-                    since_release = 0;
-                    release_cycle = cycle;
-                    releases++;
-                    if (round_kind.size() > 0) begin
-                        kind_now  = round_t'(round_kind.pop_front());
-                        count_now = round_count.pop_front();
-                    end else begin
-                        kind_now  = default_kind;
-                        count_now = default_count;
-                    end
-                end
-                since_release++;
-                if (stuck_low)
-                    trip <= #1 1'b0;
-                else case (kind_now)
-                    TRIP_AFTER:   trip <= #1 (since_release >= count_now - SYNC_CYCLES);
-                    TRIP_AT_ONCE: trip <= #1 1'b1;
-                    TRIP_NEVER:   trip <= #1 1'b0;
-                    TRIP_CHATTER: trip <= #1 chatter(since_release);
-                endcase
+        model.monitor_clear_fault = clear_broken;
+        model.monitor_arm_fault   = arm_broken;
+        model.monitor_stuck_low   = stuck_low;
+
+        if (phase == ARM && phase_before != ARM) begin
+            next_queued = round_kind.size() > 0;
+            if (next_queued) begin
+                kind_next  = round_t'(round_kind.pop_front());
+                count_next = round_count.pop_front();
+            end else begin
+                kind_next  = default_kind;
+                count_next = default_count;
             end
-            default: trip <= #1 1'b0;
-        endcase
+            model.t_trip = trip_us(kind_next, count_next);
+        end
+
+        // a failed arm check gives the round back
+        if (phase == CLEAR && phase_before == ARM && next_queued) begin
+            round_kind.push_front(kind_next);
+            round_count.push_front(count_next);
+        end
+
+        if (phase == MEASURE) begin
+            if (phase_before == ARM) begin
+                since_release = 0;
+                release_cycle = cycle;
+                releases++;
+                kind_now  = kind_next;
+                count_now = count_next;
+            end
+            since_release++;
+        end
+        model.monitor_force  = (phase == MEASURE && kind_now == TRIP_CHATTER && !stuck_low);
+        model.monitor_forced = chatter(since_release);
 
         // A measurement lasts as many cycles as its count, and one that sees no
         // trip ends at the cap.
@@ -539,6 +545,80 @@ module tg_ctrl_tb;
         check(expected[row] === data, "(a) reference kept");
     endtask
 
+    // (h) one read checked against the prediction of the pins at that read
+    function automatic logic [1:0] column_mode(input int column);
+        logic [1:0] bits;
+        bits = mode[2 * column +: 2];
+        return (bits == 2'b11) ? 2'b00 : bits;
+    endfunction
+
+    task automatic read_in_mode(input logic [3:0] row);
+        logic [15:0] last;
+        logic        data;
+        logic        guess;
+        int          hits_before;
+        int          misses_before;
+        int          hits_expected;
+        int          misses_expected;
+        real         energy_before;
+        real         energy_expected;
+        last            = dout;
+        hits_before     = model.hits;
+        misses_before   = model.misses;
+        energy_before   = model.energy_pj;
+        hits_expected   = 0;
+        misses_expected = 0;
+        energy_expected = model.e_shared;
+        for (int column = 0; column < 16; column++) begin
+            data = expected[row][column];
+            case (column_mode(column))
+                2'b01: begin
+                    guess = pconst[column];
+                    if (guess) energy_expected += (data == guess) ? model.e_const1_hit : model.e_const1_miss;
+                    else       energy_expected += (data == guess) ? model.e_const0_hit : model.e_const0_miss;
+                end
+                2'b10: begin
+                    guess = last[column];
+                    energy_expected += (data == guess) ? model.e_previous_hit : model.e_previous_miss;
+                end
+                default: energy_expected += (data == last[column]) ? model.e_every_held : model.e_every_changed;
+            endcase
+            if (column_mode(column) != 2'b00) begin
+                if (data == guess) hits_expected++;
+                else misses_expected++;
+            end
+        end
+        do_read(row);
+        step();
+        #(DOUT_SAMPLE);
+        check(dout === expected[row], "(h) stored word after a mode change");
+        check(model.hits - hits_before == hits_expected, "(h) predictions that hit follow the pins");
+        check(model.misses - misses_before == misses_expected, "(h) predictions that miss follow the pins");
+        check(model.energy_pj - energy_before < energy_expected + 1e-6 &&
+              model.energy_pj - energy_before > energy_expected - 1e-6, "(h) read energy follows the mode");
+    endtask
+
+    // MODE and PCONST change between two reads of the same rows
+    task automatic mode_change();
+        mode   = {16{2'b01}};
+        pconst = 16'hF0F0;
+        for (int row = 0; row < 4; row++) read_in_mode(row);
+        pconst = 16'h0F0F;
+        read_in_mode(4'd3);
+        read_in_mode(4'd3);
+        mode = {16{2'b10}};
+        read_in_mode(4'd3);
+        read_in_mode(4'd3);
+        read_in_mode(4'd7);
+        mode = 32'h0000_0000;
+        read_in_mode(4'd7);
+        read_in_mode(4'd2);
+        mode   = {4{8'b00_01_10_11}};
+        pconst = 16'hA5A5;
+        for (int row = 15; row >= 0; row--) read_in_mode(row);
+        read_in_mode(4'd15);
+    endtask
+
     // waits for the round under way, so that a queued round is the next one
     task automatic finish_round();
         run_rounds(1);
@@ -560,6 +640,9 @@ module tg_ctrl_tb;
         do_write(4'd15, 16'hA5C3);
         fill_array();
         read_all();
+
+        // (h) mode changes between reads, then every later read in mixed modes
+        mode_change();
 
         // first measurement, accepted
         run_rounds(1);
@@ -744,6 +827,8 @@ module tg_ctrl_tb;
 
         $display("rounds = %0d, bursts = %0d, holds = %0d, worst gap margin = %0d cycles",
                  rounds_ended, bursts, holds, worst_gap_margin);
+        model.print_figures();
+        $display("mode_change_failures = %0d", mode_failures);
         $display("jitter_failures = %0d", jitter_failures);
         $display("start_failures = %0d", start_failures);
         $display("failures = %0d", failures);
