@@ -508,15 +508,19 @@ cells, are the largest share.
 synthesized netlist with the kit's Verilog models. Icarus cannot parse the
 specify blocks of those models, so the run uses a copy without them, in which
 flop and latch outputs have 0.1 ns of delay. The interface registers are
-transistors in the macro, so both testbenches place a behavioural model of
-tg_ifreg (tb/tg_ifreg_model.sv) behind the controller and check the ports that
-the array sees. It prints failures, unknown_outputs, jitter_failures and
-start_failures as the sums of the four runs, and a run that prints no such line
-fails the target.
+transistors in the macro, so a behavioural model of tg_ifreg
+(tb/tg_ifreg_model.sv) sits behind the controller, and both testbenches drive
+the macro through its real-number model (model/tg_model.sv, Model document),
+which holds the controller, the array, DOUT and the monitor. They check the
+macro's ports and the controller's outputs inside the model. The target prints
+failures, unknown_outputs, jitter_failures, start_failures and
+mode_change_failures as the sums of the four runs, and a run that prints no
+such line fails the target.
 
 The self-checking testbench (tb/tg_ctrl_tb.sv) drives random reads and writes,
-held through busy, into a behavioural array with WB registers and DOUT, and a
-monitor stand-in whose trip follows a queue of chosen rounds. It checks every
+held through busy, into the model, and sets the trip time of the model's
+monitor (and its clear, arm and stuck-low faults) from a queue of chosen
+rounds before each release. It checks every
 read word, every written-back word, the slot rows, busy ahead of every slot,
 slot spacing, burst length, the length of every measurement, the interval
 and cal_done after every round against a reference rule, and the stability of
@@ -561,10 +565,19 @@ The named cases are the following.
      - No row goes longer than the interval in force without a write, or
        longer than the earlier interval plus one burst across a lowering.
        Tracking restarts at START's fall.
+   * - h
+     - MODE and PCONST change between two reads (all predict-constant with
+       two PCONST words, all predict-previous, all precharge-every-read, then
+       mixed modes with 11). Every read returns the stored word, and the hits,
+       misses and read energy of each read follow the pins at that read. The
+       rest of the run keeps the mixed modes.
 
 The reset testbench (tb/tg_ctrl_reset_tb.sv) starts from an unknown state,
-applies START for two cycles and samples every output bit of the controller
-and of the model of tg_ifreg in both clock phases for 66 cycles of requests.
+applies START for two cycles and samples every output bit of the controller,
+of the model of tg_ifreg and of the macro model (DOUT, trip) in both clock
+phases for 66 cycles of requests. DOUT is judged from the capture of a read
+of a row written since START, because a row never written holds no word.
 Both testbenches passed on the RTL and on the netlist of this revision (``make logic``: failures = 0,
-unknown_outputs = 0, jitter_failures = 0, start_failures = 0). The
+unknown_outputs = 0, jitter_failures = 0, start_failures = 0,
+mode_change_failures = 0). The
 controller's testbench runs about 540,000 cycles.

@@ -52,12 +52,16 @@ $(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_IFREG) $(C
 	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_IFREG) $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
 
 # Each run prints its figure lines, and the bench of the controller also the
-# failures of the jitter, start-up and mode-change cases. The sums are printed last, and a
-# missing line counts as a failed run.
+# failures of the jitter, start-up and mode-change cases. The sums are printed
+# last, and a missing line counts as a failed run. The runs go two at a time,
+# longest first, because the model makes the bench of the controller slow.
+LOGIC_JOBS ?= 2
+
 logic: $(CTRL_RUNS:%=$(CTRL_LOGIC)/%.vvp)
+	@printf '%s\n' tg_ctrl_tb_gates tg_ctrl_tb_rtl tg_ctrl_reset_tb_gates tg_ctrl_reset_tb_rtl \
+	    | xargs -P $(LOGIC_JOBS) -I RUN sh -c '$(VVP) -n $(CTRL_LOGIC)/RUN.vvp > $(CTRL_LOGIC)/RUN.log 2>&1' || true
 	@failures=0; unknown=0; jitter=0; start=0; mode=0; broken=0; \
 	for run in $(CTRL_RUNS); do \
-	    $(VVP) -n $(CTRL_LOGIC)/$$run.vvp > $(CTRL_LOGIC)/$$run.log 2>&1; \
 	    case $$run in *reset*) figures=unknown_outputs ;; *) figures="failures jitter_failures start_failures mode_change_failures" ;; esac; \
 	    for figure in $$figures; do \
 	        value=$$(sed -n "s/^$$figure = \([0-9][0-9]*\)$$/\1/p" $(CTRL_LOGIC)/$$run.log); \

@@ -24,19 +24,20 @@ module tg_model (
 
     // Defaults are the block runs at tt. A bench replaces every one of them
     // with +model_params=FILE, which holds "name = value" lines.
-    localparam int NAMES = 20;
+    localparam int NAMES = 21;
 
     real vdd             = 1.20;     // V
-    real v_trip          = 0.62;     // V, skewed sense inverter
-    real c_bl            = 21.0;     // fF, read line with its wire
-    real i_read          = 20.0;     // uA, cell at V_ret over the line's swing
-    real t_sense_latch   = 0.20;     // ns, V_trip on the line to the latch at 50%
-    real t_rwl           = 1.20;     // ns, edge to RWL at 50%
-    real t_cq            = 0.30;     // ns, edge to DOUT at 50%
-    real v_write         = 1.15;     // V, stored high after the write
+    real v_trip          = 0.70;     // V, skewed sense inverter
+    real c_bl            = 22.7;     // fF, read line with its wire
+    real i_read          = 18.6;     // uA, cell at V_ret over the line's swing
+    real t_wordline      = 0.10;     // ns, RWL from 50% to 90%
+    real t_sense_latch   = 0.44;     // ns, V_trip on the line to the latch at 50%
+    real t_rwl           = 1.07;     // ns, edge to RWL at 50%
+    real t_cq            = 0.51;     // ns, edge to DOUT at 50%
+    real v_write         = 1.14;     // V, stored high after the write
     real v_ret           = 0.70;     // V, lowest stored high that reads in time
-    real t_ret           = 5000.0;   // us, worst cell from v_write to v_ret
-    real t_trip          = 2500.0;   // us, release to trip
+    real t_ret           = 2356.0;   // us, worst cell from v_write to v_ret
+    real t_trip          = 1099.0;   // us, release to trip
     real e_shared        = 2.10;     // pJ a read cycle, every block but the columns
     real e_every_held    = 0.0862;   // pJ, precharge-every-read column, DOUT held
     real e_every_changed = 0.1219;   // pJ, precharge-every-read column, DOUT changed
@@ -50,7 +51,7 @@ module tg_model (
     string names [NAMES] = '{"vdd", "v_trip", "c_bl", "i_read", "t_sense_latch", "t_rwl", "t_cq",
                              "v_write", "v_ret", "t_ret", "t_trip", "e_shared", "e_every_held",
                              "e_every_changed", "e_const0_hit", "e_const0_miss", "e_const1_hit",
-                             "e_const1_miss", "e_previous_hit", "e_previous_miss"};
+                             "e_const1_miss", "e_previous_hit", "e_previous_miss", "t_wordline"};
 
     // Icarus compares a string with a literal wrongly in a case, so the
     // parameter is chosen by its index in names.
@@ -76,6 +77,7 @@ module tg_model (
             17: e_const1_miss   = value;
             18: e_previous_hit  = value;
             19: e_previous_miss = value;
+            20: t_wordline      = value;
         endcase
     endtask
 
@@ -120,10 +122,11 @@ module tg_model (
     // Read access
     // ------------------------------------------------------------------------
 
-    // The line falls from VDD to the inverter's trip point at the cell's
-    // current at V_ret, then the inverter and the latch flip.
-    function real access_ns();
-        return c_bl * (vdd - v_trip) / i_read + t_sense_latch;
+    // RWL reaches full swing, the line falls from VDD to the inverter's trip
+    // point at the cell's current at V_ret, then the inverter and the latch
+    // flip.
+    function automatic real access_ns();
+        return t_wordline + c_bl * (vdd - v_trip) / i_read + t_sense_latch;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -180,12 +183,6 @@ module tg_model (
     int  worst_gap_margin   = 1 << 30;
     int  restores           = 0;
 
-    function real stored_level(input int row);
-        real age_us;
-        age_us = ($realtime - written_at[row]) / 1000.0;
-        return v_write - (v_write - v_ret) * age_us / t_ret;
-    endfunction
-
     // Mode 11 is taken as 00, so a column predicts only with 01 or 10.
     wire [15:0] mode_low;
     wire [15:0] mode_high;
@@ -200,31 +197,6 @@ module tg_model (
     wire [15:0] every_columns    = ~(constant_columns | previous_columns);
     wire [15:0] prediction       = (constant_columns & pconst) | (previous_columns & dout);
 
-    function logic [15:0] sense_row(input int row);
-        if (loaded[row] && stored_level(row) >= v_ret) return memory[row];
-        return prediction;
-    endfunction
-
-    // A read or write-back resets the row's age. The gap is checked against
-    // the longer of the interval at the last restore and the interval now.
-    task restore(input int row, input logic [15:0] word);
-        real age_us;
-        int  allowance;
-        if (loaded[row]) begin
-            age_us    = ($realtime - written_at[row]) / 1000.0;
-            allowance = (interval_at_write[row] > interval) ? interval_at_write[row] : int'(interval);
-            if (age_us > worst_age_us) worst_age_us = age_us;
-            if (allowance - (cycle - written_cycle[row]) < worst_gap_margin)
-                worst_gap_margin = allowance - (cycle - written_cycle[row]);
-            restores++;
-        end
-        memory[row]            = word;
-        written_at[row]        = $realtime;
-        written_cycle[row]     = cycle;
-        interval_at_write[row] = interval;
-        loaded[row]            = (^word !== 1'bx);
-    endtask
-
     // START restarts the refresh pointer, so the gap of every row starts again.
     always @(negedge start)
         for (int row = 0; row < 16; row++) begin
@@ -237,29 +209,57 @@ module tg_model (
     // Read, write and write-back, resolved within the cycle
     // ------------------------------------------------------------------------
 
+    // The block below runs every cycle, so it calls no function on the way;
+    // Icarus spends more on a call than on the arithmetic.
     logic [15:0] sense;
     logic [15:0] write_back;
-    logic        user_read;
     logic [15:0] read_word;
+    logic [15:0] write_word;
+    real         level;
+    real         age_us;
+    int          allowance;
 
     always @(negedge clk) begin
         if (last_fall >= 0.0) period = $realtime - last_fall;
         last_fall = $realtime;
         cycle++;
 
-        user_read = 1'b0;
         if (rd_en === 1'b1) begin
-            read_word = sense_row(rd_row);
-            if (loaded[rd_row] && stored_level(rd_row) < v_ret) retention_failures++;
-            if (t_rwl + access_ns() > period) begin
+            level = v_write - (v_write - v_ret) * ($realtime - written_at[rd_row]) / (1000.0 * t_ret);
+            if (!loaded[rd_row])
+                read_word = prediction;
+            else if (level >= v_ret)
+                read_word = memory[rd_row];
+            else begin
+                read_word = prediction;
+                retention_failures++;
+            end
+            if (t_rwl + t_wordline + c_bl * (vdd - v_trip) / i_read + t_sense_latch > period) begin
                 access_failures++;
                 read_word = 16'hxxxx;
             end
-            sense     = read_word;
-            user_read = ~wr_sel;
-            if (user_read) count_energy(read_word);
+            sense = read_word;
+            if (wr_sel === 1'b0) count_energy(read_word);
         end
-        if (wr_en === 1'b1) restore(wr_row, wr_sel ? write_back : wdata_q);
+
+        // A write or write-back resets the row's age. The gap is checked
+        // against the longer of the interval at the last restore and now.
+        if (wr_en === 1'b1) begin
+            write_word = wr_sel ? write_back : wdata_q;
+            if (loaded[wr_row]) begin
+                age_us    = ($realtime - written_at[wr_row]) / 1000.0;
+                allowance = (interval_at_write[wr_row] > interval) ? interval_at_write[wr_row] : int'(interval);
+                if (age_us > worst_age_us) worst_age_us = age_us;
+                if (allowance - (cycle - written_cycle[wr_row]) < worst_gap_margin)
+                    worst_gap_margin = allowance - (cycle - written_cycle[wr_row]);
+                restores++;
+            end
+            memory[wr_row]            = write_word;
+            written_at[wr_row]        = $realtime;
+            written_cycle[wr_row]     = cycle;
+            interval_at_write[wr_row] = interval;
+            loaded[wr_row]            = (^write_word !== 1'bx);
+        end
     end
 
     always @(posedge clk_dout) dout <= #(t_cq) sense;
@@ -274,21 +274,22 @@ module tg_model (
     int  hits        = 0;
     int  misses      = 0;
 
+    logic [15:0] held;
+    logic [15:0] changed;
+    logic [15:0] predicting;
+    logic [15:0] hit;
+    logic [15:0] miss;
+    logic [15:0] one_hit;
+    logic [15:0] one_miss;
+    logic [15:0] zero_hit;
+    logic [15:0] zero_miss;
+    logic [15:0] previous_hit;
+    logic [15:0] previous_miss;
+
     // A user read is a read cycle. Refresh slots are not, and their reads
     // change no prediction, since DOUT keeps its word. Icarus miscounts
     // $countones of an expression, so every mask is a variable first.
     task count_energy(input logic [15:0] word);
-        logic [15:0] held;
-        logic [15:0] changed;
-        logic [15:0] predicting;
-        logic [15:0] hit;
-        logic [15:0] miss;
-        logic [15:0] one_hit;
-        logic [15:0] one_miss;
-        logic [15:0] zero_hit;
-        logic [15:0] zero_miss;
-        logic [15:0] previous_hit;
-        logic [15:0] previous_miss;
         held          = every_columns & ~(word ^ dout);
         changed       = every_columns & ~held;
         predicting    = constant_columns | previous_columns;

@@ -10,6 +10,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -25,10 +26,10 @@ ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 5.0
 BITS = 16
 
-# Worst of 256 cells over the nominal cell. The leak of the worst cell of the
-# retention bench's mismatch run (402 us at ff, 1.32 V, 85 C, schematic) is
-# this many times the nominal cell's leak from the block runs at that corner.
-WORST_CELL_FACTOR = 1.6
+# Worst of 256 cells over the nominal cell, held at every corner. The worst
+# cell of the retention bench's mismatch run holds 402 us at ff, 1.32 V, 85 C
+# (schematic), and the nominal cell of the block runs 567 us there.
+WORST_CELL_FACTOR = 1.41
 
 # cells that the access deck uses beyond the listed ones
 KIT_CELLS = ["sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_lgcp_1"]
@@ -291,10 +292,9 @@ def discharge(volts, amps, farads, top, bottom, points=24):
 def sense_latch(folder, vdd, fall_times, fall_levels):
     """Delay from the line at V_trip to the latch at 50%, with the line falling
     as the cell current discharges it, and the DOUT clock-to-output through the
-    DOUT clock gate, for the three reads that flip the latch. DOUT is timed
-    where it rises, since the flip-flop's state before the first capture is
-    not set."""
-    start, pch_on, pch_off = 1.2, 0.2, 0.7
+    DOUT clock gate, for the three reads that flip the latch. A first wide
+    DOUT clock pulse captures the preset, so the second one changes DOUT."""
+    start, pch_on, pch_off = 1.2, 0.1, 0.5
     stop = start + fall_times[-1] * 1e9
     clock = stop + 1.5
     fall = " ".join(f"{start + time * 1e9:.4f}n {level:.4f}" for time, level in zip(fall_times, fall_levels))
@@ -302,7 +302,7 @@ def sense_latch(folder, vdd, fall_times, fall_levels):
 vdd    vdd    0  {{vdd}}
 vpch   pch    0  pwl(0 0 {pch_on}n 0 {pch_on + 0.08}n {{vdd}} {pch_off}n {{vdd}} {pch_off + 0.08}n 0)
 vpchb  pchb   0  pwl(0 {{vdd}} {pch_on}n {{vdd}} {pch_on + 0.08}n 0 {pch_off}n 0 {pch_off + 0.08}n {{vdd}})
-vclk   clk    0  pwl(0 0 0.9n 0 0.98n {{vdd}} 1.1n {{vdd}} 1.18n 0 {clock}n 0 {clock + 0.08}n {{vdd}})
+vclk   clk    0  pwl(0 0 0.7n 0 0.78n {{vdd}} 1.5n {{vdd}} 1.58n 0 {clock}n 0 {clock + 0.08}n {{vdd}})
 xgd    clk_dout clk vdd vdd 0  sg13g2_lgcp_1
 xl_cd  clk_dout 0 cparasitic c=40f
 vfall  fall   0  pwl(0 {{vdd}} {fall} {stop + 0.1}n 0)
@@ -326,7 +326,7 @@ xn_c   next_c dout_c vdd 0 sg13g2_inv_1
 .control
 set wr_vecnames
 set wr_singlescale
-tran 5p {clock + 1.5}n
+tran 20p {clock + 1.5}n
 wrdata sense.dat v(fall) v(xa.q) v(xb.q) v(xc.q) v(clk) v(dout_a) v(dout_b) v(dout_c)
 .endc
 """
@@ -362,12 +362,41 @@ xmon   arm clear trip vdd vwwl 0  tg_monitor
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10p 70n
+tran 100p 70n
 wrdata write.dat v(xcell.sn) v(trip) v(xmon.rep)
 .endc
 """
     run_spice(folder, "blocks_write", body)
     return read_table(folder / "write.dat")
+
+
+def wordline(folder, vdd):
+    """RWL from 50% to 90% of VDD through the row decoder and driver, with the
+    wordline loads of the access deck. The cell current of the model is taken
+    at full RWL, so this time adds to the line's fall."""
+    rows = " ".join(f"rwl{row}" for row in range(16))
+    writes = " ".join(f"wwl{row}" for row in range(16))
+    loads = "\n".join([f"xl_r{row} rwl{row} 0 cparasitic c=42f" for row in range(16)]
+                      + [f"xl_w{row} wwl{row} 0 cparasitic c=37f" for row in range(16)])
+    body = f""".include {ROOT / "cells/tg_rowdec.sp"}
+vdd    vdd    0  {{vdd}}
+vwwl   vwwl   0  {{vwwl}}
+ven    rwl_en 0  pwl(0 0 0.5n 0 0.58n {{vdd}})
+xdec   0 0 0 0 rwl_en 0 0 0 0 0 {rows} {writes} vdd vwwl 0  tg_rowdec
+{loads}
+
+.option method=gear reltol=1e-4
+.control
+set wr_vecnames
+set wr_singlescale
+tran 20p 2.5n
+wrdata wordline.dat v(rwl0) v(rwl_en)
+.endc
+"""
+    run_spice(folder, "blocks_wordline", body)
+    waves = read_table(folder / "wordline.dat")
+    half = crossing(waves["time"], waves["rwl0"], 0.5 * vdd, falling=False)
+    return crossing(waves["time"], waves["rwl0"], 0.9 * vdd, falling=False) - half
 
 
 def kit_subcircuits(netlist_text):
@@ -438,6 +467,11 @@ def parse_figures(text):
             yield match[1], float(match[2])
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def write_parameters(path, parameters):
     lines = [f"# model parameters at {os.environ.get('SIGNOFF_CORNER', 'a corner')}"]
     lines += [f"{name} = {value:.6g}" for name, value in parameters.items()]
@@ -471,6 +505,7 @@ def block_parameters(folder, vdd):
     caps = ac_blocks(folder, vdd, line_wire, (v_write + vret) / 2, (rep_start + trip_level) / 2)
 
     t_fall_ns = caps["c_bl"] * (vdd - v_trip) / i_read * 1e9
+    t_wordline = wordline(folder, vdd)
     fall_times, fall_levels = discharge(read["scale"], -read["i(vbl)"], caps["c_bl"], vdd, 0.1 * vdd)
     waves, start, clock = sense_latch(folder, vdd, fall_times, fall_levels)
     time = waves["time"]
@@ -479,8 +514,15 @@ def block_parameters(folder, vdd):
                   crossing(time, waves["xb.q"], vdd / 2, True, after=start),
                   crossing(time, waves["xc.q"], vdd / 2, False, after=start)) - at_trip
     clock_edge = crossing(time, waves["clk"], vdd / 2, False, after=clock - 0.01e-9)
-    t_cq = max(crossing(time, waves["dout_a"], vdd / 2, False, after=clock),
-               crossing(time, waves["dout_c"], vdd / 2, False, after=clock)) - clock_edge
+    changes = []
+    for name, falling in (("dout_a", False), ("dout_b", True), ("dout_c", False)):
+        try:
+            changes.append(crossing(time, waves[name], vdd / 2, falling, after=clock))
+        except ModelError:
+            pass
+    if not changes:
+        raise ModelError("DOUT changed at no capture of the sense run")
+    t_cq = max(changes) - clock_edge
 
     t_ret_nominal = decay_time(hold["scale"], -hold["i(vsn_h)"], caps["c_sn"], v_write, vret)
     t_trip = decay_time(monitor["scale"], -monitor["i(vrep)"], caps["c_rep"], rep_start, trip_level)
@@ -491,6 +533,7 @@ def block_parameters(folder, vdd):
         "c_bl_ff": caps["c_bl"] * 1e15,
         "i_read_ua": i_read * 1e6,
         "t_fall_ns": t_fall_ns,
+        "t_wordline_ns": t_wordline * 1e9,
         "t_sense_latch_ns": latched * 1e9,
         "t_cq_block_ns": t_cq * 1e9,
         "v_write": v_write,
@@ -511,6 +554,7 @@ def model_parameters(blocks, vdd, transistor, energies):
         "v_trip": blocks["v_trip"],
         "c_bl": blocks["c_bl_ff"],
         "i_read": blocks["i_read_ua"],
+        "t_wordline": blocks["t_wordline_ns"],
         "t_sense_latch": blocks["t_sense_latch_ns"],
         "t_rwl": transistor["rwl_rise_ns"],
         "t_cq": blocks["t_cq_block_ns"],
@@ -523,7 +567,25 @@ def model_parameters(blocks, vdd, transistor, energies):
     return parameters
 
 
-def energy_saving(folder, parameters, trace_path, modes_path):
+def choose_modes(folder, trace_path, energies, modes_path, tree):
+    """Modes file of the decision tree on the trace and the energies, or the
+    file given."""
+    if modes_path:
+        return Path(modes_path)
+    if not Path(tree).exists():
+        raise ModelError(f"{tree} is missing, and no modes file is given")
+    energy_file = folder / "energy.json"
+    energy_file.write_text(json.dumps(energies, indent=2) + "\n")
+    modes = folder / "modes.txt"
+    done = subprocess.run([sys.executable, str(tree), str(trace_path), str(energy_file), "--modes", str(modes)],
+                          capture_output=True, text=True)
+    (folder / "tree.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"{tree} failed, see tree.log")
+    return modes
+
+
+def energy_saving(folder, trace_path, modes_path):
     reads = read_trace(trace_path)
     mode, pconst = read_modes(modes_path)
     replay = folder / "trace_replay.txt"
@@ -544,7 +606,9 @@ def main(argv):
     parser.add_argument("--energy", default=os.environ.get("MODEL_ENERGY", ""),
                         help="energy lines of energy.py, or their JSON (default $MODEL_ENERGY)")
     parser.add_argument("--trace", default=os.environ.get("MODEL_TRACE", str(ROOT / "tests/cases/spec_trace.txt")))
-    parser.add_argument("--modes", default=os.environ.get("MODEL_MODES", str(ROOT / "build/tree/modes.txt")))
+    parser.add_argument("--modes", default=os.environ.get("MODEL_MODES", ""),
+                        help="modes file (default: written by --tree on the trace)")
+    parser.add_argument("--tree", default=os.environ.get("MODEL_TREE", str(ROOT / "scripts/tree.py")))
     options = parser.parse_args(argv[1:])
 
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -553,8 +617,11 @@ def main(argv):
 
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     (folder / "kit_cells.spice").write_text(kit_subcircuits(netlist) + "\n")
+    cpu = {"start": child_cpu_seconds()}
     blocks = block_parameters(folder, vdd)
+    cpu["blocks"] = child_cpu_seconds()
     transistor = transistor_access(folder, (ROOT / "benches/access.sp").read_text())
+    cpu["access"] = child_cpu_seconds()
 
     energies = energy_json.load(options.energy) if options.energy else None
     parameters = model_parameters(blocks, vdd, transistor, energies)
@@ -563,6 +630,7 @@ def main(argv):
 
     image = build_vvp(folder, "tg_model_cal_tb", "tb/tg_model_cal_tb.sv")
     calibration = run_vvp(image, [f"+model_params={folder / 'model_params.txt'}"], folder / "calibration.log")
+    cpu["model"] = child_cpu_seconds()
 
     for name, value in blocks.items():
         print(f"{name} = {value:.4f}")
@@ -577,12 +645,16 @@ def main(argv):
     print(f"rwl_rise_ns = {transistor['rwl_rise_ns']:.4f}")
     print(f"dout_cq_transistor_ns = {transistor['dout_cq_ns']:.4f}")
     print(f"access_error_pct = {access_error_pct(calibration['access_ns'], transistor['t_acc_ns']):.2f}")
+    print(f"cpu_blocks_s = {cpu['blocks'] - cpu['start']:.1f}")
+    print(f"cpu_access_s = {cpu['access'] - cpu['blocks']:.1f}")
+    print(f"cpu_model_s = {cpu['model'] - cpu['access']:.1f}")
 
     if corner == "tt":
         if energies is None:
             print("model_bench.py: no energy lines given (--energy or $MODEL_ENERGY), so no saving_pct", file=sys.stderr)
             return
-        figures = energy_saving(folder, parameters, options.trace, options.modes)
+        modes = choose_modes(folder, options.trace, energies, options.modes, options.tree)
+        figures = energy_saving(folder, options.trace, modes)
         print(f"read_tree_pj = {figures['tree']:.4f}")
         print(f"read_every_pj = {figures['every']:.4f}")
         print(f"saving_pct = {saving_pct(figures['tree'], figures['every']):.2f}")

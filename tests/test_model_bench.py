@@ -162,3 +162,19 @@ def test_figures_of_a_run():
     text = "interval_cycles = 50000\nFAIL x\naccess_ns = 1.0460\nread_energy_pj = 1.5e+03\n"
     assert dict(model_bench.parse_figures(text)) == {"interval_cycles": 50000.0, "access_ns": 1.046,
                                                       "read_energy_pj": 1500.0}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    with pytest.raises(model_bench.ModelError):
+        model_bench.run_spice(tmp_path, "broken", "x1 a b no_such_cell\n.op\n")
+    output = model_bench.run_spice(tmp_path, "divider", "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n")
+    assert "5.000000e-01" in output

@@ -98,12 +98,12 @@ of that configuration.
 | monitor_trip | 0.4 to 0.8 at 85 C | 0.512 to 0.530 at ff, 0.508 to 0.519 at tt, 0.497 to 0.500 at ss, 0.539 to 0.541 at sf, 0.685 to 0.701 at fs (1.08 V) | schematic, `signoff sim ... retention --corner C --at temp=85 --samples 2` at each corner |
 | cap_below_retention (project row) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.710 at ff, 1.08 V | schematic, the retention runs above |
 | power | at most 1.0 mW, tt | 0.843 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run |
-| energy | saving at least 20% | not built; the energy run estimates 26.1% from the bitline swings alone | the model is not built; schematic, CI run |
+| energy | saving at least 20% | 20.16% with the CI run's per-mode energies given by hand; CI gives no figure until the energy lines reach the model bench | model on the specification's trace in the tree's modes, `signoff sim signoff/telltale.toml model --corner tt` with $MODEL_ENERGY |
 | energy_saving_estimate (project row) | at least 22% | 26.1% | schematic, CI run |
 | energy_overhead (project row) | at most 1.1 pJ | 2.52 pJ, missed | schematic, CI run |
-| model_access | at most 10% | not built | the model is not built |
+| model_access | at most 10% | 1.0% at tt, 0.95% at ss, 0.95% at ff, 0.71% at sf | model against the transistor access deck, `signoff sim signoff/telltale.toml model --corner C` |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus on the RTL and the synthesised netlist, `make logic` |
-| jitter_no_burst, start_writeback (project rows) | 0 | 0 failures | Icarus, `make logic` |
+| jitter_no_burst, start_writeback, mode_change (project rows) | 0 | 0 failures | Icarus, through the model, `make logic` |
 | flow rows | 0 violations, slack at least 0 | not run | the controller has not been through the OpenROAD flow |
 
 The retention level V_ret is 0.70 V. At that level every read of the access
@@ -146,5 +146,6 @@ signoff/pending.
 | doc/design_review.rst | review table of the architecture |
 | doc/design_failures.rst | design failures met and their fixes |
 | doc/energy.rst | read energy by block and column mode, saving estimate |
+| doc/model.rst | real-number model, its block runs and its figures |
 | doc/crossings.rst | benches at the crossings of the operating ranges |
 | doc/layout.rst | drawn column, its checks and extracted loads |
