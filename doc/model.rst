@@ -92,8 +92,8 @@ once.
      - transient of tg_rowdec with the wordline loads of the access deck
    * - t_cq
      - ns
-     - same transient as t_sense_latch, CLK through sg13g2_lgcp_1 to DOUT
-       rising
+     - same transient as t_sense_latch, CLK through sg13g2_lgcp_1 to DOUT,
+       the slowest DOUT change
    * - t_rwl
      - ns
      - edge to RWL at 50%, from the transistor access run of the same corner
@@ -190,9 +190,9 @@ Icarus.
      - 0.44
      - 0.81
      - schematic
-   * - t_cq, CLK to DOUT rising (ns)
-     - 0.51
-     - 0.88
+   * - t_cq, CLK to DOUT (ns)
+     - 0.55
+     - 0.92
      - schematic
    * - access, model (ns)
      - 1.151
@@ -239,8 +239,8 @@ Icarus.
      - 250.0
      - model
    * - CPU time, blocks / access deck / model (s)
-     - 28 / 184 / 2
-     - 40 / 200 / 3
+     - 33 / 185 / 3
+     - 42 / 218 / 3
      - measured on a loaded machine
 
 At tt and ss the monitor trips far beyond the cap of 50,000 cycles, so the
@@ -248,6 +248,30 @@ interval is the cap and CAL_DONE rises when the first measurement reaches
 it. At ff, 1.32 V, 85 C the block runs give t_trip = 209 us and t_ret =
 402 us, and the model calibrates to 41,751 cycles (209 us), a trip ratio of
 0.52 against 0.51 on the retention bench.
+
+The access error at the other corners, from the same command with
+``--corner ff``, ``sf`` and ``fs``, is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - model (ns)
+     - transistor deck (ns)
+     - error (%)
+   * - ff
+     - 0.656
+     - 0.662
+     - 0.95
+   * - sf
+     - 1.507
+     - 1.518
+     - 0.71
+   * - fs
+     - 1.056
+     - 1.025
+     - 2.98
 
 5 Read energy
 -------------
@@ -299,7 +323,7 @@ changed), 0.0278 and 0.1279 pJ (predict-constant, PCONST 0, hit and miss),
 --------
 
 The worst-cell factor is fixed from one corner, so t_ret at other corners
-assumes the same spread. DOUT's clock-to-output is taken where DOUT rises,
-because the block run does not set the flip-flop's first state. The edge to
-RWL time (t_rwl) comes from the transistor access run and is used only for
-the window check, not for access_error_pct.
+assumes the same spread. The edge to RWL time (t_rwl) comes from the
+transistor access run and is used only for the window check, not for
+access_error_pct. The model's parameters other than the monitor's trip time
+are read once at time 0.

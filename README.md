@@ -101,7 +101,7 @@ of that configuration.
 | energy | saving at least 20% | 20.16% with the CI run's per-mode energies given by hand; CI gives no figure until the energy lines reach the model bench | model on the specification's trace in the tree's modes, `signoff sim signoff/telltale.toml model --corner tt` with $MODEL_ENERGY |
 | energy_saving_estimate (project row) | at least 22% | 26.1% | schematic, CI run |
 | energy_overhead (project row) | at most 1.1 pJ | 2.52 pJ, missed | schematic, CI run |
-| model_access | at most 10% | 1.0% at tt, 0.95% at ss, 0.95% at ff, 0.71% at sf | model against the transistor access deck, `signoff sim signoff/telltale.toml model --corner C` |
+| model_access | at most 10% | 1.0% at tt, 0.95% at ss, 0.95% at ff, 0.71% at sf, 2.98% at fs | model against the transistor access deck, `signoff sim signoff/telltale.toml model --corner C` |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus on the RTL and the synthesised netlist, `make logic` |
 | jitter_no_burst, start_writeback, mode_change (project rows) | 0 | 0 failures | Icarus, through the model, `make logic` |
 | flow rows | 0 violations, slack at least 0 | not run | the controller has not been through the OpenROAD flow |
