@@ -123,8 +123,14 @@ xqe1p qbp2      pch       qbp1 vdd  sg13_lv_pmos w=1.00u l=0.13u  $ three in ser
 xqe2p qbp2      en_rbl_b  qbp1 vdd  sg13_lv_pmos w=1.00u l=0.13u  $ three in series, ~0.25 ns from q to qb at ss
 xqfp  qb        q         qbp2 vdd  sg13_lv_pmos w=1.20u l=0.13u  $ last in the stack, next to qb
 
+* The flip-flop inputs lie across the periphery, and their wire held q back
+* by 1 ns on the drawn column, so they take qbuf, an inverter of qb, and q
+* drives only the latch.
+xqbp  qbuf      qb        vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ drives the wire to both flip-flop inputs
+xqbn  qbuf      qb        vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ half the pmos
+
 * ----------------------------------------------------------------------------
-* DOUT flip-flop, captures q at the rising edge of clk_dout
+* DOUT flip-flop, captures qbuf at the rising edge of clk_dout
 * ----------------------------------------------------------------------------
 * The slave holds both rails, so Q and !Q reach the line enables one pass
 * gate after the clock. The timing block holds a copy of this flip-flop as the
@@ -136,8 +142,8 @@ xdc2p dck       dckb      vdd  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ drives four 
 xdc2n dck       dckb      vss  vss  sg13_lv_nmos w=0.40u l=0.13u  $ drives four gates
 
 * master, open while clk_dout is low
-xdm1n q         dckb      dm1  vss  sg13_lv_nmos w=0.30u l=0.13u  $ input gate, light load on q
-xdm1p q         dck       dm1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ input gate, light load on q
+xdm1n qbuf      dckb      dm1  vss  sg13_lv_nmos w=0.30u l=0.13u  $ input gate
+xdm1p qbuf      dck       dm1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ input gate
 xdm2p dm2       dm1       vdd  vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the slave through its pass gate
 xdm2n dm2       dm1       vss  vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the slave through its pass gate
 xdm3p dm3       dm2       vdd  vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the other slave rail
@@ -162,14 +168,14 @@ xdop  dout      dqb       vdd  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ drives the D
 xdon  dout      dqb       vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ half the pmos
 
 * ----------------------------------------------------------------------------
-* Write-back flip-flop, captures wb_sel ? wdata : q at the rising edge of clk_wb
+* Write-back flip-flop, captures wb_sel ? wdata : qbuf at the rising edge of clk_wb
 * ----------------------------------------------------------------------------
 
 * data select
 xwsp  wselb     wb_sel    vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static within a cycle, minimum
 xwsn  wselb     wb_sel    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static within a cycle, minimum
-xwqn  q         wselb     wd   vss  sg13_lv_nmos w=0.30u l=0.13u  $ pass gate, light load on q
-xwqp  q         wb_sel    wd   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ pass gate, light load on q
+xwqn  qbuf      wselb     wd   vss  sg13_lv_nmos w=0.30u l=0.13u  $ pass gate
+xwqp  qbuf      wb_sel    wd   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ pass gate
 xwdn  wdata     wb_sel    wd   vss  sg13_lv_nmos w=0.30u l=0.13u  $ pass gate
 xwdp  wdata     wselb     wd   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ pass gate
 

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Replica storage node
 * ----------------------------------------------------------------------------
-* The node rep carries the hold leakage of 22 storage nodes on the capacitance
+* The node rep carries the hold leakage of 25 storage nodes on the capacitance
 * of about seven, so it reaches the trip level ahead of the worst cell.
 
 * arm and clear wordlines
@@ -15,7 +15,7 @@ xlsa  arm      wwl_arm  vdd      vwwl vss tg_lvlshift
 xlsc  clear    wwl_clr  vdd      vwwl vss tg_lvlshift
 
 * write and clear devices
-xmwa  rep      wwl_arm  wbl_rep  vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size, one of the 22 write devices
+xmwa  rep      wwl_arm  wbl_rep  vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size, one of the 25 write devices
 xmwc  rep      wwl_clr  vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size; an lv nmos would leak 700x more at ff, 85 C
 
 * replica WBL
@@ -56,30 +56,36 @@ xmw16 rep      vss      vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size
 xmw17 rep      vss      vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size
 xmw18 rep      vss      vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size
 xmw19 rep      vss      vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size
+xmw20 rep      vss      vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size
+xmw21 rep      vss      vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size
+xmw22 rep      vss      vss      vss  sg13_hv_nmos w=0.30u l=0.70u   $ cell size
 
 * storage devices
-xms0  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms1  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms2  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms3  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms4  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms5  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms6  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms7  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms8  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms9  vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms10 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms11 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms12 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms13 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms14 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms15 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms16 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms17 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms18 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms19 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms20 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
-xms21 vss      rep      vss      vss  sg13_lv_nmos w=0.50u l=0.13u   $ cell size
+xms0  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms1  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms2  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms3  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms4  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms5  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms6  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms7  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms8  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms9  vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms10 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms11 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms12 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms13 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms14 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms15 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms16 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms17 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms18 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms19 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms20 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms21 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms22 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms23 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
+xms24 vss      rep      vss      vss  sg13_lv_nmos w=1.00u l=0.13u   $ cell size
 
 * storage capacitors
 xcr0  rep      vss      cap_cmim w=2.6u l=2.6u                       $ cell size

@@ -149,3 +149,21 @@ monitor_trip went from pass to fail. The fault now gives the replica ten
 capacitors, a count a designer could take from the other nodes of the block,
 and moves the ratio to 0.96 to 0.98 against 0.51 to 0.52 on the design
 (schematic, the fault's own retention runs at tt, 85 C).
+
+12 Extracted column too slow to read
+------------------------------------
+
+The first drawn column missed the capturing edge at ss: q of a
+precharge-every-read read of a 1 reached 50% 4.29 ns after RWL at 0 C against
+an evaluation window of 3.0 ns. Each read line carried about 38 fF (24.5 fF
+of extracted wire and 13.4 fF of devices) against 23.4 fF on the schematic,
+and the periphery's internal nets carried 15 to 80 fF of wire, because the
+periphery is drawn as long single-row strips with a routing channel.
+The storage and read devices of the cell are now 1.0 um wide, which halves
+the line's fall to the sense trip point (1.01 ns after RWL on the extracted
+column at ss, 0 C). That left 1.9 ns from the trip point to q, of which the
+three-high pull-up stack of the latch took 1.0 ns into the 25 fF of wire on q
+that leads to both flip-flop inputs. q now drives only the latch and a
+buffer, and the buffer drives the flip-flop inputs. The monitor's replica
+storage devices follow the cell's width, so the trip ratio still tracks the
+cell's gate leakage.

@@ -114,17 +114,21 @@ def gate_centre(shape, origin, flipped):
 # (TopMetal1) are the storage nodes, the Metal5 bottom plates are vss, and
 # each top plate reaches its node through a tab and a via stack at the edge.
 
+# The read stack is READ_WIDTH wide, and everything above it moves up with it.
+READ_WIDTH = 1.0
+RISE = READ_WIDTH - 0.5
+
 CELL_WIDTH = 12.0
-CELL_HEIGHT = 4.16
+CELL_HEIGHT = 4.16 + RISE
 
 X_WBL = 4.60
 X_RBL = 2.215
 X_VSS = 6.00
 X_SN = 1.45
-Y_SN = 2.10
+Y_SN = 2.10 + RISE
 RAIL = (0.0, 0.24)
 Y_RWL = (0.45, 0.69)
-Y_WWL = (2.90, 3.14)
+Y_WWL = (2.90 + RISE, 3.14 + RISE)
 LINE = 0.24
 READ_LINE = 0.20
 
@@ -134,19 +138,20 @@ def draw_half(half):
 
     # read stack xms (vss, sn) and xmr (rwl, rbl) share the xr diffusion
     x0, y0 = 1.045, 0.90
-    read = pcell("nmos", w="0.5u", l="0.13u")
+    read = pcell("nmos", w="%gu" % READ_WIDTH, l="0.13u")
     place(half, read, x0, y0)
     place(half, read, x0 + 0.51, y0)
-    box(half, "m1", x0 + 0.045, RAIL[0], x0 + 0.255, y0 + 0.5)            # vss
-    box(half, "m1", x0 + 0.555, y0, x0 + 0.765, y0 + 0.5)                 # xr
-    box(half, "m1", x0 + 1.065, y0, x0 + 1.275, y0 + 0.5)                 # rbl
+    box(half, "m1", x0 + 0.045, RAIL[0], x0 + 0.255, y0 + READ_WIDTH)     # vss
+    box(half, "m1", x0 + 0.555, y0, x0 + 0.765, y0 + READ_WIDTH)          # xr
+    box(half, "m1", x0 + 1.065, y0, x0 + 1.275, y0 + READ_WIDTH)          # rbl
     stack(half, X_RBL, 1.15, 1, 2)
 
     # xms gate contact above the stack, tied to sn
     gate = x0 + 0.405
-    box(half, "poly", gate - 0.15, 1.55, gate + 0.15, 1.88)
-    square(half, "cont", gate, 1.73, 0.16)
-    box(half, "m1", gate - 0.16, 1.60, gate + 0.16, 1.86)
+    top = y0 + READ_WIDTH
+    box(half, "poly", gate - 0.15, top + 0.15, gate + 0.15, top + 0.48)
+    square(half, "cont", gate, top + 0.33, 0.16)
+    box(half, "m1", gate - 0.16, top + 0.20, gate + 0.16, top + 0.46)
 
     # xmr gate contact below the stack, up to rwl on Metal3
     gate = x0 + 0.915
@@ -158,12 +163,12 @@ def draw_half(half):
     square(half, "v2", x0 + 0.66, 0.57, VIA)
 
     # write device xmw (sn, wwl, wbl), thick oxide
-    hx, hy = X_SN - 0.15, 2.32
+    hx, hy = X_SN - 0.15, 2.32 + RISE
     write = pcell("nmosHV", w="0.3u", l="0.7u")
     place(half, write, hx, hy)
     box(half, "tgo", hx - 0.27, hy - 0.52, hx + 1.65, hy + 1.23)
-    box(half, "m1", X_SN - 0.16, 1.60, X_SN + 0.16, Y_SN + 0.17)          # sn
-    box(half, "m1", X_SN - 0.105, 1.60, X_SN + 0.105, hy + 0.43)
+    box(half, "m1", X_SN - 0.16, 1.60 + RISE, X_SN + 0.16, Y_SN + 0.17)   # sn
+    box(half, "m1", X_SN - 0.105, 1.60 + RISE, X_SN + 0.105, hy + 0.43)
     stack(half, X_SN, Y_SN, 1, 5)
     box(half, "m1", hx + 1.125, hy, X_WBL + 0.145, hy + 0.30)             # wbl
     stack(half, X_WBL, hy + 0.15, 1, 2)

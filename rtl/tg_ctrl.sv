@@ -27,7 +27,7 @@ module tg_ctrl (
     // The cap is read from this line by a post script, so it stays one
     // integer literal in cycles. The trip counter counts single cycles, so
     // the cap, the floor and the step need no rounding to its units.
-    localparam int unsigned CAP_CYCLES = 50000;
+    localparam int unsigned CAP_CYCLES = 24000;
 
     localparam int unsigned PRESET_CYCLES = 200;
     localparam int unsigned FLOOR_CYCLES  = 64;

@@ -7,7 +7,7 @@ module tg_ctrl_tb;
 
     localparam real PERIOD   = 5.0;
     localparam int  PRESET   = 200;
-    localparam int  CAP      = 50000;
+    localparam int  CAP      = 24000;
     localparam int  FLOOR    = 64;
     localparam int  MARGIN   = 8;
 

@@ -6,7 +6,7 @@
 module tg_model_cal_tb;
 
     localparam real PERIOD = 5.0;
-    localparam int  CAP    = 50000;
+    localparam int  CAP    = 24000;
 
     logic        clk    = 1'b0;
     logic        start  = 1'b0;
