@@ -66,11 +66,11 @@ xebn  en_rblb   en_rblb_b vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ latch gating
 * pull-down foot is shared because both enables are never high together, and
 * in precharge-every-read, where both are low, it connects neither line.
 
-xra1p ra1       en_rbl_b  vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ two in series, a line at 0 back to VDD within pch at ss
-xra2p rbl       pchb      ra1  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ pch device next to the line, isolates it in evaluation
+xra1p ra1       en_rbl_b  vdd  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, a line at 0 back to VDD within the short pch at ff
+xra2p rbl       pchb      ra1  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ pch device next to the line, isolates it in evaluation
 xra1n rbl       en_rbl_b  foot vss  sg13_lv_nmos w=0.60u l=0.13u  $ beats a keeper left on by the last read
-xrb1p rb1       en_rblb_b vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ mirror of xra1p
-xrb2p rblb      pchb      rb1  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ mirror of xra2p
+xrb1p rb1       en_rblb_b vdd  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ mirror of xra1p
+xrb2p rblb      pchb      rb1  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ mirror of xra2p
 xrb1n rblb      en_rblb_b foot vss  sg13_lv_nmos w=0.60u l=0.13u  $ mirror of xra1n
 xfoot foot      pch       vss  vss  sg13_lv_nmos w=0.80u l=0.13u  $ shared pull-down foot, at most one line is pulled down
 

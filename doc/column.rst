@@ -34,10 +34,12 @@ of its line. pch presets the latch to the prediction and clears the inverter
 output of each precharged line. The weak inverter NMOS alone would clear it too
 slowly for the next read.
 
-The DOUT flip-flop captures the latch output q at the rising edge of clk_dout.
-Its slave holds both rails, so the line enables follow the new prediction one
-pass gate and one gate after the clock. The write-back flip-flop captures
-q, or wdata when wb_sel is high, at the rising edge of clk_wb.
+The DOUT flip-flop captures the latch's value at the rising edge of
+clk_dout. It takes qbuf, an inverter of qb, so that q drives only the latch
+and the flip-flop inputs' wire delays neither latch node. Its slave holds both
+rails, so the line enables follow the new prediction one pass gate and one
+gate after the clock. The write-back flip-flop captures qbuf, or wdata when
+wb_sel is high, at the rising edge of clk_wb.
 
 The timing block derives pch from a replica of the DOUT path. The replica is
 an ungated sg13g2_lgcp_1 loaded like clk_dout, followed by a toggling copy of

@@ -195,7 +195,7 @@ writes nothing, so no stale WB word reaches the array after a second START.
 
 After START falls the monitor is cleared, checked, armed, checked and released,
 and the controller counts cycles until the synchronized trip rises or the
-count reaches the cap C of 50,000 cycles (250 us at 200 MHz). The sequence
+count reaches the cap C of 24,000 cycles (120 us at 200 MHz). The sequence
 repeats for as long as the macro runs, as the following table shows.
 
 .. list-table::
@@ -273,18 +273,19 @@ testbench with V_ret at 0.70 V, run by ``signoff sim`` at 85 C, two fixed-seed m
      - worst_us at 1.08 V
      - worst_us at 1.32 V
    * - ff
-     - 352.2 to 360.8
-     - 402.3 to 417.1
+     - 167.0 to 170.1
+     - 188.8 to 192.1
    * - fs
-     - 796.7 to 813.3
-     - 889.1 to 917.4
+     - 380.6 to 387.8
+     - 422.4 to 429.9
 
-The lowest is 352.2 us, so C may be at most 281.7 us (56,350 cycles). C is set
-to 250 us (50,000 cycles), 0.71 of that retention. At ff, 1.32 V, 85 C the
-monitor trips after 213 us and at ff, 1.08 V after 262 us, so it ends the
-measurement inside C at the fast corners and C ends it at tt, ss and sf. The
-row cap_below_retention of the project's configuration recomputes the ratio
-from the same runs in every CI run.
+The lowest is 167.0 us, so C may be at most 133.6 us (26,718 cycles). C is set
+to 120 us (24,000 cycles), 0.72 of that retention. The monitor ends the
+measurement inside C at ff, 1.32 V, where it trips after about 100 us, and C
+ends it at the other corners. The rows cap_below_retention,
+cap_below_retention_ff_low and cap_below_retention_fs_high of the project's
+configuration recompute the ratio at the four points in every CI run, the
+first from the runs of monitor_trip.
 C is set by the localparam CAP_CYCLES of the RTL, an integer in cycles on
 one line, and the end-of-count match is derived from it.
 

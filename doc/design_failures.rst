@@ -167,3 +167,17 @@ that leads to both flip-flop inputs. q now drives only the latch and a
 buffer, and the buffer drives the flip-flop inputs. The monitor's replica
 storage devices follow the cell's width, so the trip ratio still tracks the
 cell's gate leakage.
+
+13 Monitor trip ratio at its limit after the cell was widened
+-------------------------------------------------------------
+
+With the storage devices at 1.0 um the worst cell at ff, 1.32 V, 85 C held
+for 189 us instead of 402 us, and the replica of 22 nodes tripped at 0.788 to
+0.797 of the worst cell at fs, 1.08 V, 85 C against the 0.8 limit (0.825 at
+ff, 1.08 V). The replica sums the leakage of cell-sized write and storage
+devices, so its ratio to the cell moved with the larger gate leakage. The
+replica now carries 25 nodes, which gives 0.658 to 0.736 at fs and 0.457 to
+0.508 at ss, the two ends of the range (schematic, ``signoff sim
+signoff/telltale.toml retention --corner C --at temp=85 --samples 2``). The
+cap C moved from 50,000 to 24,000 cycles, 0.72 of the 167 us worst cell at
+ff, 1.08 V.

@@ -29,9 +29,10 @@ power-up calibration at every corner.
 A read accepted at edge k is resolved at the falling edge of cycle k. Its
 access time is
 
-    t_acc = t_wl + C_BL (VDD - V_trip) / I_read + t_sl
+    t_acc = t_wl / 2 + C_BL (VDD - V_trip) / I_read + t_sl
 
-where t_wl is the rise of RWL from 50% to 90% of VDD, C_BL is the read line
+where t_wl is the rise of RWL from 50% to 90% of VDD, of which half counts
+because the cell conducts while RWL is still rising, C_BL is the read line
 with its wire, V_trip is the trip point of the skewed sense inverter, I_read
 is the cell current at V_ret averaged over the swing from VDD to V_trip
 (the swing divided by the integral of dV / I), and t_sl is the delay from the

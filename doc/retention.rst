@@ -37,11 +37,11 @@ The cell contains the devices below.
      - write devices, gate on WWL at VWWL
    * - MS, MSB
      - sg13_lv_nmos
-     - 0.50 / 0.13
+     - 1.0 / 0.13
      - storage devices, gate on sn and snb
    * - MR, MRB
      - sg13_lv_nmos
-     - 0.50 / 0.13
+     - 1.0 / 0.13
      - read devices, gate on RWL
    * - CS, CSB
      - cap_cmim
@@ -55,7 +55,10 @@ The table below gives the storage-node capacitance and the leakage into the
 stored-high node for nominal devices at 85 C. The capacitance comes from an
 AC analysis of the node at 1.25 V and the currents from operating points of
 the separate devices, all on the schematic. Junction leakage of the write
-device is below 6 fA at every corner and is left out.
+device is below 6 fA at every corner and is left out. The table was taken
+with the earlier 0.5 um storage devices. The present 1.0 um devices carry
+twice the gate current, and the worst cell at ff, 1.32 V, 85 C holds for 189
+us instead of 402 us (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +115,11 @@ ff, and at 1.053 V of 1.08 V at ss, 85 C.
 3 Retention monitor
 -------------------
 
-The monitor holds a replica node, rep, that carries the hold leakage of 22
-stored-high nodes on about seven times C_SN (75 fF, measured at ff, 85 C).
-Its devices are the cell's own: 22 write devices with gate and far side at
-ground and 22 storage devices with drain and source at ground, on three cell
-capacitors. Two of the write devices also set rep. One connects rep to a
+The monitor holds a replica node, rep, that carries the hold leakage of 25
+stored-high nodes on about seven times C_SN (75 fF, measured at ff, 85 C with
+the earlier 0.5 um storage devices). Its devices are the cell's own: 25 write
+devices with gate and far side at ground and 25 storage devices with drain
+and source at ground, on three cell capacitors. Two of the write devices also set rep. One connects rep to a
 replica WBL for arm, and the other connects it to ground for clear, and both
 gates are driven to VWWL by a tg_lvlshift. A thin-oxide clear device would
 leak about 700 times as much as a write device at ff, 85 C. The replica WBL

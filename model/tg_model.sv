@@ -122,11 +122,12 @@ module tg_model (
     // Read access
     // ------------------------------------------------------------------------
 
-    // RWL reaches full swing, the line falls from VDD to the inverter's trip
-    // point at the cell's current at V_ret, then the inverter and the latch
-    // flip.
+    // RWL rises, the line falls from VDD to the inverter's trip point at the
+    // cell's current at V_ret, then the inverter and the latch flip. The cell
+    // conducts while RWL is still rising, so half of the rise from 50% to 90%
+    // counts, as for a linear ramp.
     function automatic real access_ns();
-        return t_wordline + c_bl * (vdd - v_trip) / i_read + t_sense_latch;
+        return 0.5 * t_wordline + c_bl * (vdd - v_trip) / i_read + t_sense_latch;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -234,7 +235,7 @@ module tg_model (
                 read_word = prediction;
                 retention_failures++;
             end
-            if (t_rwl + t_wordline + c_bl * (vdd - v_trip) / i_read + t_sense_latch > period) begin
+            if (t_rwl + access_ns() > period) begin
                 access_failures++;
                 read_word = 16'hxxxx;
             end

@@ -20,6 +20,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import access        # noqa: E402
+import energy        # noqa: E402
 import energy_json   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +36,7 @@ WORST_CELL_FACTOR = 1.41
 KIT_CELLS = ["sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_lgcp_1"]
 KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 PARENT_CELLS = ["cells/tg_rowdec.sp", "cells/tg_column.sp"]
+CONTROLLER_NETLIST = "build/ctrl/tg_ctrl.sp"
 
 RTL = ["model/tg_model.sv", "tb/tg_ifreg_model.sv", "rtl/tg_ctrl.sv"]
 STDCELL_SIM = "build/ctrl/logic/sg13g2_stdcell_sim.v"
@@ -434,6 +436,32 @@ def transistor_access(folder, deck_text):
     return {name: float(value) for name, value in (line.split(" = ") for line in report)}
 
 
+def energy_run(folder, deck_text):
+    """The whole-macro energy deck at this corner, and energy.py's lines on
+    its waveforms. The deck's own copies of the listed cells are dropped, and
+    the parents, the controller's netlist and the kit's standard cells are
+    included whole."""
+    energy_folder = folder / "energy"
+    energy_folder.mkdir(exist_ok=True)
+    body = [f".include {ROOT / path}" for path in PARENT_CELLS + [CONTROLLER_NETLIST]]
+    body.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'), KIT_NETLIST)}")
+    for line in deck_text.splitlines()[1:]:
+        if re.match(r"(?i)^\.include\s+\.\./(cells|build)/", line) or re.match(r"(?i)^\.end\s*$", line):
+            continue
+        body.append(line.replace("$ROOT", str(ROOT)))
+    run_spice(energy_folder, "energy", "\n".join(body))
+    try:
+        waves = energy.read_waveforms(energy_folder / "energy.dat")
+        edges, checked = energy.read_cycles(energy_folder / "energy_cycles.txt")
+        modes = energy.read_modes(energy_folder / "energy_modes.txt")
+        count, blocks, cases = energy.measure(waves, edges, checked, modes)
+        lines = energy.report(count, blocks, cases, energy.estimate(blocks, cases))
+    except energy.EnergyError as error:
+        raise ModelError(f"energy run: {error}") from None
+    (folder / "energy_lines.txt").write_text("\n".join(lines) + "\n")
+    return lines
+
+
 # ----------------------------------------------------------------------------
 # Icarus runs
 # ----------------------------------------------------------------------------
@@ -623,7 +651,17 @@ def main(argv):
     transistor = transistor_access(folder, (ROOT / "benches/access.sp").read_text())
     cpu["access"] = child_cpu_seconds()
 
-    energies = energy_json.load(options.energy) if options.energy else None
+    # The read energies are judged at tt only, where the whole-macro energy
+    # deck runs here, so that the model takes them from the same corner.
+    energy_lines = []
+    if options.energy:
+        energies = energy_json.load(options.energy)
+    elif corner == "tt":
+        energy_lines = energy_run(folder, (ROOT / "benches/energy.sp").read_text())
+        energies = energy_json.load(folder / "energy_lines.txt")
+    else:
+        energies = None
+    cpu["energy"] = child_cpu_seconds()
     parameters = model_parameters(blocks, vdd, transistor, energies)
     write_parameters(folder / "model_params.txt", parameters)
     (folder / f"model_params_{corner}.txt").write_text((folder / "model_params.txt").read_text())
@@ -647,12 +685,14 @@ def main(argv):
     print(f"access_error_pct = {access_error_pct(calibration['access_ns'], transistor['t_acc_ns']):.2f}")
     print(f"cpu_blocks_s = {cpu['blocks'] - cpu['start']:.1f}")
     print(f"cpu_access_s = {cpu['access'] - cpu['blocks']:.1f}")
-    print(f"cpu_model_s = {cpu['model'] - cpu['access']:.1f}")
+    print(f"cpu_energy_s = {cpu['energy'] - cpu['access']:.1f}")
+    print(f"cpu_model_s = {cpu['model'] - cpu['energy']:.1f}")
+    for line in energy_lines:
+        print(f"energy_{line}")
 
     if corner == "tt":
         if energies is None:
-            print("model_bench.py: no energy lines given (--energy or $MODEL_ENERGY), so no saving_pct", file=sys.stderr)
-            return
+            raise ModelError("no read energies at tt")
         modes = choose_modes(folder, options.trace, energies, options.modes, options.tree)
         figures = energy_saving(folder, options.trace, modes)
         print(f"read_tree_pj = {figures['tree']:.4f}")
