@@ -61,16 +61,20 @@ tests/cases/spec_trace.txt: scripts/gen_trace.py
 # ----------------------------------------------------------------------------
 # Datasheet plots, outside CI
 # ----------------------------------------------------------------------------
-# Drawn from finished runs: the energy bench's run folder at tt, and one or
-# more folders whose spec/values.csv holds the retention and monitor_trip
+# Drawn from finished runs: the energy lines that the model bench writes at
+# tt, and one or more folders whose spec/values.csv holds the retention and monitor_trip
 # rows at the same points, as left by a run of the retention bench at every
 # corner with --at temp=85 --samples 2 --out build/runs/retention.
-ENERGY_RUN    ?= build/signoff/telltale/spec/energy/tt
+ENERGY_RUN    ?= build/signoff/telltale/spec/model/tt/energy_lines.txt
 RETENTION_RUN ?= build/runs/retention
+# access at ss, 0 C over the stored level, from signoff sim of the access bench
+# with --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0
+ACCESS_RUN    ?= build/runs/access_levels
 
 plots:
 	$(PYTHON) scripts/plot_energy.py $(ENERGY_RUN) doc/read_energy.png
 	$(PYTHON) scripts/plot_retention.py $(RETENTION_RUN) doc/retention_corners.png
+	$(PYTHON) scripts/plot_access.py $(ACCESS_RUN) doc/access_level.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -229,3 +229,47 @@ retention at 85 C over ff and fs at both supply ends, so a monitor that never
 trips still leaves a safe interval.
 
 CALIBRATION_BELOW
+
+7 Layout
+--------
+
+The column (sixteen cells, the read periphery and the write driver) is drawn
+by layout/tg_column.py with the kit's PCells and passes the kit's DRC and LVS
+in signoff/tg_column.toml. The picture below shows it, with the array above
+the periphery strips.
+
+.. image:: tg_column_layout.png
+   :width: 60%
+
+The extracted column does not yet read within its window at ss (section 8),
+so the macro's runs use the schematic column with estimated wire.
+
+8 Sign-off status
+-----------------
+
+``signoff run`` on each configuration ends in SIGNOFF OPEN: every item that
+fails is listed in signoff/pending with its reason and best figure. The open
+items are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - state
+   * - column_access (drawn column)
+     - the extracted column misses the capturing edge at ss after three
+       recorded attempts; the periphery must be redrawn under the array's
+       pitch with short internal nets (Column layout, section 8)
+   * - extracted column in the macro's runs, V_ret on the extracted column
+     - follow from column_access
+   * - energy_overhead (project row)
+     - OVERHEAD_FIGURE against 1.1 pJ; the prescaled state logic, tapered
+       pch drivers and lean periphery are not built
+   * - second circuit fault on a model row
+     - not written, because its run would repeat the model bench with the
+       whole-macro energy deck
+   * - architecture budgets
+     - controller, timing, clock, row decoder and periphery energy, bitline
+       capacitance, RWL rise, sense and latch delay, and CPU time of the CI
+       run, each with its figure in signoff/pending

@@ -181,3 +181,18 @@ replica now carries 25 nodes, which gives 0.658 to 0.736 at fs and 0.457 to
 signoff/telltale.toml retention --corner C --at temp=85 --samples 2``). The
 cap C moved from 50,000 to 24,000 cycles, 0.72 of the 167 us worst cell at
 ff, 1.08 V.
+
+14 Precharge and model access after the cell was widened
+--------------------------------------------------------
+
+With the 1.0 um read stack the model bench failed at ff, because the read
+line of a predict-previous read that follows a read of 0 reached only 1.162 V
+(0.88 of VDD) when RWL rose, and the access bench requires 0.9. The wider
+drains of sixteen read devices and the short pch pulse at ff left too little
+time. The two series precharge devices of each line are now 3.0 um wide
+instead of 2.0 um, and the model bench at ff passes. At tt the model's access
+time was 10.2% above the transistor figure (0.796 ns against 0.722 ns),
+because the model added the whole rise of RWL from 50% to 90% before the
+line starts to fall. The cell conducts while RWL rises, so the model now
+counts half of that rise, and its error is 0.6 to 4.1% at the five corners
+(``signoff sim signoff/telltale.toml model --corner C``).

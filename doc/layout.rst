@@ -92,7 +92,7 @@ have an empty column on either side.
 2 Gain cell
 -----------
 
-The gain cell (tg_cell) is 12.00 um wide and 4.16 um high. The pitch is set
+The gain cell (tg_cell) is 12.00 um wide and 4.66 um high. The pitch is set
 by the storage capacitors: each TopMetal1 top plate (the storage node) reaches
 its node through a 1.68 um tab and a TopVia1 at the cell's edge, and TopMetal1
 needs 1.64 um of width and space. The Metal5 bottom plates (vss) of both
@@ -318,3 +318,38 @@ The wider storage device raises the gate tunnelling of the stored node,
 which is the leading leak above 1 V, so the retention level and the monitor
 must be rerun before such a change. The window of 3.0 ns must also grow
 (budget_rwl_rise) before any row of 3.5 ns can be met at the capturing edge.
+
+8 Attempts on the drawn column
+------------------------------
+
+Three changes were drawn and run through ``signoff run
+signoff/tg_column.toml``. The times below come from the access.dat of those
+runs at ss, 1.08 V, counted from RWL at 50%, and each change kept DRC and LVS
+clean. The capturing edge comes 3.2 to 3.3 ns after RWL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - change
+     - 0 C (ns)
+     - result
+   * - 1 cell read and storage devices 1.0 um, cell 4.66 um high
+     - line at the trip point 1.01, q 2.90
+     - DOUT misses the edge
+   * - 2 flip-flop inputs from qbuf, an inverter of qb
+     - q 2.45 (2.04 at 85 C), qbuf 2.23, dm2 3.46, the flip-flop's own
+       clock dckb 0.7 ns after clk_dout
+     - DOUT captures the old word
+   * - 3 flip-flop clock inverters four times and master and slave stages
+       twice as wide
+     - per_1 captured, q 2.49; per_0 dm2 3.65
+     - per_0 misses the edge by 0.43 ns
+
+Changes 1 and 2 are in the design. Change 3 adds clock load to every column
+and still misses, so it was not kept. The nets inside the periphery carry
+far more drawn wire than their devices (dck and dckb 58 to 67 fF, dm2 67 fF,
+dq and dqb 77 to 82 fF, the line enables 60 to 77 fF, q 25 fF), because each
+strip is one row of devices about 70 um wide with a routing channel. The
+row needs a periphery drawn in several rows under the array's pitch, with
+short internal nets. It stays open in signoff/pending with these attempts.
