@@ -196,7 +196,169 @@ this design. Each figure names the run that made it and whether it comes
 from the schematic (with estimated wire on every read, write and word line),
 from the extracted column, or from the real-number model.
 
-FIGURES_BELOW
+5.1 Read access
+~~~~~~~~~~~~~~~
+
+Read access is counted from RWL at 50% to the latched data, for the worst
+mode and data, with the stored-high node at the retention level V_ret of
+0.70 V. The figures below come from the access testbench on the schematic,
+``signoff sim signoff/telltale.toml access --corner ss --at temp=0,85``, and
+from the model bench at each corner, ``signoff sim signoff/telltale.toml
+model --corner C``, which runs the same deck next to the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors (ns)
+     - model (ns)
+     - model error
+     - limit
+   * - ss, 0 C
+     - 1.35 (1.05 to 1.41 in four mismatch samples)
+     - 1.41
+     - 3.7%
+     - 3.5 ns, stretch 2.5 ns
+   * - ss, 85 C
+     - 1.10
+     -
+     -
+     - 3.5 ns
+   * - tt
+     - 0.72
+     - 0.75
+     - 3.2%
+     - model error 10%
+   * - ff
+     - 0.47
+     - 0.45
+     - 4.1%
+     - model error 10%
+   * - sf
+     - 0.95
+     - 0.97
+     - 2.1%
+     - model error 10%
+   * - fs
+     - 0.69
+     - 0.70
+     - 0.6%
+     - model error 10%
+
+Access rises steeply as the stored level falls. At ss, 0 C it is 0.75 ns at
+0.90 V, 1.40 ns at 0.70 V and 3.09 ns at 0.60 V (schematic, ``signoff sim
+signoff/telltale.toml access --corner ss --at temp=0 --at
+vret=0.60,0.65,0.70,0.80,0.90 --samples 0``).
+
+.. image:: access_level.png
+   :width: 50%
+
+5.2 Retention and monitor
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Retention is the time from a write until the stored-high node of the worst
+of 256 cells falls to V_ret, untrimmed. The monitor's trip ratio is its trip
+time over that retention. The figures come from the retention testbench on
+the schematic at 85 C, two fixed-seed mismatch samples at each corner,
+``signoff sim signoff/telltale.toml retention --corner C --at temp=85
+--samples 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner at 85 C
+     - worst-cell retention (us)
+     - monitor trip (us)
+     - trip ratio
+   * - ff, 1.32 V
+     - 188.9 to 192.2
+     - 91.7 to 103.3
+     - 0.486 to 0.537
+   * - fs, 1.08 V
+     - 380.6 to 387.7
+     - 250.3 to 285.2
+     - 0.658 to 0.736
+   * - tt, 1.20 V
+     - 842.7 to 859.3
+     - 403.4 to 455.9
+     - 0.479 to 0.531
+   * - sf, 1.08 V
+     - 1623 to 1661
+     - 805.6 to 917.1
+     - 0.496 to 0.552
+   * - ss, 1.08 V
+     - 3689 to 3778
+     - 1687 to 1920
+     - 0.457 to 0.508
+
+The specification asks for at least 2 us of worst-cell retention (10 us
+stretch) at ff, 1.32 V, 85 C, and a trip ratio of 0.4 to 0.8 at every
+corner. At ff with 1.08 V the worst cell holds 167.0 to 170.1 us, the lowest
+of the four points of the cap rule.
+
+.. image:: retention_corners.png
+   :width: 80%
+
+5.3 Power and read energy
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Power is taken at tt with back-to-back random reads of random words held in
+every row, every column in precharge-every-read, and refresh at the preset
+interval: POWER_FIGURE against the limit of 1.0 mW (schematic, power
+testbench, CI run).
+
+Read energy is every joule drawn from both supplies in a read cycle at tt.
+The energy testbench, run inside the model bench at tt, gives the energy of
+one column's read cycle by mode and outcome, and of the whole macro by
+block, below (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - column mode
+     - hit or DOUT held (pJ)
+     - miss or DOUT changed (pJ)
+   * - precharge-every-read
+     - 0.101
+     - 0.138
+   * - predict-constant, PCONST 0
+     - 0.033
+     - 0.142
+   * - predict-constant, PCONST 1
+     - 0.037
+     - 0.138
+   * - predict-previous
+     - 0.017
+     - 0.195
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - pJ a read cycle
+   * - timing block with the pch and pchb lines
+     - 0.804
+   * - controller state logic
+     - 0.722
+   * - row decoder and interface registers
+     - 0.380
+   * - clock buffer
+     - 0.238
+   * - monitor
+     - 0.014
+   * - sixteen columns, this testbench's mix of reads
+     - 1.603
+
+On the specification's trace, with the modes that scripts/tree.py picks
+(predict-previous on the upper eight columns, predict-constant on the lower
+eight), the real-number model gives 3.06 pJ a read cycle against 3.94 pJ with
+every column in precharge-every-read, a saving of 22.26% against the limit of
+20% (model, ``signoff sim signoff/telltale.toml model --corner tt``). The
+overhead other than the bitline swings is 2.57 pJ against the project's 1.1
+pJ.
+
+.. image:: read_energy.png
+   :width: 90%
 
 6 Calibration and refresh
 -------------------------
@@ -228,7 +390,38 @@ exceeds the interval by 8 counts. C is 0.72 of the lowest worst-cell
 retention at 85 C over ff and fs at both supply ends, so a monitor that never
 trips still leaves a safe interval.
 
-CALIBRATION_BELOW
+The model bench runs the real-number model through this sequence at each
+corner with that corner's block parameters. It gives the intervals below
+(model, ``signoff sim signoff/telltale.toml model --corner C``), and no row
+went longer than the interval without refresh at any corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - monitor trip (us)
+     - interval (cycles)
+     - calibration time (us)
+   * - ff
+     - 103.7
+     - 20,742
+     - 103.8
+   * - fs
+     - 273.5
+     - 24,000 (C)
+     - 120.1
+   * - tt
+     - 503.8
+     - 24,000 (C)
+     - 120.1
+   * - sf
+     - 1005
+     - 24,000 (C)
+     - 120.1
+   * - ss
+     - 2056
+     - 24,000 (C)
+     - 120.1
 
 7 Layout
 --------
@@ -264,7 +457,7 @@ items are the following.
    * - extracted column in the macro's runs, V_ret on the extracted column
      - follow from column_access
    * - energy_overhead (project row)
-     - OVERHEAD_FIGURE against 1.1 pJ; the prescaled state logic, tapered
+     - 2.57 pJ against 1.1 pJ; the prescaled state logic, tapered
        pch drivers and lean periphery are not built
    * - second circuit fault on a model row
      - not written, because its run would repeat the model bench with the

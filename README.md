@@ -79,40 +79,39 @@ The macro has the following ports.
 ## 3 Results
 
 The table below gives each row of the specification and of the project's
-own configuration with its best figure on this design. Every figure comes
-from the schematic with estimated wire loads (the drawn column is not yet
-simulated in place of the schematic one) and names the run that made it.
-`signoff sim` runs the benches of signoff/telltale.toml with the same decks,
-corners and seeds as the CI run of `make check`, which repeats every figure
-of that configuration.
+own configuration with its figure on this design. Every figure names the run
+that made it and whether it comes from the schematic (with estimated wire on
+every line), the extracted column or the real-number model. `signoff sim`
+runs the benches of signoff/telltale.toml with the same decks, corners and
+seeds as the CI run of `make check`, which repeats every figure of that
+configuration.
 
 | row | limit | figure | source and run |
 |---|---|---|---|
-| function_tt | 0 bits | 0 bits (32 reads, 7 refresh slots, 2 writes held through BUSY to the row being refreshed) | schematic, `signoff sim signoff/telltale.toml macro --corner tt` |
-| function | 0 bits at every corner | 0 bits at tt, ss, ff, sf and fs | schematic, CI run |
-| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 2.28 ns at 0 C, 1.74 ns at 85 C | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0,85 --samples 4` |
-| access_stretch | at most 2.5 ns | 2.28 ns | schematic, same run |
-| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 2.23 to 2.59 ns | schematic, same run |
-| retention | at least 2 us, ff, 1.32 V, 85 C | 402.3 us, worst of 2 mismatch samples of 256 cells | schematic, `signoff sim signoff/telltale.toml retention --corner ff --at temp=85 --at vdd=1.08,1.32 --samples 2` |
-| retention_stretch | at least 10 us | 402.3 us | schematic, same run |
-| monitor_trip | 0.4 to 0.8 at 85 C | 0.512 to 0.530 at ff, 0.508 to 0.519 at tt, 0.497 to 0.500 at ss, 0.539 to 0.541 at sf, 0.685 to 0.701 at fs (1.08 V) | schematic, `signoff sim ... retention --corner C --at temp=85 --samples 2` at each corner |
-| cap_below_retention (project row) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.710 at ff, 1.08 V | schematic, the retention runs above |
-| power | at most 1.0 mW, tt | 0.843 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run |
-| energy | saving at least 20% | 20.16% with the CI run's per-mode energies given by hand; CI gives no figure until the energy lines reach the model bench | model on the specification's trace in the tree's modes, `signoff sim signoff/telltale.toml model --corner tt` with $MODEL_ENERGY |
-| energy_saving_estimate (project row) | at least 22% | 26.1% | schematic, CI run |
-| energy_overhead (project row) | at most 1.1 pJ | 2.52 pJ, missed | schematic, CI run |
-| model_access | at most 10% | 1.0% at tt, 0.95% at ss, 0.95% at ff, 0.71% at sf, 2.98% at fs | model against the transistor access deck, `signoff sim signoff/telltale.toml model --corner C` |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus on the RTL and the synthesised netlist, `make logic` |
+| function_tt, function | 0 bits at every corner | 0 bits at ss (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic, `signoff sim signoff/telltale.toml macro --corner ss`; every corner in the CI run |
+| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.40 ns at 0 C | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0` |
+| access_stretch | at most 2.5 ns | 1.40 ns | schematic, same run |
+| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.05 to 1.41 ns | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0,85`, before the precharge devices were widened |
+| column_access (drawn column) | at most 3.5 ns at ss | no value: DOUT misses the capturing edge on the extracted column | extracted, `signoff run signoff/tg_column.toml` |
+| retention | at least 2 us, ff, 1.32 V, 85 C | 188.9 us, worst of 2 mismatch samples of 256 cells | schematic, `signoff sim signoff/telltale.toml retention --corner C --at temp=85 --samples 2` at each corner |
+| retention_stretch | at least 10 us | 188.9 us | schematic, same runs |
+| monitor_trip | 0.4 to 0.8 at 85 C | 0.486 to 0.537 at ff, 0.479 to 0.531 at tt, 0.457 to 0.508 at ss, 0.496 to 0.552 at sf, 0.658 to 0.736 at fs | schematic, same runs |
+| cap_below_retention and its two companions (project rows) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V (167.0 us) | schematic, `signoff sim signoff/telltale.toml retention --corner ff` |
+| power | at most 1.0 mW, tt | POWER_FIGURE | schematic, CI run |
+| energy | saving at least 20% | 22.26% | model on the specification's trace in the tree's modes, from the energy deck at tt, `signoff sim signoff/telltale.toml model --corner tt` |
+| energy_saving_estimate (project row) | at least 22% | 28.62% | schematic, same run |
+| energy_overhead (project row) | at most 1.1 pJ | 2.57 pJ, missed | schematic, same run |
+| model_access | at most 10% | 3.2% at tt, 3.7% at ss, 4.1% at ff, 2.1% at sf, 0.6% at fs | model against the transistor access deck, `signoff sim signoff/telltale.toml model --corner C` |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus through the model, on the RTL and the synthesised netlist, `make logic` |
 | jitter_no_burst, start_writeback, mode_change (project rows) | 0 | 0 failures | Icarus, through the model, `make logic` |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.213 ns at slow, 0.074 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, `signoff sim signoff/telltale.toml flow --corner tt` |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.213 ns at slow, 0.074 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, `signoff sim signoff/telltale.toml flow --corner tt`, before the cap was lowered |
 
-The retention level V_ret is 0.70 V. At that level every read of the access
-bench at ss, 1.08 V ends within 3.5 ns in each of four fixed-seed mismatch
-samples at 0 C, the worse temperature (2.59 ns at worst), while at 0.66 V
-three of the four samples failed (Column and read timing, section 4.2). The
-blocks' benches also pass at the crossings of the ranges, fast and hot at
-1.08 V and the passives against the transistors (`make crossings`). Open
-items, with their reasons and best figures, are listed in signoff/pending.
+The retention level V_ret is 0.70 V. Read access at ss, 0 C stays within
+3.5 ns down to a stored level of 0.60 V (3.09 ns) on the schematic, as the
+plot doc/access_level.png shows. The crossings of the operating ranges
+(`make crossings`, doc/crossings.rst) were last run before the cell was
+widened. Open items, with their reasons and best figures, are listed in
+signoff/pending.
 
 ## 4 Set-up and use
 
@@ -151,3 +150,4 @@ signoff/pending.
 | doc/crossings.rst | benches at the crossings of the operating ranges |
 | doc/layout.rst | drawn column, its checks and extracted loads |
 | doc/flow.rst | controller through the stock OpenROAD flow, constraints and slack |
+| doc/datasheet.rst | datasheet of the macro |
