@@ -169,8 +169,10 @@ its read lines and storage nodes saved, and a retention run tried at tt,
        hand-written latches, everything else in the state logic clocked at a
        slot or a prescaled rate, precharge devices and drivers sized for
        their load.
-     - Energy run at tt that prints the energy of a read cycle by block and
-       mode with the estimated saving (see the open items for its state).
+     - Energy run at tt, now inside the model bench, that prints the energy
+       of a read cycle by block and mode with the estimated saving (exists).
+       The model's saving on the trace is 22.3%, so the row is met, but the
+       overhead is still 2.57 pJ against 1.1 pJ (see the open items).
    * - R15
      - The DOUT latches and address registers were clocked through the
        controller's clock gates, so clock-tree insertion delay after
@@ -191,7 +193,8 @@ its read lines and storage nodes saved, and a retention run tried at tt,
        prints each run's CPU time and the sum.
      - CPU time of every run and their sum, printed by make check, and the
        function runs with the state logic in Icarus (exist). A function run
-       still takes about 21 minutes of CPU against 15 (see the open items).
+       still takes about 23 minutes of CPU against 15, and a step limit of
+       2 ns gained nothing (see the open items).
    * - R17
      - On a fresh machine with an empty HOME, ``make check`` stopped at once
        because only .ci/run installed pytest.
