@@ -181,6 +181,9 @@ xldc  cal_done 0 cparasitic c=10f
 * float at DC once their leakage falls to femtoamperes at ss and 0 C, so rshunt
 * gives every node 1 pA/V; over the run that moves a storage node by 0.1 mV.
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
+* The operating point diverged to NaN on the clock buffer's nodes at tt and
+* fs without a hint, so they start from the low level that CLK holds at 0.
+.nodeset v(clk)=0 v(clk_mid)=0 v(clk_core)=0
 .save v(clk) i(vdd) i(vwwl)
 .tran 0.5n 385n
 .meas tran idd  avg i(vdd)  from=12.5n to=382.5n

@@ -304,8 +304,8 @@ of the four points of the cap rule.
 
 Power is taken at tt with back-to-back random reads of random words held in
 every row, every column in precharge-every-read, and refresh at the preset
-interval: POWER_FIGURE against the limit of 1.0 mW (schematic, power
-testbench, CI run).
+interval: 0.923 mW against the limit of 1.0 mW (schematic, power
+testbench, CI run of commit 202120b).
 
 Read energy is every joule drawn from both supplies in a read cycle at tt.
 The energy testbench, run inside the model bench at tt, gives the energy of

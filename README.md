@@ -88,7 +88,7 @@ configuration.
 
 | row | limit | figure | source and run |
 |---|---|---|---|
-| function_tt, function | 0 bits at every corner | 0 bits at ss (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic, `signoff sim signoff/telltale.toml macro --corner ss`; every corner in the CI run |
+| function_tt, function | 0 bits at every corner | 0 bits at ss, ff and sf (32 reads, 7 refresh slots, 2 writes held through BUSY); at tt and fs the operating point diverged in that run, and the deck now gives the clock buffer's nodes a starting level | schematic, CI run of commit 202120b |
 | access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.40 ns at 0 C | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0` |
 | access_stretch | at most 2.5 ns | 1.40 ns | schematic, same run |
 | access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.05 to 1.41 ns | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0,85`, before the precharge devices were widened |
@@ -97,7 +97,7 @@ configuration.
 | retention_stretch | at least 10 us | 188.9 us | schematic, same runs |
 | monitor_trip | 0.4 to 0.8 at 85 C | 0.486 to 0.537 at ff, 0.479 to 0.531 at tt, 0.457 to 0.508 at ss, 0.496 to 0.552 at sf, 0.658 to 0.736 at fs | schematic, same runs |
 | cap_below_retention and its two companions (project rows) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V (167.0 us) | schematic, `signoff sim signoff/telltale.toml retention --corner ff` |
-| power | at most 1.0 mW, tt | POWER_FIGURE | schematic, CI run |
+| power | at most 1.0 mW, tt | 0.923 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run of commit 202120b |
 | energy | saving at least 20% | 22.26% | model on the specification's trace in the tree's modes, from the energy deck at tt, `signoff sim signoff/telltale.toml model --corner tt` |
 | energy_saving_estimate (project row) | at least 22% | 28.62% | schematic, same run |
 | energy_overhead (project row) | at most 1.1 pJ | 2.57 pJ, missed | schematic, same run |
