@@ -196,3 +196,14 @@ because the model added the whole rise of RWL from 50% to 90% before the
 line starts to fall. The cell conducts while RWL rises, so the model now
 counts half of that rise, and its error is 0.6 to 4.1% at the five corners
 (``signoff sim signoff/telltale.toml model --corner C``).
+
+15 Operating point lost at tt and fs
+------------------------------------
+
+With the widened cell and the buffered latch, the function runs at tt and fs
+found no operating point: gmin and source stepping both failed, and the last
+iteration held NaN on clk, clk_mid and clk_core, the clock buffer's nodes
+(CI run of commit 202120b). A nodeset of 0 V on those three nodes, the level
+that CLK holds at time 0, let dynamic gmin stepping finish at once at tt. A
+shunt of 1e10 ohm on every node did as well, but it would drain the storage
+nodes by about 10 mV over the run, so the nodeset was kept.
