@@ -415,18 +415,25 @@ def kit_subcircuits(netlist_text):
     return "\n".join(parts)
 
 
+def deck_body(deck_text, includes, own_copies):
+    """A deck's lines after its title, with the includes given first and its
+    own includes that match own_copies, and its .end, dropped. $ROOT becomes
+    the project's root, as signoff does for plain decks."""
+    body = [f".include {path}" for path in includes]
+    for line in deck_text.splitlines()[1:]:
+        if re.match(rf"(?i)^\.include\s+{own_copies}", line) or re.match(r"(?i)^\.end\s*$", line):
+            continue
+        body.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(body)
+
+
 def transistor_access(folder, deck_text):
     """The access deck at this corner. The netlist holds the listed cells, so
     the deck's own copies are dropped and the parents are included whole."""
     access_folder = folder / "access"
     access_folder.mkdir(exist_ok=True)
-    lines = deck_text.splitlines()[1:]
-    body = [f".include {ROOT / path}" for path in PARENT_CELLS] + [f".include {folder / 'kit_cells.spice'}"]
-    for line in lines:
-        if re.match(r"(?i)^\.include\s+cells/", line) or re.match(r"(?i)^\.end\s*$", line):
-            continue
-        body.append(line)
-    run_spice(access_folder, "access", "\n".join(body))
+    includes = [ROOT / path for path in PARENT_CELLS] + [folder / "kit_cells.spice"]
+    run_spice(access_folder, "access", deck_body(deck_text, includes, r"cells/"))
     try:
         timings = access.measure_all(access.read_waveforms(access_folder / "access.dat"),
                                      access.read_schedule(access_folder / "access_reads.txt"))
@@ -443,13 +450,9 @@ def energy_run(folder, deck_text):
     included whole."""
     energy_folder = folder / "energy"
     energy_folder.mkdir(exist_ok=True)
-    body = [f".include {ROOT / path}" for path in PARENT_CELLS + [CONTROLLER_NETLIST]]
-    body.append(f".include {Path(os.environ.get('PDK_ROOT', '/opt/pdk'), KIT_NETLIST)}")
-    for line in deck_text.splitlines()[1:]:
-        if re.match(r"(?i)^\.include\s+\.\./(cells|build)/", line) or re.match(r"(?i)^\.end\s*$", line):
-            continue
-        body.append(line.replace("$ROOT", str(ROOT)))
-    run_spice(energy_folder, "energy", "\n".join(body))
+    includes = [ROOT / path for path in PARENT_CELLS + [CONTROLLER_NETLIST]]
+    includes.append(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_NETLIST))
+    run_spice(energy_folder, "energy", deck_body(deck_text, includes, r"\.\./(cells|build)/"))
     try:
         waves = energy.read_waveforms(energy_folder / "energy.dat")
         edges, checked = energy.read_cycles(energy_folder / "energy_cycles.txt")
