@@ -187,7 +187,9 @@ xl_w15  wwl15  vss cparasitic c=37f
 * 50% to q at 50%. A precharge-every-read column is preset to 0, so its data 0
 * read is timed to the rising reset input srblb instead.
 
-.option method=gear reltol=1e-4
+* reltol=1e-3 moved every t_acc at ss, 0 C by under 1 ps against 1e-4 in 2.7
+* times less CPU; the 20 ps step stays, since 100 ps moved t_acc by 15 ps.
+.option method=gear reltol=1e-3
 .save v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb)
 +     v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
 

@@ -459,9 +459,6 @@ items are the following.
    * - energy_overhead (project row)
      - 2.57 pJ against 1.1 pJ; the prescaled state logic, tapered
        pch drivers and lean periphery are not built
-   * - second circuit fault on a model row
-     - not written, because its run would repeat the model bench with the
-       whole-macro energy deck
    * - architecture budgets
      - controller, timing, clock, row decoder and periphery energy, bitline
        capacitance, RWL rise, sense and latch delay, and CPU time of the CI

@@ -143,12 +143,16 @@ corner it works in $SIGNOFF_DIR and does the following.
    START, with all rows written, through the first calibration and 20
    refresh slots after CAL_DONE, reading every row now and then. It fails
    on a wrong word, a clear or arm check that does not behave as the
-   transistor monitor does, a read outside its window, a read of a row past
-   t_ret, a row older than the interval, or a row older than t_ret.
+   transistor monitor does, a read outside its window or a row older than
+   the interval. A read of a row past t_ret is counted in
+   retention_failures instead, and the data check stops there, because
+   refresh writes the lost word back.
 4. It prints the parameters, interval_cycles, cal_time_us, access_ns,
    access_transistor_ns and access_error_pct, which is |model -
    transistor| / transistor in percent (row model_access, at most 10% at
-   every corner).
+   every corner), retention_failures (rows model_retention_hot at ff and
+   fs, and model_retention at tt, ss and sf, none allowed) and
+   retention_margin_us, t_ret less the oldest row age seen.
 5. At tt it replays the trace (section 5) for saving_pct.
 
 The CPU time of each part is printed as cpu_blocks_s, cpu_access_s and
@@ -320,7 +324,17 @@ changed), 0.0278 and 0.1279 pJ (predict-constant, PCONST 0, hit and miss),
 0.0386 and 0.1158 pJ (PCONST 1), 0.0152 and 0.1782 pJ (predict-previous) and
 2.10 pJ shared, from the CI run of the energy deck.
 
-6 Limits
+6 Planted fault
+---------------
+
+The patch tests/faults/cell_cap_quarter.patch draws the cell's storage
+capacitors at half their side. The monitor's replica keeps its own
+capacitors, so at ff the trip time and with it the interval stay near
+104 us while t_ret of the block runs falls below it, and the [[fault]]
+entry cell_cap_quarter expects model_retention_hot to fail. Its run is the
+model bench at ff and fs only.
+
+7 Limits
 --------
 
 The worst-cell factor is fixed from one corner, so t_ret at other corners

@@ -263,6 +263,12 @@ the trip ratio falls to 0.376 to 0.379 at ss and 0.395 to 0.399 at sf, 85 C
 monitor then trips early, which only shortens the interval, and the cap
 applies there in any case. The trip ratio was not measured below 85 C.
 
-The last cell of the slow corner at 85 C reaches V_ret after 15.7 ms, against
-a testbench stop time of 20 ms. A lower V_ret needs a longer stop time,
-because the decay slows as the node falls.
+Each run stops at the first stored-high node to reach V_ret, which is the
+worst cell, or at the monitor's trip if that comes later. A sample at ff,
+85 C then takes 40 to 100 s of CPU instead of 180 to 300 s, and the worst
+cell moves by 0.02% (188.883 us against 188.852 us, signoff sim of the
+retention bench at ff, 85 C, two samples at each supply). The stop time of
+20 ms stays as the limit. The worst cell of the slow corner at 85 C reaches
+V_ret well before it, and the last cell did after 15.7 ms in the runs that
+went to the stop. A lower V_ret needs a longer stop time, because the decay
+slows as the node falls.

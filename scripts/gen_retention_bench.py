@@ -109,9 +109,10 @@ def deck():
     add("* " + "-" * 76)
     add("* Analysis")
     add("* " + "-" * 76)
-    add("* The hold needs no fine step, since nothing switches after 53 ns. Every")
-    add("* node must reach vret before the stop, or the measurement fails, so the")
-    add("* stop covers the last cell of the slow corner at 85 C.")
+    add("* The hold needs no fine step, since nothing switches after 53 ns. The")
+    add("* run stops at the first stored-high node to reach vret, the worst cell,")
+    add("* or goes on until the monitor trips if it has not yet. The stop time")
+    add("* covers the slow corner at 85 C.")
     add(".option method=gear reltol=1e-4")
     saved = ["v(vdd)", "v(vwwl)", "v(wwl0)", "v(clear)", "v(arm)", "v(trip)"]
     saved += [f"v({stored_high_node(row, column)})" for row in range(ROWS) for column in range(COLUMNS)]
@@ -120,7 +121,19 @@ def deck():
     add(".tran 10p 20m 0 8u")
     add("")
     add(".control")
+    add("stop when time > 60n")
     add("run")
+    add("delete all")
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            add(f"stop when v({stored_high_node(row, column)}) < $&vret")
+    add("resume")
+    add("let half = v(vdd)[0] / 2")
+    add("if v(trip)[length(time) - 1] < half")
+    add("  delete all")
+    add("  stop when v(trip) > $&half")
+    add("  resume")
+    add("end")
     add("let vret_level = vret + 0 * time")
     add("set wr_singlescale")
     add("set wr_vecnames")

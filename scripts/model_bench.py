@@ -677,7 +677,7 @@ def main(argv):
         print(f"{name} = {value:.4f}")
     for name in ("interval_cycles", "interval_us", "cal_time_us", "cal_cycles", "clear_checks", "arm_checks",
                  "refresh_slots_checked", "worst_row_age_us", "worst_gap_margin_cycles", "retention_failures",
-                 "access_failures"):
+                 "retention_margin_us", "access_failures"):
         if name not in calibration:
             raise ModelError(f"the calibration run printed no {name}")
         print(f"{name} = {calibration[name]:g}")

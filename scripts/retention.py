@@ -133,11 +133,11 @@ def measure(waveforms):
         if level_before(time, values, write_end) <= vret:
             raise MeasurementError(f"{node} is below vret when the write ends")
         moment = crossing(time, values, vret, rising=False, after=write_end)
-        if moment is None:
-            raise MeasurementError(f"{node} never falls to vret; lengthen the run")
-        if moment - write_end < worst:
+        if moment is not None and moment - write_end < worst:
             worst_node, worst = node, moment - write_end
 
+    if worst_node is None:
+        raise MeasurementError("no stored-high node falls to vret; lengthen the run")
     trip = crossing(time, waveforms["trip"], half, rising=True, after=release)
     if trip is None:
         raise MeasurementError("trip never rises after release; lengthen the run")

@@ -157,8 +157,15 @@ def test_truncated_row_fails(tmp_path):
     assert retention.main([str(tmp_path)]) == 1
 
 
-def test_node_that_never_crosses_fails(tmp_path):
-    write(tmp_path, waveforms([80e-6, 500e-6]))
+def test_node_still_above_vret_at_the_stop_is_not_the_worst(tmp_path):
+    result = retention.measure(retention.read_waveforms(write(tmp_path, waveforms([80e-6, 500e-6]))
+                                                        / retention.DATA_FILE))
+    assert result["worst_us"] == pytest.approx(80.0, rel=1e-3)
+    assert result["worst_node"] == "xr0c0.sn"
+
+
+def test_no_node_that_crosses_fails(tmp_path):
+    write(tmp_path, waveforms([400e-6, 500e-6]))
     assert retention.main([str(tmp_path)]) == 1
 
 
