@@ -178,11 +178,12 @@ xldc  cal_done 0 cparasitic c=10f
 * A controller run at reltol=1e-4 gave the same logic levels at every quarter
 * nanosecond in 2.3 times the iterations. Over the first 150 ns at ff and ss,
 * reltol=2e-3 took 15% fewer iterations than 1e-3 and moved no DOUT edge by
-* more than 9 ps, while 5e-3 stopped on a time step too small at ss. KLU is used because Sparse 1.3 took
+* more than 9 ps, but the whole run at fs then found no operating point, and
+* 5e-3 stopped on a time step too small at ss, so 1e-3 stays. KLU is used because Sparse 1.3 took
 * over ten times as long per iteration on the whole macro. The storage nodes
 * float at DC once their leakage falls to femtoamperes at ss and 0 C, so rshunt
 * gives every node 1 pA/V; over the run that moves a storage node by 0.1 mV.
-.option method=gear reltol=2e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
 * The operating point diverged to NaN on the clock buffer's nodes at tt and
 * fs without a hint, so they start from the low level that CLK holds at 0.
 .nodeset v(clk)=0 v(clk_mid)=0 v(clk_core)=0

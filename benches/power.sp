@@ -171,8 +171,7 @@ xldc  cal_done 0 cparasitic c=10f
 * BUSY), then random reads. Power is averaged over the 20 cycles from edge 23,
 * after the last write, with refresh slots at the preset interval among them.
 * count_swings.py checks that every column's line falls on every read there.
-* Solver and tolerances as in the macro function run before its reltol went
-* to 2e-3, whose effect on the averaged supply current has not been measured.
+* Solver and tolerances as in the macro function run.
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
 .save v(clk) i(vdd) i(vwwl) v(rbl0) v(rblb0) v(rbl1) v(rblb1) v(rbl2)
 + v(rblb2) v(rbl3) v(rblb3) v(rbl4) v(rblb4) v(rbl5) v(rblb5)

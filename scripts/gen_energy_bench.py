@@ -159,9 +159,8 @@ def deck():
               "* pulse to the end of the next, so a read's swing, sense and latch toggles,",
               "* DOUT capture and the recharge of its line all fall in its own cycle.",
               "* The driver logs every edge to energy_cycles.txt, and the modes of the",
-              "* columns go to energy_modes.txt. Solver and tolerances as in the power",
-              "* run. The function run's reltol of 2e-3 is not used here, because its",
-              "* effect on the integrated supply charge has not been measured.",
+              "* columns go to energy_modes.txt. Solver and tolerances as in the macro",
+              "* function run.",
               ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12"]
     lines += continued(".save", saved)
     lines += ["", ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=7",
