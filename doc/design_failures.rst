@@ -207,3 +207,16 @@ iteration held NaN on clk, clk_mid and clk_core, the clock buffer's nodes
 that CLK holds at time 0, let dynamic gmin stepping finish at once at tt. A
 shunt of 1e10 ohm on every node did as well, but it would drain the storage
 nodes by about 10 mV over the run, so the nodeset was kept.
+
+16 Operating point lost at fs with a looser tolerance
+-----------------------------------------------------
+
+Over the first 150 ns of the function run at ff and ss, reltol=2e-3 took 15%
+fewer Newton iterations than 1e-3 (13,486 against 15,853 at ff and 14,003
+against 16,242 at ss), gave the same seven reads and moved no DOUT edge by
+more than 9 ps. The whole run at fs then found no operating point: gmin and
+source stepping failed with a singular matrix at a storage node, and the
+timing block's nodes went to NaN (``signoff sim signoff/telltale.toml macro
+--corner fs``). The operating point takes the same tolerance as the
+transient, so the function, power and energy runs keep reltol=1e-3. At
+5e-3 the run at ss stopped on a time step too small at 4.65 ns.

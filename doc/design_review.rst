@@ -193,8 +193,15 @@ its read lines and storage nodes saved, and a retention run tried at tt,
        prints each run's CPU time and the sum.
      - CPU time of every run and their sum, printed by make check, and the
        function runs with the state logic in Icarus (exist). A function run
-       still takes about 23 minutes of CPU against 15, and a step limit of
-       2 ns gained nothing (see the open items).
+       still takes about 48 minutes of CPU against 15 on a loaded machine.
+       Levers measured on the first 150 ns at ff and ss: a step limit of
+       2 ns gained nothing, vntol=1e-3 with abstol=1e-9 gained nothing,
+       reltol=2e-3 saved 15% of the iterations but lost the operating
+       point at fs, and 5e-3 stopped at ss, so none was kept (Design
+       failures, item 16). Kept elsewhere: the retention runs stop at the
+       worst cell (about 5 times less CPU) and the access runs use
+       reltol=1e-3 (2.7 times less, t_acc within 1 ps). The leaner column
+       periphery is not built (see the open items).
    * - R17
      - On a fresh machine with an empty HOME, ``make check`` stopped at once
        because only .ci/run installed pytest.
