@@ -270,8 +270,17 @@ TRACK = 0.20          # Metal3 track width
 SUPPLIES = ("vdd", "vss")
 
 
+_shapes = {}
+
+
 def device_shape(cell_index):
     """Contact columns, gate and active height of one PCell variant."""
+    if cell_index not in _shapes:
+        _shapes[cell_index] = measure_device(cell_index)
+    return _shapes[cell_index]
+
+
+def measure_device(cell_index):
     cell = layout.cell(cell_index)
     contacts = sorted({round((s.bbox().center().x) * layout.dbu, 3) for s in cell.shapes(layer_index["cont"]).each()})
     poly = [s.bbox() for s in cell.shapes(layer_index["poly"]).each()]
