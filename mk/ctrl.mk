@@ -45,11 +45,14 @@ $(CTRL_LOGIC)/sg13g2_stdcell_sim.v: $(CTRL_KIT)/verilog/sg13g2_stdcell.v
 # the macro's real-number model.
 CTRL_IFREG := tb/tg_ifreg_model.sv model/tg_model.sv
 
-$(CTRL_LOGIC)/%_rtl.vvp: tb/%.sv rtl/tg_ctrl.sv $(CTRL_IFREG) $(CTRL_CELLS)
-	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_IFREG) rtl/tg_ctrl.sv $(CTRL_CELLS)
+# model, pins, clock and probes that the benches include from tb/
+CTRL_TB_INCLUDES := tb/tg_tb_common.svh tb/tg_tb_probes.svh
 
-$(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_IFREG) $(CTRL_CELLS)
-	$(IVERILOG) -g2012 -s $* -o $@ $< $(CTRL_IFREG) $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
+$(CTRL_LOGIC)/%_rtl.vvp: tb/%.sv $(CTRL_TB_INCLUDES) rtl/tg_ctrl.sv $(CTRL_IFREG) $(CTRL_CELLS)
+	$(IVERILOG) -g2012 -Itb -s $* -o $@ $< $(CTRL_IFREG) rtl/tg_ctrl.sv $(CTRL_CELLS)
+
+$(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_TB_INCLUDES) $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_IFREG) $(CTRL_CELLS)
+	$(IVERILOG) -g2012 -Itb -s $* -o $@ $< $(CTRL_IFREG) $(CTRL_BUILD)/tg_ctrl_syn.v $(CTRL_CELLS)
 
 # Each run prints its figure lines, and the bench of the controller also the
 # failures of the jitter, start-up and mode-change cases. The sums are printed

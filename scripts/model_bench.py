@@ -476,7 +476,9 @@ def build_vvp(folder, top, source):
     udp = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELL_UDP)
     image = folder / f"{top}.vvp"
     files = [str(ROOT / source)] + [str(ROOT / path) for path in RTL] + [str(sim), str(udp)]
-    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + files, capture_output=True, text=True)
+    # the benches include tb/tg_tb_common.svh
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-s", top, "-o", str(image)] + files
+    done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"iverilog failed on {source}: {done.stderr.strip()[:400]}")
     return image

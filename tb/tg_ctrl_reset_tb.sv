@@ -5,41 +5,13 @@
 
 module tg_ctrl_reset_tb;
 
-    localparam real PERIOD = 5.0;
-    localparam int  CYCLES = 64;
+    localparam int CYCLES = 64;
 
-    logic        clk    = 1'b0;
-    logic        start  = 1'b0;
-    logic        ren    = 1'b0;
-    logic        wen    = 1'b0;
-    logic [3:0]  addr   = 4'd0;
-    logic [15:0] wdata  = 16'd0;
-    logic [31:0] mode   = {4{8'b00_01_10_11}};
-    logic [15:0] pconst = 16'hA5A5;
+    localparam logic [31:0] MODE_INIT   = {4{8'b00_01_10_11}};
+    localparam logic [15:0] PCONST_INIT = 16'hA5A5;
 
-    wire         busy;
-    wire         cal_done;
-    wire  [15:0] interval;
-    wire  [15:0] dout;
-
-    tg_model model (
-        .clk(clk), .addr(addr), .wdata(wdata), .ren(ren), .wen(wen), .start(start), .mode(mode),
-        .pconst(pconst), .dout(dout), .cal_done(cal_done), .busy(busy), .interval(interval)
-    );
-
-    wire  [3:0]  rd_row    = model.rd_row;
-    wire         rd_en     = model.rd_en;
-    wire  [3:0]  wr_row    = model.wr_row;
-    wire         wr_en     = model.wr_en;
-    wire         wr_sel    = model.wr_sel;
-    wire  [15:0] wdata_q   = model.wdata_q;
-    wire         clk_dout  = model.clk_dout;
-    wire         clk_wb    = model.clk_wb;
-    wire         wb_sel    = model.wb_sel;
-    wire         mon_clear = model.mon_clear;
-    wire         mon_arm   = model.mon_arm;
-
-    always #(PERIOD / 2) clk = ~clk;
+    `include "tg_tb_common.svh"
+    `include "tg_tb_probes.svh"
 
     // ------------------------------------------------------------------------
     // Output sampling
@@ -114,11 +86,6 @@ module tg_ctrl_reset_tb;
         end
 
     always @(posedge clk_dout) dout_valid <= #1 read_written;
-
-    task automatic step();
-        @(posedge clk);
-        #1;
-    endtask
 
     initial begin
         int count;

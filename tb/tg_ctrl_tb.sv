@@ -5,7 +5,6 @@
 
 module tg_ctrl_tb;
 
-    localparam real PERIOD   = 5.0;
     localparam int  PRESET   = 200;
     localparam int  CAP      = 24000;
     localparam int  FLOOR    = 64;
@@ -24,40 +23,14 @@ module tg_ctrl_tb;
     // Macro model
     // ------------------------------------------------------------------------
 
-    logic        clk    = 1'b0;
-    logic        start  = 1'b0;
-    logic        ren    = 1'b0;
-    logic        wen    = 1'b0;
-    logic [3:0]  addr   = 4'd0;
-    logic [15:0] wdata  = 16'd0;
-    logic [31:0] mode   = 32'h0000_0000;
-    logic [15:0] pconst = 16'h0000;
+    localparam logic [31:0] MODE_INIT   = 32'h0000_0000;
+    localparam logic [15:0] PCONST_INIT = 16'h0000;
 
-    wire         busy;
-    wire         cal_done;
-    wire  [15:0] interval;
-    wire  [15:0] dout;
-
-    tg_model model (
-        .clk(clk), .addr(addr), .wdata(wdata), .ren(ren), .wen(wen), .start(start), .mode(mode),
-        .pconst(pconst), .dout(dout), .cal_done(cal_done), .busy(busy), .interval(interval)
-    );
+    `include "tg_tb_common.svh"
 
     // The checks below watch the controller's outputs inside the model.
-    wire  [3:0]  rd_row     = model.rd_row;
-    wire         rd_en      = model.rd_en;
-    wire  [3:0]  wr_row     = model.wr_row;
-    wire         wr_en      = model.wr_en;
-    wire         wr_sel     = model.wr_sel;
-    wire  [15:0] wdata_q    = model.wdata_q;
-    wire         clk_dout   = model.clk_dout;
-    wire         clk_wb     = model.clk_wb;
-    wire         wb_sel     = model.wb_sel;
-    wire         mon_clear  = model.mon_clear;
-    wire         mon_arm    = model.mon_arm;
+    `include "tg_tb_probes.svh"
     wire  [15:0] write_back = model.write_back;
-
-    always #(PERIOD / 2) clk = ~clk;
 
     // ------------------------------------------------------------------------
     // Bookkeeping
@@ -92,11 +65,6 @@ module tg_ctrl_tb;
             if (failures <= 40)
                 $display("FAIL %s at cycle %0d (%0t)", name, cycle, $time);
         end
-    endtask
-
-    task automatic step();
-        @(posedge clk);
-        #1;
     endtask
 
     task automatic steps(input int count);

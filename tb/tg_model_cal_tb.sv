@@ -5,29 +5,12 @@
 
 module tg_model_cal_tb;
 
-    localparam real PERIOD = 5.0;
-    localparam int  CAP    = 24000;
+    localparam int CAP = 24000;
 
-    logic        clk    = 1'b0;
-    logic        start  = 1'b0;
-    logic        ren    = 1'b0;
-    logic        wen    = 1'b0;
-    logic [3:0]  addr   = 4'd0;
-    logic [15:0] wdata  = 16'd0;
-    logic [31:0] mode   = {4{8'b00_01_10_00}};
-    logic [15:0] pconst = 16'h5A5A;
+    localparam logic [31:0] MODE_INIT   = {4{8'b00_01_10_00}};
+    localparam logic [15:0] PCONST_INIT = 16'h5A5A;
 
-    wire         busy;
-    wire         cal_done;
-    wire  [15:0] interval;
-    wire  [15:0] dout;
-
-    tg_model model (
-        .clk(clk), .addr(addr), .wdata(wdata), .ren(ren), .wen(wen), .start(start), .mode(mode),
-        .pconst(pconst), .dout(dout), .cal_done(cal_done), .busy(busy), .interval(interval)
-    );
-
-    always #(PERIOD / 2) clk = ~clk;
+    `include "tg_tb_common.svh"
 
     // ------------------------------------------------------------------------
     // Bookkeeping
@@ -43,11 +26,6 @@ module tg_model_cal_tb;
             failures++;
             if (failures <= 20) $display("FAIL %s at cycle %0d", name, cycle);
         end
-    endtask
-
-    task automatic step();
-        @(posedge clk);
-        #1;
     endtask
 
     // ------------------------------------------------------------------------

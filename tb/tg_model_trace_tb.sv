@@ -5,33 +5,10 @@
 
 module tg_model_trace_tb;
 
-    localparam real PERIOD = 5.0;
+    localparam logic [31:0] MODE_INIT   = 32'h0000_0000;
+    localparam logic [15:0] PCONST_INIT = 16'h0000;
 
-    logic        clk    = 1'b0;
-    logic        start  = 1'b0;
-    logic        ren    = 1'b0;
-    logic        wen    = 1'b0;
-    logic [3:0]  addr   = 4'd0;
-    logic [15:0] wdata  = 16'd0;
-    logic [31:0] mode   = 32'h0000_0000;
-    logic [15:0] pconst = 16'h0000;
-
-    wire         busy;
-    wire         cal_done;
-    wire  [15:0] interval;
-    wire  [15:0] dout;
-
-    tg_model model (
-        .clk(clk), .addr(addr), .wdata(wdata), .ren(ren), .wen(wen), .start(start), .mode(mode),
-        .pconst(pconst), .dout(dout), .cal_done(cal_done), .busy(busy), .interval(interval)
-    );
-
-    always #(PERIOD / 2) clk = ~clk;
-
-    task automatic step();
-        @(posedge clk);
-        #1;
-    endtask
+    `include "tg_tb_common.svh"
 
     // ------------------------------------------------------------------------
     // Replay
