@@ -10,7 +10,12 @@ CTRL_BUILD := build/ctrl
 CTRL_LOGIC := $(CTRL_BUILD)/logic
 CTRL_KIT   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_CELLS := $(CTRL_LOGIC)/sg13g2_stdcell_sim.v $(CTRL_KIT)/verilog/sg13g2_udp.v
-CTRL_RUNS  := tg_ctrl_tb_rtl tg_ctrl_tb_gates tg_ctrl_reset_tb_rtl tg_ctrl_reset_tb_gates
+# Each bench runs on the RTL and on the gates. The figures are reported in
+# the order of CTRL_RUNS, and the runs start in that of CTRL_SLOWEST: the
+# bench of the controller before the reset bench, the gates before the RTL.
+CTRL_BENCHES := tg_ctrl_tb tg_ctrl_reset_tb
+CTRL_RUNS    := $(foreach bench,$(CTRL_BENCHES),$(bench)_rtl $(bench)_gates)
+CTRL_SLOWEST := $(foreach bench,$(CTRL_BENCHES),$(bench)_gates $(bench)_rtl)
 
 .PHONY: ctrl logic
 
@@ -61,7 +66,7 @@ $(CTRL_LOGIC)/%_gates.vvp: tb/%.sv $(CTRL_TB_INCLUDES) $(CTRL_BUILD)/tg_ctrl_syn
 LOGIC_JOBS ?= 2
 
 logic: $(CTRL_RUNS:%=$(CTRL_LOGIC)/%.vvp)
-	@printf '%s\n' tg_ctrl_tb_gates tg_ctrl_tb_rtl tg_ctrl_reset_tb_gates tg_ctrl_reset_tb_rtl \
+	@printf '%s\n' $(CTRL_SLOWEST) \
 	    | xargs -P $(LOGIC_JOBS) -I RUN sh -c '$(VVP) -n $(CTRL_LOGIC)/RUN.vvp > $(CTRL_LOGIC)/RUN.log 2>&1' || true
 	@failures=0; unknown=0; jitter=0; start=0; mode=0; broken=0; \
 	for run in $(CTRL_RUNS); do \
