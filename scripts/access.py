@@ -12,6 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waveforms import crossings, read_columns  # noqa: E402
+
 CLOCK = "clk"
 PRECHARGE = "pch"
 SUPPLY = "vdd"
@@ -65,28 +68,9 @@ def vector_name(column):
 
 
 def read_waveforms(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
-    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise AccessError(f"{path}: no waveform data")
-    names = [vector_name(column) for column in lines[0].split()]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise AccessError(f"{path}: header is not a time column and unique vectors")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise AccessError(f"{path} line {number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise AccessError(f"{path} line {number}: not a number") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise AccessError(f"{path}: a value is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise AccessError(f"{path}: time does not increase")
-    return {name: table[:, index] for index, name in enumerate(names)}
+    """Columns of an ngspice wrdata file written with wr_vecnames and
+    wr_singlescale, by vector name."""
+    return read_columns(path, AccessError, vector_name)
 
 
 def read_schedule(path):
@@ -116,18 +100,6 @@ def read_schedule(path):
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-
-def crossings(time, value, level, edge):
-    """Times at which value crosses level in the direction of edge, interpolated."""
-    above = value > level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def first_between(times, start, stop):
     inside = times[(times >= start) & (times < stop)]

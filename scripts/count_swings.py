@@ -10,6 +10,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from waveforms import read_table  # noqa: E402
+
 LINES_FILE = "power_lines.dat"
 READS_FILE = "power_reads.txt"
 COLUMNS = 16
@@ -32,26 +35,9 @@ class MeasurementError(Exception):
 
 def read_lines(path):
     """Returns time, clock and {(column, line): voltage} from a wrdata file with vector names."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    text = path.read_text().splitlines()
-    if len(text) < 3:
-        raise MeasurementError(f"{path} holds fewer than two time points")
-
-    names = text[0].split()
-    if not names or names[0] != "time" or "v(clk)" not in names:
-        raise MeasurementError(f"{path}: the header has no time or v(clk) column")
-    rows = []
-    for number, line in enumerate(text[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number} has {len(fields)} fields, the header {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} holds a field that is not a number") from None
-    data = np.array(rows)
+    names, data = read_table(path, MeasurementError)
+    if "v(clk)" not in names:
+        raise MeasurementError(f"{path}: the header has no v(clk) column")
 
     lines = {}
     for index, name in enumerate(names):

@@ -11,6 +11,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from waveforms import read_columns  # noqa: E402
+
 DATA_FILE = "retention.dat"
 CONTROLLER = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "tg_ctrl.sv"
 CLOCK_PERIOD_US = 5e-3
@@ -26,37 +29,9 @@ class MeasurementError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_waveforms(path):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if len(lines) < 3:
-        raise MeasurementError(f"{path} holds fewer than two time points")
-
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number} has {len(fields)} fields, the header {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} is not numeric") from None
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path} holds a value that is not finite")
-
-    # ngspice repeats the time column when it is saved as a vector too
-    waveforms = {}
-    for index, name in enumerate(names):
-        waveforms.setdefault(name.lower(), data[:, index])
-    if "time" not in waveforms:
-        raise MeasurementError(f"{path} has no time column")
-    if np.any(np.diff(waveforms["time"]) <= 0):
-        raise MeasurementError(f"{path} has time points out of order")
-    return waveforms
+    """Columns of the wrdata file by lower-case name; ngspice repeats the time
+    column when it is saved as a vector too, and the first one is kept."""
+    return read_columns(path, MeasurementError, repeats=True)
 
 
 # ----------------------------------------------------------------------------
