@@ -1,10 +1,8 @@
 # ----------------------------------------------------------------------------
 # waveforms.py : reader of ngspice wrdata files and level crossings
 # ----------------------------------------------------------------------------
-"""Shared by the measurement scripts. A wrdata file written with wr_vecnames
-and wr_singlescale holds a header of vector names, the time scale first, and
-then one row of numbers a time point. Each script passes its own error class,
-so that a bad file fails with that script's error."""
+"""Each caller passes its own error class, so that a bad file fails with
+that script's error."""
 
 from pathlib import Path
 

@@ -1,14 +1,7 @@
 // ----------------------------------------------------------------------------
 // tg_tb_common.svh : the macro model, its pins and clock, for the benches
 // ----------------------------------------------------------------------------
-// Included inside the module of a bench that drives the controller through
-// the macro's real-number model (tb/tg_ctrl_tb.sv, tb/tg_ctrl_reset_tb.sv,
-// tb/tg_model_cal_tb.sv, tb/tg_model_trace_tb.sv). The bench states first
-//
-//     localparam logic [31:0] MODE_INIT   = ...;
-//     localparam logic [15:0] PCONST_INIT = ...;
-//
-// the MODE and PCONST pins from time 0. Build with -I tb.
+// The including bench declares MODE_INIT and PCONST_INIT before the include.
 
     localparam real PERIOD = 5.0;
 

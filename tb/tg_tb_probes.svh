@@ -1,8 +1,7 @@
 // ----------------------------------------------------------------------------
 // tg_tb_probes.svh : the controller's outputs inside the macro model
 // ----------------------------------------------------------------------------
-// Included after tg_tb_common.svh by the benches that check the controller
-// (tb/tg_ctrl_tb.sv, tb/tg_ctrl_reset_tb.sv).
+// Included after tg_tb_common.svh.
 
     wire  [3:0]  rd_row    = model.rd_row;
     wire         rd_en     = model.rd_en;
