@@ -202,9 +202,11 @@ from the extracted column, or from the real-number model.
 Read access is counted from RWL at 50% to the latched data, for the worst
 mode and data, with the stored-high node at the retention level V_ret of
 0.70 V. The figures below come from the access testbench on the schematic,
-``signoff sim signoff/telltale.toml access --corner ss --at temp=0,85``, and
-from the model bench at each corner, ``signoff sim signoff/telltale.toml
-model --corner C``, which runs the same deck next to the model.
+``signoff sim signoff/telltale.toml access --corner ss --at temp=0,85
+--samples 0`` and, for the mismatch samples, ``--at temp=0 --samples 4``,
+and from the model bench at each corner, ``signoff sim
+signoff/telltale.toml model --corner C``, which runs the same deck next to
+the model. The tt figures come from the CI run named in section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -215,12 +217,12 @@ model --corner C``, which runs the same deck next to the model.
      - model error
      - limit
    * - ss, 0 C
-     - 1.35 (1.05 to 1.41 in four mismatch samples)
-     - 1.41
-     - 3.7%
+     - 1.39 (1.38 to 1.48 in four mismatch samples)
+     - 1.43
+     - 2.5%
      - 3.5 ns, stretch 2.5 ns
    * - ss, 85 C
-     - 1.10
+     - 1.13
      -
      -
      - 3.5 ns
@@ -232,17 +234,17 @@ model --corner C``, which runs the same deck next to the model.
    * - ff
      - 0.47
      - 0.45
-     - 4.1%
+     - 4.7%
      - model error 10%
    * - sf
-     - 0.95
-     - 0.97
-     - 2.1%
+     - 0.98
+     - 0.99
+     - 0.7%
      - model error 10%
    * - fs
-     - 0.69
-     - 0.70
-     - 0.6%
+     - 0.71
+     - 0.71
+     - 0.9%
      - model error 10%
 
 Access rises steeply as the stored level falls. At ss, 0 C it is 0.75 ns at
