@@ -664,8 +664,9 @@ def draw_block(block, geometry, width):
         track(cell, [x for x, _ in cols], track_y[net])
     for net, x in block.port_x.items():
         y = track_y[block.key(net, "nmos")]
+        up, down = block.reach[net]
         square(cell, "v3", x, y, VIA)
-        box(cell, "m4", x - STUB / 2, y - 0.145, x + STUB / 2, g.height)
+        box(cell, "m4", x - STUB / 2, 0.0 if down else y - 0.145, x + STUB / 2, g.height if up else y + 0.145)
     for net, x in block.risers.items():
         low, high = track_y[block.key(net, "pmos")], track_y[block.key(net, "nmos")]
         square(cell, "v2", x, low, VIA)
@@ -714,37 +715,64 @@ def up_to_track(cell, x, y, track):
 # ----------------------------------------------------------------------------
 # Column
 # ----------------------------------------------------------------------------
-# The periphery is drawn as strips stacked under the array: the line head
-# (precharge, keepers, sense inverters, latch and the input stages of both
-# flip-flop masters) right under it, then the flip-flops, the write driver and
-# the prediction select. Every net that leaves a strip rises on Metal4 through
-# a port column at the left, past the strips above, into the column channel
-# under the array, where the write lines come down. The array is centred over
-# the line head's mirror line, and rbl and rblb drop straight into it.
+# The periphery is drawn as short strips stacked under the array, each one
+# stage of the read path: the line head (precharge, keepers and sense
+# inverters) right under the array, the latch with its output buffer, the line
+# enables, the DOUT flip-flop, the prediction select, the write-back flip-flop
+# and the write driver. A flip-flop's clock, master and slave nets stay inside
+# its own strip. A net shared by strips runs on one Metal4 column at the left,
+# straight from strip to strip; a column port or write line goes on up into
+# the column channel under the array. The array is centred over the line
+# head's mirror line, and rbl and rblb drop straight into it.
 
 ROWS = 16
 ARRAY_LINES = {"wbl": X_WBL, "wblb": CELL_WIDTH - X_WBL}
 READ_LINES = {"rbl": X_RBL, "rblb": CELL_WIDTH - X_RBL}
 STRIPS = [
-    ("tg_colper_lines",  "xper", r"x(ra|rb|foot|k[ab]|s[ab]|sr|q|dm[12]|df|wq|wd|wm[12]|wf)"),
-    ("tg_colper_flops",  "xper", r"x[dw]"),
+    ("tg_colper_lines",  "xper", r"x(ra|rb|foot|k[ab]|s[ab]|sr)"),
+    ("tg_colper_latch",  "xper", r"xq"),
+    ("tg_colper_enable", "xper", r"xe[ab]"),
+    ("tg_colper_dout",   "xper", r"xd"),
+    ("tg_colper_select", "xper", r"x(md|pp|pc|ke|pk)"),
+    ("tg_colper_wback",  "xper", r"xw"),
     ("tg_wdrv",          "xdrv", r"x"),
-    ("tg_colper_select", "xper", r"x(md|pp|pc|ke|pk|e[ab])"),
 ]
-# The rbl half of the line head holds the qb half of the latch, whose set
-# input is srbl, so that each sense output stays inside its own half.
-TWINS = {                # rbl and rblb halves of the line head
+# The rbl half of the latch is its qb half, whose set input is srbl, so that
+# each sense output stays on its own side of the mirror line.
+TWINS = {                # rbl and rblb halves of the line head and the latch
     "xra1p": "xrb1p", "xra2p": "xrb2p", "xra1n": "xrb1n", "xka": "xkb", "xkae": "xkbe",
     "xsap": "xsbp", "xsa1n": "xsb1n", "xsa2n": "xsb2n", "xsr1n": "xsr3n", "xsr2n": "xsr4n",
     "xqd1n": "xqa1n", "xqd2n": "xqa2n", "xqe1n": "xqb1n", "xqe2n": "xqb2n", "xqfn": "xqcn",
     "xqd1p": "xqa1p", "xqd2p": "xqa2p", "xqe1p": "xqb1p", "xqe2p": "xqb2p", "xqfp": "xqcp",
 }
-HEAD_WEIGHTS = {"rbl": 8.0, "rblb": 8.0, "xper_srbl": 3.0, "xper_srblb": 3.0, "xper_q": 6.0, "xper_qb": 3.0,
-                "xper_dm1": 4.0, "xper_wd": 4.0}
-ISOLATED = ("rbl", "rblb", "xper_q", "xper_qb", "xper_srbl", "xper_srblb")
-SPACED_PORTS = ("xper_dm1", "xper_wd", "wbl", "wblb")
-FLOP_WEIGHTS = {"xper_dm1": 4.0, "xper_wd": 4.0}
-SPLIT = ("rbl", "rblb", "xper_srbl", "xper_srblb", "xper_q", "xper_qb")
+WEIGHTS = {
+    "tg_colper_lines":  {"rbl": 8.0, "rblb": 8.0, "xper_srbl": 3.0, "xper_srblb": 3.0},
+    "tg_colper_latch":  {"xper_q": 6.0, "xper_qb": 6.0, "xper_qbuf": 4.0, "xper_srbl": 3.0, "xper_srblb": 3.0},
+    "tg_colper_dout":   {"xper_qbuf": 4.0, "xper_dm1": 4.0, "xper_dm2": 4.0, "xper_dck": 3.0, "xper_dckb": 3.0,
+                         "xper_dq": 2.0, "xper_dqb": 2.0},
+    "tg_colper_enable": {"xper_dq": 2.0, "xper_dqb": 2.0},
+    "tg_colper_wback":  {"xper_wd": 2.0},
+}
+MIRRORED = ("tg_colper_lines", "tg_colper_latch")
+# Nets that switch against a neighbour (q and qb, dq and dqb, the enables)
+# get an empty track on either side, to cut their coupling.
+ISOLATED = {
+    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb", "pch", "xper_en_rbl_b", "xper_en_rblb_b",
+                         "xper_en_rbl", "xper_en_rblb"),
+    "tg_colper_latch":  ("xper_q", "xper_qb", "xper_qbuf", "xper_srbl", "xper_srblb", "pch", "xper_en_rbl",
+                         "xper_en_rblb", "xper_en_rbl_b"),
+    "tg_colper_enable": ("xper_dq", "xper_dqb", "xper_en_rbl_b", "xper_en_rblb_b", "xper_en_rbl", "xper_en_rblb",
+                         "xper_spcb", "xper_sppb"),
+    "tg_colper_dout":   ("xper_qbuf", "xper_dm1", "xper_dm2", "xper_dck", "xper_dckb", "xper_dq", "xper_dqb"),
+    "tg_colper_select": ("xper_spcb", "xper_sppb"),
+}
+SPLIT = ("rbl", "rblb", "xper_srbl", "xper_srblb")
+# Nets that change only between reads may run in neighbouring port columns;
+# every other port column keeps an empty column on either side.
+QUIET = ("mode0", "mode1", "pconst", "wb_sel", "wdata", "wr_en", "wr_sel", "clk_wb", "xper_pconstb", "xper_perb")
+# port columns nearest the devices, in this order
+FIRST_COLUMNS = ("xper_qbuf", "xper_srbl", "xper_srblb", "xper_dq", "xper_dqb", "xper_en_rbl", "xper_en_rblb",
+                 "xper_en_rbl_b", "xper_en_rblb_b", "xper_spcb", "xper_sppb")
 STRIP_GAP = 1.0        # vss rail to the well of the strip above
 STRAP = 0.80           # Metal2 supply straps at the right edge
 
@@ -795,6 +823,47 @@ def split_strips(devices):
     return groups
 
 
+def column_spans(ports, channel_nets):
+    """First and last strip (index from the top) that each shared net
+    reaches; a net that goes on into the column channel starts at -1."""
+    spans = {}
+    for index, (name, _, _) in enumerate(STRIPS):
+        for net in ports[name]:
+            low, high = spans.get(net, (index, index))
+            spans[net] = (min(low, index), max(high, index))
+    return {net: (-1 if net in channel_nets else low, high) for net, (low, high) in spans.items()}
+
+
+def assign_columns(spans):
+    """Slot of each net's Metal4 column, counted leftward from the devices.
+    Nets whose spans share a strip never share a slot, and a net that is not
+    quiet keeps both neighbouring slots empty over its span. Nets that stay
+    between strips come nearest, then those that rise into the channel."""
+    used, kept = {}, {}
+
+    def clear(table, slot, span):
+        return all(high < span[0] or span[1] < low for low, high in table.get(slot, []))
+
+    def rank(net):
+        first, last = spans[net]
+        order = FIRST_COLUMNS.index(net) if net in FIRST_COLUMNS else len(FIRST_COLUMNS)
+        return (order, first < 0, net in QUIET, last - first, net)
+
+    slots = {}
+    for net in sorted(spans, key=rank):
+        span, spaced = spans[net], net not in QUIET
+        slot = 0
+        while not (clear(used, slot, span) and clear(kept, slot, span)
+                   and (not spaced or (clear(used, slot - 1, span) and clear(used, slot + 1, span)))):
+            slot += 1
+        used.setdefault(slot, []).append(span)
+        if spaced:
+            kept.setdefault(slot - 1, []).append(span)
+            kept.setdefault(slot + 1, []).append(span)
+        slots[net] = slot
+    return slots
+
+
 def plan_column():
     column_ports, devices = column_devices()
     groups = split_strips(devices)
@@ -805,35 +874,34 @@ def plan_column():
         others = set().union(*(nets[n] for n in nets if n != name))
         ports[name] = sorted(nets[name] & (others | outside) - set(READ_LINES))
 
-    # port columns: line head nearest the devices, lower strips further left
-    # The master inputs dm1 and wd load q through open pass gates during a
-    # read, so their port columns, and those of the long write lines, get an
-    # empty column on either side.
-    port_x, x = {}, 0.0
-    for name, _, _ in STRIPS:
-        port_x[name] = {}
-        for net in ports[name]:
-            x -= PITCH if net in SPACED_PORTS else 0.0
-            port_x[name][net] = x
-            x -= PITCH * (2 if net in SPACED_PORTS else 1)
-    lowest = min(x for columns in port_x.values() for x in columns.values())
-    port_x = {name: {net: x - lowest + 0.40 for net, x in columns.items()} for name, columns in port_x.items()}
-    region = max(x for columns in port_x.values() for x in columns.values()) + PITCH
-    start = region + 0.30
+    # port columns
+    spans = column_spans(ports, outside)
+    slots = assign_columns(spans)
+    count = max(slots.values()) + 1
+    column_x = {net: 0.40 + PITCH * (count - 1 - slot) for net, slot in slots.items()}
+    start = 0.40 + PITCH * count + 0.30
+
     twins = {"xper_" + a: "xper_" + b for a, b in TWINS.items()}
     blocks = []
-    for name, _, _ in STRIPS:
-        if name == STRIPS[0][0]:
-            blocks.append(Block(name, groups[name], port_x[name], start, HEAD_WEIGHTS, twins, True,
-                                {net: x - CELL_WIDTH / 2 for net, x in READ_LINES.items()}, ISOLATED, SPLIT))
+    for index, (name, _, _) in enumerate(STRIPS):
+        port_x = {net: column_x[net] for net in ports[name]}
+        weights = WEIGHTS.get(name, {})
+        isolated = ISOLATED.get(name, ())
+        if index == 0:
+            block = Block(name, groups[name], port_x, start, weights, twins, True,
+                          {net: x - CELL_WIDTH / 2 for net, x in READ_LINES.items()}, isolated, SPLIT)
+        elif name in MIRRORED:
+            block = Block(name, groups[name], port_x, start, weights, twins, True, None, isolated)
         else:
-            blocks.append(Block(name, groups[name], port_x[name], start, FLOP_WEIGHTS))
+            block = Block(name, groups[name], port_x, start, weights, isolated=isolated)
+        block.reach = {net: (spans[net][0] < index, spans[net][1] > index) for net in port_x}
+        blocks.append(block)
     array_x = blocks[0].centre - CELL_WIDTH / 2
-    return column_ports, blocks, array_x
+    return column_ports, blocks, array_x, spans, column_x
 
 
 def draw_column():
-    column_ports, blocks, array_x = plan_column()
+    column_ports, blocks, array_x, spans, column_x = plan_column()
     gain_cell = draw_cell()
     width = max(b.width for b in blocks) + 2 * STRAP + 1.3
     top = layout.create_cell("tg_column")
@@ -863,31 +931,43 @@ def draw_column():
 
     # column channel
     terminals = {}
-    for block, geometry, y0 in placed:
-        for net, x in block.port_x.items():
-            terminals.setdefault(net, []).append((x, "block", y0 + geometry.height))
+    for net, (first, _) in spans.items():
+        if first < 0:
+            terminals.setdefault(net, []).append((column_x[net], "block"))
     for net, x in ARRAY_LINES.items():
-        terminals.setdefault(net, []).append((array_x + x, "array", None))
+        terminals.setdefault(net, []).append((array_x + x, "array"))
     signals = [p for p in column_ports if p not in SUPPLIES and not re.match(r"[rw]wl\d+$", p)]
     missing = [p for p in signals if p not in terminals and p not in READ_LINES]
     if missing:
         raise RuntimeError("column ports on no strip: " + " ".join(missing))
-    tracks = assign_tracks({net: [(x, kind) for x, kind, _ in cols] for net, cols in terminals.items()})
+    tracks = assign_tracks(terminals)
     channel = head_top + 0.50
     array_y = channel + PITCH * (max(tracks.values()) + 1) + 0.50
     for net, cols in terminals.items():
         y = channel + PITCH * tracks[net]
-        track(top, [x for x, _, _ in cols], y)
-        for x, kind, edge in cols:
+        track(top, [x for x, _ in cols], y)
+        for x, kind in cols:
             if kind == "block":
                 square(top, "v3", x, y, VIA)
-                box(top, "m4", x - STUB / 2, edge - 0.2, x + STUB / 2, y + 0.145)
             else:
                 square(top, "v2", x, y, VIA)
                 box(top, "m2", x - LINE / 2, y - 0.145, x + LINE / 2, array_y + 0.2)
         if net in signals:
             x = cols[0][0]
             label(top, "m3", net, x - 0.1, y - TRACK / 2, x + 0.1, y + TRACK / 2)
+
+    # port columns, from the lowest strip of each net to its highest, or on
+    # into the column channel
+    for net, (first, last) in spans.items():
+        low = placed[last][2] + placed[last][1].height - 0.2
+        if first < 0:
+            high = channel + PITCH * tracks[net] + 0.145
+        elif first < last:
+            high = placed[first][2] + 0.2
+        else:
+            continue
+        x = column_x[net]
+        box(top, "m4", x - STUB / 2, low, x + STUB / 2, high)
 
     # read lines straight down into the line head
     for net, x in READ_LINES.items():
