@@ -757,16 +757,20 @@ MIRRORED = ("tg_colper_lines", "tg_colper_latch")
 # Nets that switch against a neighbour (q and qb, dq and dqb, the enables)
 # get an empty track on either side, to cut their coupling.
 ISOLATED = {
-    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb", "pch", "xper_en_rbl_b", "xper_en_rblb_b",
-                         "xper_en_rbl", "xper_en_rblb"),
-    "tg_colper_latch":  ("xper_q", "xper_qb", "xper_qbuf", "xper_srbl", "xper_srblb", "pch", "xper_en_rbl",
-                         "xper_en_rblb", "xper_en_rbl_b"),
-    "tg_colper_enable": ("xper_dq", "xper_dqb", "xper_en_rbl_b", "xper_en_rblb_b", "xper_en_rbl", "xper_en_rblb",
-                         "xper_spcb", "xper_sppb"),
-    "tg_colper_dout":   ("xper_qbuf", "xper_dm1", "xper_dm2", "xper_dck", "xper_dckb", "xper_dq", "xper_dqb"),
-    "tg_colper_select": ("xper_spcb", "xper_sppb"),
+    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb"),
+    "tg_colper_latch":  ("xper_q", "xper_qb"),
+    "tg_colper_enable": ("xper_en_rbl_b", "xper_en_rblb_b"),
+    "tg_colper_dout":   ("xper_dq", "xper_dqb"),
 }
-SPLIT = ("rbl", "rblb", "xper_srbl", "xper_srblb")
+# Split nets have a track for their pmos terminals at the bottom of the
+# channel and one for the rest at its top, so that no stub of theirs crosses
+# the whole channel.
+SPLIT = {
+    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb"),
+    "tg_colper_latch":  ("xper_q", "xper_qb"),
+    "tg_colper_enable": ("xper_en_rbl_b", "xper_en_rblb_b"),
+    "tg_colper_dout":   ("xper_dm2", "xper_dq", "xper_dqb", "xper_dck", "xper_dckb"),
+}
 # Nets that change only between reads may run in neighbouring port columns;
 # every other port column keeps an empty column on either side.
 QUIET = ("mode0", "mode1", "pconst", "wb_sel", "wdata", "wr_en", "wr_sel", "clk_wb", "xper_pconstb", "xper_perb")
@@ -886,14 +890,14 @@ def plan_column():
     for index, (name, _, _) in enumerate(STRIPS):
         port_x = {net: column_x[net] for net in ports[name]}
         weights = WEIGHTS.get(name, {})
-        isolated = ISOLATED.get(name, ())
+        isolated, split = ISOLATED.get(name, ()), SPLIT.get(name, ())
         if index == 0:
             block = Block(name, groups[name], port_x, start, weights, twins, True,
-                          {net: x - CELL_WIDTH / 2 for net, x in READ_LINES.items()}, isolated, SPLIT)
+                          {net: x - CELL_WIDTH / 2 for net, x in READ_LINES.items()}, isolated, split)
         elif name in MIRRORED:
-            block = Block(name, groups[name], port_x, start, weights, twins, True, None, isolated)
+            block = Block(name, groups[name], port_x, start, weights, twins, True, None, isolated, split)
         else:
-            block = Block(name, groups[name], port_x, start, weights, isolated=isolated)
+            block = Block(name, groups[name], port_x, start, weights, isolated=isolated, split=split)
         block.reach = {net: (spans[net][0] < index, spans[net][1] > index) for net in port_x}
         blocks.append(block)
     array_x = blocks[0].centre - CELL_WIDTH / 2
