@@ -716,21 +716,23 @@ def up_to_track(cell, x, y, track):
 # Column
 # ----------------------------------------------------------------------------
 # The periphery is drawn as short strips stacked under the array, each one
-# stage of the read path: the line head (precharge, keepers and sense
-# inverters) right under the array, the latch with its output buffer, the line
+# stage of the read path: the line head (precharge, keepers, sense inverters
+# and the latch with its output buffer) right under the array, the line
 # enables, the DOUT flip-flop, the prediction select, the write-back flip-flop
-# and the write driver. A flip-flop's clock, master and slave nets stay inside
-# its own strip. A net shared by strips runs on one Metal4 column at the left,
-# straight from strip to strip; a column port or write line goes on up into
-# the column channel under the array. The array is centred over the line
-# head's mirror line, and rbl and rblb drop straight into it.
+# and the write driver. The latch stays in the mirrored line head, so that
+# srbl and srblb keep the same wire; in a strip of its own it was reached
+# through port columns at the left, and srblb carried 5 fF more than srbl. A
+# flip-flop's clock, master and slave nets stay inside its own strip. A net
+# shared by strips runs on one Metal4 column at the left, straight from strip
+# to strip; a column port or write line goes on up into the column channel
+# under the array. The array is centred over the line head's mirror line,
+# and rbl and rblb drop straight into it.
 
 ROWS = 16
 ARRAY_LINES = {"wbl": X_WBL, "wblb": CELL_WIDTH - X_WBL}
 READ_LINES = {"rbl": X_RBL, "rblb": CELL_WIDTH - X_RBL}
 STRIPS = [
-    ("tg_colper_lines",  "xper", r"x(ra|rb|foot|k[ab]|s[ab]|sr)"),
-    ("tg_colper_latch",  "xper", r"xq"),
+    ("tg_colper_lines",  "xper", r"x(ra|rb|foot|k[ab]|s[ab]|sr|q)"),
     ("tg_colper_enable", "xper", r"xe[ab]"),
     ("tg_colper_dout",   "xper", r"xd"),
     ("tg_colper_select", "xper", r"x(md|pp|pc|ke|pk)"),
@@ -739,26 +741,25 @@ STRIPS = [
 ]
 # The rbl half of the latch is its qb half, whose set input is srbl, so that
 # each sense output stays on its own side of the mirror line.
-TWINS = {                # rbl and rblb halves of the line head and the latch
+TWINS = {                # rbl and rblb halves of the line head
     "xra1p": "xrb1p", "xra2p": "xrb2p", "xra1n": "xrb1n", "xka": "xkb", "xkae": "xkbe",
     "xsap": "xsbp", "xsa1n": "xsb1n", "xsa2n": "xsb2n", "xsr1n": "xsr3n", "xsr2n": "xsr4n",
     "xqd1n": "xqa1n", "xqd2n": "xqa2n", "xqe1n": "xqb1n", "xqe2n": "xqb2n", "xqfn": "xqcn",
     "xqd1p": "xqa1p", "xqd2p": "xqa2p", "xqe1p": "xqb1p", "xqe2p": "xqb2p", "xqfp": "xqcp",
 }
 WEIGHTS = {
-    "tg_colper_lines":  {"rbl": 8.0, "rblb": 8.0, "xper_srbl": 3.0, "xper_srblb": 3.0},
-    "tg_colper_latch":  {"xper_q": 6.0, "xper_qb": 6.0, "xper_qbuf": 4.0, "xper_srbl": 3.0, "xper_srblb": 3.0},
+    "tg_colper_lines":  {"rbl": 8.0, "rblb": 8.0, "xper_srbl": 3.0, "xper_srblb": 3.0, "xper_q": 6.0, "xper_qb": 6.0,
+                         "xper_qbuf": 4.0},
     "tg_colper_dout":   {"xper_qbuf": 4.0, "xper_dm1": 4.0, "xper_dm2": 4.0, "xper_dck": 3.0, "xper_dckb": 3.0,
                          "xper_dq": 2.0, "xper_dqb": 2.0},
     "tg_colper_enable": {"xper_dq": 2.0, "xper_dqb": 2.0},
     "tg_colper_wback":  {"xper_wd": 2.0},
 }
-MIRRORED = ("tg_colper_lines", "tg_colper_latch")
+MIRRORED = ("tg_colper_lines",)
 # Nets that switch against a neighbour (q and qb, dq and dqb, the enables)
 # get an empty track on either side, to cut their coupling.
 ISOLATED = {
-    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb"),
-    "tg_colper_latch":  ("xper_q", "xper_qb"),
+    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb", "xper_q", "xper_qb"),
     "tg_colper_enable": ("xper_en_rbl_b", "xper_en_rblb_b"),
     "tg_colper_dout":   ("xper_dq", "xper_dqb"),
 }
@@ -766,8 +767,7 @@ ISOLATED = {
 # channel and one for the rest at its top, so that no stub of theirs crosses
 # the whole channel.
 SPLIT = {
-    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb"),
-    "tg_colper_latch":  ("xper_q", "xper_qb"),
+    "tg_colper_lines":  ("rbl", "rblb", "xper_srbl", "xper_srblb", "xper_q", "xper_qb"),
     "tg_colper_enable": ("xper_en_rbl_b", "xper_en_rblb_b"),
     "tg_colper_dout":   ("xper_dm2", "xper_dq", "xper_dqb", "xper_dck", "xper_dckb"),
 }
