@@ -307,12 +307,13 @@ of the four points of the cap rule.
 Power is taken at tt with back-to-back random reads of random words held in
 every row, every column in precharge-every-read, and refresh at the preset
 interval: 0.923 mW against the limit of 1.0 mW (schematic, power
-testbench, CI run of commit 202120b).
+testbench, CI run of commit e2ac990).
 
 Read energy is every joule drawn from both supplies in a read cycle at tt.
 The energy testbench, run inside the model bench at tt, gives the energy of
 one column's read cycle by mode and outcome, and of the whole macro by
-block, below (schematic).
+block, below (schematic, model bench at tt in the CI run of commit
+e2ac990).
 
 .. list-table::
    :header-rows: 1
@@ -321,17 +322,17 @@ block, below (schematic).
      - hit or DOUT held (pJ)
      - miss or DOUT changed (pJ)
    * - precharge-every-read
-     - 0.101
-     - 0.138
+     - 0.105
+     - 0.140
    * - predict-constant, PCONST 0
-     - 0.033
-     - 0.142
+     - 0.032
+     - 0.146
    * - predict-constant, PCONST 1
-     - 0.037
-     - 0.138
+     - 0.036
+     - 0.142
    * - predict-previous
-     - 0.017
-     - 0.195
+     - 0.016
+     - 0.200
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +340,7 @@ block, below (schematic).
    * - block
      - pJ a read cycle
    * - timing block with the pch and pchb lines
-     - 0.804
+     - 0.867
    * - controller state logic
      - 0.722
    * - row decoder and interface registers
@@ -349,15 +350,14 @@ block, below (schematic).
    * - monitor
      - 0.014
    * - sixteen columns, this testbench's mix of reads
-     - 1.603
+     - 1.637
 
 On the specification's trace, with the modes that scripts/tree.py picks
 (predict-previous on the upper eight columns, predict-constant on the lower
-eight), the real-number model gives 3.06 pJ a read cycle against 3.94 pJ with
-every column in precharge-every-read, a saving of 22.26% against the limit of
-20% (model, ``signoff sim signoff/telltale.toml model --corner tt``). The
-overhead other than the bitline swings is 2.57 pJ against the project's 1.1
-pJ.
+eight), the real-number model gives 3.13 pJ a read cycle against 4.06 pJ with
+every column in precharge-every-read, a saving of 22.88% against the limit of
+20% (model, model bench at tt in the CI run of commit e2ac990). The overhead
+other than the bitline swings is 2.62 pJ against the project's 1.1 pJ.
 
 .. image:: read_energy.png
    :width: 90%
@@ -436,8 +436,11 @@ the periphery strips.
 .. image:: tg_column_layout.png
    :width: 60%
 
-The extracted column does not yet read within its window at ss (section 8),
-so the macro's runs use the schematic column with estimated wire.
+The column measures 75.3 um by 170.0 um (12,803 um^2) with 783 fF of drawn
+wire (extracted, `signoff run signoff/tg_column.toml` on commit c6039e8). The
+extracted column reads and captures the first two reads of the access bench
+at ss, but not the third, a preset of predict-constant (section 8), so the
+macro's runs use the schematic column with estimated wire.
 
 8 Sign-off status
 -----------------
@@ -453,13 +456,14 @@ items are the following.
    * - item
      - state
    * - column_access (drawn column)
-     - the extracted column misses the capturing edge at ss after three
-       recorded attempts; the periphery must be redrawn under the array's
-       pitch with short internal nets (Column layout, section 8)
+     - after four recorded attempts the extracted column captures the first
+       two reads at ss and misses the latch preset of the third; the
+       precharge pulse's replica must carry the drawn loads, or the periphery
+       be folded under the array (Column layout, sections 8 and 9)
    * - extracted column in the macro's runs, V_ret on the extracted column
      - follow from column_access
    * - energy_overhead (project row)
-     - 2.57 pJ against 1.1 pJ; the prescaled state logic, tapered
+     - 2.62 pJ against 1.1 pJ; the prescaled state logic, tapered
        pch drivers and lean periphery are not built
    * - architecture budgets
      - controller, timing, clock, row decoder and periphery energy, bitline

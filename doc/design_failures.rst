@@ -220,3 +220,19 @@ timing block's nodes went to NaN (``signoff sim signoff/telltale.toml macro
 --corner fs``). The operating point takes the same tolerance as the
 transient, so the function, power and energy runs keep reltol=1e-3. At
 5e-3 the run at ss stopped on a time step too small at 4.65 ns.
+
+17 Latch preset too slow on the compact drawing
+-----------------------------------------------
+
+With the periphery redrawn as six strips, the flip-flop and enable nets
+carry a third to a sixth of their earlier wire, and the first two reads of
+the access bench on the extracted column at ss are captured. The third read,
+the first in predict-constant after a mode change, fails: the preset of q
+through qb does not finish within the precharge pulse, and q is still low
+when RWL rises (`signoff run signoff/tg_column.toml`, 0 and 85 C). A faster
+preset moved the failure on to the predict-previous reads, whose new DOUT
+must reach the line enables within the same pulse. The cause is that the
+timing block's replica of that path carries the schematic's loads, not the
+drawn ones; the fix is a replica loaded as drawn, or a periphery folded under
+the array with shorter nets (Column layout, section 9).
+

@@ -18,15 +18,19 @@ line.
 .. image:: tg_column_layout.png
 
 The sixteen gain cells stand in one array at the top. Below the array lies
-the column channel, a band of horizontal Metal3 tracks, and below it four
-strips of periphery, stacked. Each strip is a row of pmos above its vdd rail,
-a channel of Metal3 tracks, and a row of nmos below its vss rail. Every
-signal terminal of a strip has a column of its own: nmos terminals come down
-to their track on Metal2 and pmos terminals come up on Metal4, so no two stubs
-can meet. A net that leaves a strip rises on Metal4 through a port column at
-the left, past the strips above, into the column channel. The device order in
-each row is chosen by a seeded annealing run that shortens the tracks, with
-the nets of the read path weighted up to eight times.
+the column channel, a band of horizontal Metal3 tracks, and below it six
+strips of periphery, stacked, each one stage of the read or write path. Each
+strip is a row of pmos above its vdd rail, a channel of Metal3 tracks, and a
+row of nmos below its vss rail. Every signal terminal of a strip has a column
+of its own: nmos terminals come down to their track on Metal2 and pmos
+terminals come up on Metal4, so no two stubs can meet. A net shared by strips
+runs on one Metal4 port column at the left, straight from the highest strip
+that it reaches to the lowest; only column ports and the write lines go on up
+into the column channel. Port columns of nets that switch during a read keep
+an empty column on either side, and the nets that reach the read path come
+nearest the devices. The device order in each row is chosen by a seeded
+annealing run that shortens the tracks, with the nets of the read path
+weighted up to eight times.
 
 The line head is drawn as two mirrored halves. The rbl half holds the rbl
 precharge, pull-down, keeper, skewed inverter and sense reset and the qb half
@@ -37,11 +41,13 @@ gap of the nmos row into the line head, with no column channel track. Where a
 read line would meet a stub, the gap is widened by the same amount on both
 halves (1.42 um).
 
-The read lines, the sense outputs, q and qb are split nets in the line head.
-Their nmos terminals meet on a track at the top of the channel and their pmos
-terminals on a track at its bottom, joined by one Metal2 riser, so no stub of
-these nets crosses the whole channel. Each of their tracks has an empty track
-on either side.
+The read lines, the sense outputs, q and qb are split nets in the line head,
+and so are the line enables in their strip and the slave and clock nets of
+the DOUT flip-flop in its strip. Their nmos terminals meet on a track at the
+top of the channel and their pmos terminals on a track at its bottom, joined
+by one Metal2 riser, so no stub of these nets crosses the whole channel. The
+tracks of the read lines, sense outputs, q and qb, the line enables and the
+slave nets have an empty track on either side.
 
 The strips are listed below, from the array down.
 
@@ -51,43 +57,43 @@ The strips are listed below, from the array down.
    * - cell
      - contents
      - nmos, pmos
-     - ports
-     - tracks
      - height (um)
    * - tg_colper_lines
-     - precharge and pull-down, keepers, skewed inverters, latch, input
-       stages of both flip-flop masters
-     - 35, 26
-     - 16
-     - 35
-     - 23.9
-   * - tg_colper_flops
-     - flip-flop clocks, master outputs, slaves, DOUT driver, write-back
-       select
-     - 16, 16
-     - 14
-     - 14
-     - 15.1
+     - precharge and pull-down, keepers, skewed inverters, sense reset,
+       latch and its output buffer qbuf
+     - 26, 17
+     - 22.1
+   * - tg_colper_enable
+     - line-enable gates and their inverters
+     - 10, 10
+     - 15.9
+   * - tg_colper_dout
+     - DOUT flip-flop with its clock inverters, DOUT driver
+     - 12, 12
+     - 17.3
+   * - tg_colper_select
+     - mode decode and the pconst inverter
+     - 11, 11
+     - 10.1
+   * - tg_colper_wback
+     - write-back select and flip-flop
+     - 14, 14
+     - 10.4
    * - tg_wdrv
      - write driver
      - 10, 10
-     - 6
-     - 8
-     - 10.5
-   * - tg_colper_select
-     - mode decode, prediction select and line enables
-     - 21, 21
-     - 10
-     - 11
-     - 11.9
+     - 11.8
 
-The master input nodes dm1 and wd load q through the open pass gates during
-a read, so the line head carries each master's input pass gate, inverter and
-keeper, and only the driven master output (dm2, wm2) leaves the strip. With
-dm1 and wd routed to the flip-flop strip they carried 30 and 32 fF of wire,
-against 17 fF each now. For the same reason the flip-flop strip stands
-directly under the line head, and the port columns of dm1, wd, wbl and wblb
-have an empty column on either side.
+Each flip-flop has a strip of its own, so its clock, master and slave nets
+never leave it, and the enable strip stands between the line head and the
+DOUT flip-flop, whose slave nets dq and dqb drive the enables. The previous
+drawing put both flip-flops in one strip and the enables with the mode
+decode in the lowest strip, so that dck, dckb, dq, dqb and the enables ran
+through port columns past three strips (section 8). A drawing with the latch
+in a strip of its own was also tried: it was 2,700 um^2 smaller, but srbl
+and srblb then reached the latch through port columns at the left and
+srblb carried 18.2 fF against 13.1 fF on srbl, so the latch stays in the
+mirrored line head.
 
 2 Gain cell
 -----------
@@ -141,8 +147,8 @@ column on the other side). The rows are shifted so that the centre lines of
 the nmos and pmos halves meet under the array's centre. The skewed inverters
 and the two latch halves are therefore mirror images. Their tracks are
 assigned by the channel packing, which is not symmetric, so the wire loads of
-rbl and rblb differ by 5% and those of srbl and srblb by 0.2% (section 6).
-q carries the flip-flop inputs as well, so its load is not matched to qb.
+rbl and rblb differ by 4% and those of srbl and srblb by 1% (section 6).
+qb carries the output buffer qbuf as well, so its load is not matched to q.
 
 4 Ties, wells and wide rails
 ----------------------------
@@ -173,14 +179,13 @@ right edge. The array's vss line lands on the line head's vss rail.
 5 Area
 ------
 
-The column measures 98.5 um by 145.8 um (14,368 um^2, the tg_column.area_um2
-figure of `signoff run signoff/tg_column.toml`). The array takes 12.0 um by
-66.6 um (799 um^2). The line head grew from 54 um to 96 um of row and from 19
-to 35 tracks, because it now holds the master input stages and the split
-tracks with their empty neighbours, so the column is 31% larger than the
-first cut (10,959 um^2). The column is 8.2 times the cell's width, so the
-periphery must be folded further before sixteen columns can be placed at the
-cell's pitch.
+The column measures 75.3 um by 170.0 um (12,803 um^2, the tg_column.area_um2
+figure of `signoff run signoff/tg_column.toml`), against 15,593 um^2 for the
+drawing of section 8 in the same run on commit e2ac990. The array takes 12.0
+um by 74.6 um (895 um^2). The line head, 75 um wide with 43 devices in two
+rows, sets the width; the other strips use 30 to 40 um of it. The column is
+6.3 times the cell's width, so the periphery must still be folded under the
+array before sixteen columns can be placed at the cell's pitch.
 
 6 Checks and extraction
 -----------------------
@@ -205,44 +210,64 @@ the access bench sets that estimate to 0 in the row on the extracted column.
      - fails DRC (faults check passed)
 
 The wire capacitance of each net below is the sum of every capacitor on the
-net in build/extracted/tg_column.spice, written by `signoff extract
-signoff/tg_column.toml`, couplings to other nets included. The first cut is
-the layout of the previous revision of this page.
+net in build/signoff/tg_column/netlists/tg_column.spice, written by `signoff
+run signoff/tg_column.toml`, couplings to other nets included. The column
+carries 782.6 fF of wire in all, against 1,210 fF before. The previous
+drawing is that of section 8, extracted by the same command on commit
+e2ac990.
 
 .. list-table::
    :header-rows: 1
 
    * - net
      - wire now (fF)
-     - first cut (fF)
+     - previous drawing (fF)
    * - rbl, rblb
-     - 24.5, 23.2
-     - 28.6, 29.5
+     - 25.7, 24.7
+     - 26.4, 26.1
    * - srbl, srblb
-     - 8.1, 8.1
-     - 16.4, 20.3
-   * - q, qb
-     - 25.2, 14.6
-     - 30.9, 16.6
-   * - dm1, wd, wm1 (q through pass gates)
-     - 17.3, 16.9, 20.2
-     - not recorded
+     - 9.1, 9.2
+     - 10.4, 9.1
+   * - q, qb, qbuf
+     - 14.0, 18.4, 20.7
+     - 16.2, 20.2, 20.0
+   * - dm1, dm2 (DOUT master)
+     - 12.9, 12.5
+     - 19.8, 71.4
+   * - dck, dckb (DOUT clock)
+     - 9.0, 12.6
+     - 59.5, 69.7
+   * - dq, dqb (DOUT slave)
+     - 16.4, 17.7
+     - 77.7, 82.7
+   * - en_rbl, en_rblb, en_rbl_b, en_rblb_b
+     - 32.4, 34.5, 28.7, 24.9
+     - 63.6, 63.3, 73.7, 70.5
+   * - spcb, sppb (mode decode)
+     - 25.2, 24.4
+     - 10.3, 10.6
+   * - pch, pchb
+     - 26.1, 12.3
+     - 26.3, 19.2
    * - wbl, wblb
-     - 35.9, 38.0
-     - 28.0, 34.0
+     - 41.3, 45.8
+     - 36.9, 38.9
 
 The array carries 11.4 fF of each read line (sixteen cells at 0.71 fF), so
-the periphery adds about 13 fF: the split tracks of about 12 um each, the
-riser across the 16 um channel, the drop through the column channel and the
-stubs. With the 13.4 fF of devices, C_BL is about 38 fF, against the budget
-of 20 fF (telltale-gain architecture, section 4.1). The write lines grew
-because the write driver now stands third, below the flip-flop strip.
+the periphery adds about 13 fF: the split tracks, the riser across the
+channel, the drop through the column channel and the stubs. With the 13.4 fF
+of devices, C_BL is about 38 fF, against the budget of 20 fF (telltale-gain
+architecture, section 4.1). The nets of the flip-flops and the line enables
+carry a third to a sixth of their earlier wire. The mode-decode outputs grew,
+because the mode decode now sits two strips below the enables that it drives,
+and the write lines grew, because the write driver stands lowest.
 
-7 Read access on the extracted column
--------------------------------------
+7 Read access on the first drawing
+----------------------------------
 
-The row column_access runs the access testbench at ss, 1.08 V, 0 and 85 C on
-the extracted column. In `signoff run signoff/tg_column.toml` it has no
+This section describes the first drawing of the column, before the changes
+of sections 8 and 9. The row column_access runs the access testbench at ss,
+1.08 V, 0 and 85 C on the extracted column. In `signoff run signoff/tg_column.toml` it has no
 value at either temperature, because q of the first read (precharge every
 read, data 1) does not reach 50% before the capturing edge, and the later
 reads start from that wrong state. The times below were read from the same
@@ -352,4 +377,76 @@ far more drawn wire than their devices (dck and dckb 58 to 67 fF, dm2 67 fF,
 dq and dqb 77 to 82 fF, the line enables 60 to 77 fF, q 25 fF), because each
 strip is one row of devices about 70 um wide with a routing channel. The
 row needs a periphery drawn in several rows under the array's pitch, with
-short internal nets. It stays open in signoff/pending with these attempts.
+short internal nets; section 9 describes the fourth attempt, which redraws
+the periphery as six strips.
+
+9 Read access on the present drawing
+------------------------------------
+
+The six strips of section 1 are the fourth attempt on the row. In `signoff
+run signoff/tg_column.toml` on the present drawing the row still has no
+value at either temperature, but the first two reads are now read and
+captured: the post script stops at the third read. The times below were
+read from the same runs' access.dat, counted from RWL at 50%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - read
+     - line at the trip point (0.57 V), 0 C, 85 C (ns)
+     - latch node at 50%, 0 C, 85 C (ns)
+     - result
+   * - per_1 (q rises)
+     - 1.03, 0.80
+     - 2.47, 2.05
+     - DOUT captured
+   * - per_0 (srblb rises)
+     - 1.05, 0.82
+     - 1.57, 1.21
+     - DOUT captured
+   * - pc1_0 (q falls from its preset)
+     - 1.00, 0.80
+     - q is still low at RWL
+     - no value
+
+In pc1_0 the column has just been switched to predict-constant with pconst
+1, so q must be preset high while pch is high. The preset pulls qb down
+through two 0.6 um nmos in series (pch and en_rbl_b) and then lifts q
+through the three pmos of its pull-up stack. On the extracted column at ss,
+0 C, qb fell only to 0.67 V within the pulse of about 0.5 ns, and q stayed
+low (read from a hand rerun of the signoff run folder with qb saved). The following changes to the periphery were run by hand with ngspice on
+the extracted netlist of the drawing with the latch in a strip of its own
+(section 1), each on top of the one before, and none is in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - change
+     - first read that fails, and why
+   * - preset nmos (xqb, xqe) 0.6 to 1.2 um
+     - pc1_0: qb falls to 0.07 V in the pulse, but q crosses 50% 0.2 ns after
+       RWL
+   * - instead a direct preset, two 1.0 um pmos from vdd to q gated by pchb
+       and en_rbl, and the mirror on qb
+     - pp1_0: the preset fights the reset path, because srblb is still high
+       from the line held low in the cycles before, until rblb is precharged
+   * - and the sense-reset nmos (xsr) 0.6 to 1.2 um
+     - pp0_1: rbl is not precharged at RWL, because in predict-previous the
+       new DOUT must reach en_rbl_b within pch: dckb falls 0.45 ns after
+       clk_dout, dq takes 1.0 ns, and en_rbl_b falls only as pch ends
+   * - and the DOUT slave pass gates three times, its master drivers twice as
+       wide
+     - pp0_1: dq now falls in 0.4 ns, but en_rbl_b (26 fF, two 0.6 um nmos
+       in series) still falls 0.7 ns after dqb, as RWL rises
+
+The preset and the predict-previous path from clk_dout through the DOUT
+slave and the line enables to the precharge devices both have to finish
+within the precharge pulse. The timing block times that pulse from a replica
+of the DOUT path loaded as the schematic is, so on the drawn column the real
+path ends after the replica. Either the replica carries the drawn loads,
+which delays pch and shortens the evaluation window (budget_rwl_rise), or the
+path must shrink with a periphery folded under the array. The changes above
+add load to pch, pchb or the DOUT clock of every column while the row is
+still missed and the energy row is open, so they were not kept. The row
+stays open in signoff/pending with these attempts.
