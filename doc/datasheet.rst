@@ -295,8 +295,49 @@ the schematic at 85 C, two fixed-seed mismatch samples at each corner,
 
 The specification asks for at least 2 us of worst-cell retention (10 us
 stretch) at ff, 1.32 V, 85 C, and a trip ratio of 0.4 to 0.8 at every
-corner. At ff with 1.08 V the worst cell holds 167.0 to 170.1 us, the lowest
-of the four points of the cap rule.
+process and supply corner. At ff with 1.08 V the worst cell holds 167.0 to
+170.1 us, the lowest of the four points of the cap rule. At the other supply
+end of each corner the ratio is below (row monitor_trip_supply, same
+testbench, ``signoff sim signoff/telltale.toml retention --samples 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner at 85 C
+     - worst-cell retention (us)
+     - monitor trip (us)
+     - trip ratio
+   * - ff, 1.08 V
+     - 167.0 to 170.1
+     - 114.7 to 130.2
+     - 0.687 to 0.765
+   * - fs, 1.32 V
+     - 422.4 to 429.9
+     - 203.7 to 229.6
+     - 0.482 to 0.534
+   * - tt, 1.08 V
+     - 782.3 to 798.4
+     - 446.3 to 506.6
+     - 0.570 to 0.634
+   * - tt, 1.32 V
+     - 872.5 to 889.3
+     - 364.1 to 410.3
+     - 0.417 to 0.461
+   * - sf, 1.32 V
+     - 1816 to 1855
+     - 659.6 to 743.1
+     - 0.363 to 0.401, missed
+   * - ss, 1.32 V
+     - 4063 to 4156
+     - 1399 to 1576
+     - 0.344 to 0.379, missed
+
+The trip level of the monitor is the gate voltage of a thick-oxide diode fed
+from VDD through 590 kOhm, so it rises by 36 to 40 mV from 1.08 to 1.32 V,
+while the cells' retention level stays at 0.70 V. The trip ratio therefore
+falls with the supply, and at ss and sf with 1.32 V the monitor trips early:
+the refresh interval is shorter than it need be, which costs refresh energy
+but loses no data. This row is open in signoff/pending.
 
 .. image:: retention_corners.png
    :width: 80%

@@ -96,6 +96,7 @@ configuration.
 | retention | at least 2 us, ff, 1.32 V, 85 C | 188.9 us, worst of 2 mismatch samples of 256 cells | schematic, `signoff sim signoff/telltale.toml retention --corner C --at temp=85 --samples 2` at each corner |
 | retention_stretch | at least 10 us | 188.9 us | schematic, same runs |
 | monitor_trip | 0.4 to 0.8 at 85 C | 0.486 to 0.537 at ff, 0.479 to 0.531 at tt, 0.457 to 0.508 at ss, 0.496 to 0.552 at sf, 0.658 to 0.736 at fs | schematic, same runs |
+| monitor_trip_supply (project row) | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.344 to 0.765; missed at ss, 1.32 V (0.344) and sf, 1.32 V (0.363) | schematic, `signoff sim signoff/telltale.toml retention --samples 2` |
 | cap_below_retention and its two companions (project rows) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V; 0.64 at ff, 1.32 V; 0.28 at fs, 1.32 V | schematic, CI run of commit e2ac990 |
 | power | at most 1.0 mW, tt | 0.923 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run of commit e2ac990 |
 | energy | saving at least 20% | 22.88% | model on the specification's trace in the tree's modes, from the energy deck at tt, CI run of commit e2ac990 |
