@@ -265,13 +265,14 @@ and the write lines grew, because the write driver stands lowest.
 7 Read access on the first drawing
 ----------------------------------
 
-This section describes the first drawing of the column, before the changes
-of sections 8 and 9. The row column_access runs the access testbench at ss,
-1.08 V, 0 and 85 C on the extracted column. In `signoff run signoff/tg_column.toml` it has no
-value at either temperature, because q of the first read (precharge every
-read, data 1) does not reach 50% before the capturing edge, and the later
-reads start from that wrong state. The times below were read from the same
-runs' access.dat, counted from RWL at 50%, for the reads whose nodes flip.
+This section describes the first drawing of the column, before the changes of
+sections 8 and 9. The row column_access runs the access testbench at ss, 1.08
+V, 0 and 85 C on the extracted column. In `signoff run signoff/tg_column.toml`
+it has no value at either temperature, because q of the first read (precharge
+every read, data 1) does not reach 50% before the capturing edge, and the
+later reads start from that wrong state. The times below were read from the
+same runs' access.dat, counted from RWL at 50%, for the reads whose nodes
+flip.
 
 .. list-table::
    :header-rows: 1
@@ -409,14 +410,15 @@ read from the same runs' access.dat, counted from RWL at 50%.
      - q is still low at RWL
      - no value
 
-In pc1_0 the column has just been switched to predict-constant with pconst
-1, so q must be preset high while pch is high. The preset pulls qb down
-through two 0.6 um nmos in series (pch and en_rbl_b) and then lifts q
-through the three pmos of its pull-up stack. On the extracted column at ss,
-0 C, qb fell only to 0.67 V within the pulse of about 0.5 ns, and q stayed
-low (read from a hand rerun of the signoff run folder with qb saved). The following changes to the periphery were run by hand with ngspice on
-the extracted netlist of the drawing with the latch in a strip of its own
-(section 1), each on top of the one before, and none is in the design.
+In pc1_0 the column has just been switched to predict-constant with pconst 1,
+so q must be preset high while pch is high. The preset pulls qb down through
+two 0.6 um nmos in series (pch and en_rbl_b) and then lifts q through the
+three pmos of its pull-up stack. On the extracted column at ss, 0 C, qb fell
+only to 0.67 V within the pulse of about 0.5 ns, and q stayed low (read from a
+hand rerun of the signoff run folder with qb saved). The following changes to
+the periphery were run by hand with ngspice on the extracted netlist of the
+drawing with the latch in a strip of its own (section 1), each on top of the
+one before, and none is in the design.
 
 .. list-table::
    :header-rows: 1
