@@ -53,9 +53,11 @@ and the retention bench that of the cell and monitor.
 3 Results
 ---------
 
-The run of ``make crossings`` on the schematic ended in SIGNOFF PASS, with
-the figures below. Its three macro runs took 3242 to 3332 s of analysis time
-each on a loaded machine.
+The run of ``make crossings`` on the schematic of commit 68a3f3c ended in
+SIGNOFF FAIL on one row, crossing_monitor_trip at ss_bcs, with the figures
+below. Its three macro runs took 1615 to 1724 s of analysis time each. The
+earlier run, before the cell was widened and the cap lowered to 120 us,
+ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -68,25 +70,25 @@ each on a loaded machine.
      - DOUT clock-to-output, worst
    * - ff_low
      - 0 bits
-     - 0.84 ns
-     - 0.75 ns
-     - 1.03 ns
-     - 0.52 ns
+     - 0.59 ns
+     - 0.55 ns
+     - 1.04 ns
+     - 0.53 ns
    * - ss_bcs
      - 0 bits
-     - 2.12 ns
-     - 1.64 ns
-     - 1.70 ns
+     - 1.31 ns
+     - 1.08 ns
+     - 1.71 ns
      - 0.89 ns
    * - ff_wcs
      - 0 bits
+     - 0.52 ns
+     - 0.49 ns
      - 0.77 ns
-     - 0.69 ns
-     - 0.76 ns
-     - 0.39 ns
+     - 0.40 ns
 
 The retention bench at 85 C gave the figures below, each the range over the
-two samples. cap_ratio is the cap C of 250 us over the worst cell.
+two samples. cap_ratio is the cap C of 120 us over the worst cell.
 
 .. list-table::
    :header-rows: 1
@@ -97,24 +99,27 @@ two samples. cap_ratio is the cap C of 250 us over the worst cell.
      - trip_ratio
      - cap_ratio
    * - ff_low
-     - 359.6 to 369.0
-     - 261.8 to 262.0
-     - 0.710 to 0.728
-     - 0.678 to 0.695
+     - 170.0 to 173.0
+     - 114.8 to 130.4
+     - 0.676 to 0.753
+     - 0.693 to 0.706
    * - ss_bcs
-     - 6152 to 6163
-     - 2600.9 to 2601.5
-     - 0.422 to 0.423
-     - 0.041
+     - 3147 to 3226
+     - 1193 to 1359
+     - 0.379 to 0.421, missed
+     - 0.037 to 0.038
    * - ff_wcs
-     - 479.5 to 497.3
-     - 311.8 to 312.4
-     - 0.627 to 0.652
-     - 0.503 to 0.521
+     - 222.2 to 226.1
+     - 135.4 to 152.8
+     - 0.610 to 0.676
+     - 0.531 to 0.540
 
-No block stopped working and no row was missed at a crossing. The closest
-figures are the trip ratio at ss_bcs, 0.42 against the lower limit of 0.4,
-where the low passives lower the reference current of the monitor, and the
-cap ratio at ff_low, 0.70 against 0.8. At ss_bcs the monitor trips after
-2601 us, beyond the cap, so the refresh interval there is C and the trip
-ratio does not set it.
+No block stopped working. The trip ratio at ss_bcs, 0.379 in one sample
+against the lower limit of 0.4, is missed: the monitor's reference current
+flows through a resistor from VDD, and the low resistors of bcs raise it and
+with it the trip level, so the monitor trips early. The same cause lowers the
+ratio at ss and sf with 1.32 V in the macro's own configuration (row
+monitor_trip_supply). At ss_bcs the monitor trips after 1193 us, far beyond
+the cap C of 120 us, so the refresh interval there is C and the early trip
+changes nothing in operation; the row stays listed in signoff/pending. The
+next closest figure is the cap ratio at ff_low, 0.71 against 0.8.

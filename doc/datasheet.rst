@@ -335,9 +335,10 @@ testbench, ``signoff sim signoff/telltale.toml retention --samples 2``).
 The trip level of the monitor is the gate voltage of a thick-oxide diode fed
 from VDD through 590 kOhm, so it rises by 36 to 40 mV from 1.08 to 1.32 V,
 while the cells' retention level stays at 0.70 V. The trip ratio therefore
-falls with the supply, and at ss and sf with 1.32 V the monitor trips early:
-the refresh interval is shorter than it need be, which costs refresh energy
-but loses no data. This row is open in signoff/pending.
+falls with the supply, and at ss and sf with 1.32 V the monitor trips early.
+There it trips after 660 to 1576 us, far beyond the cap C of 120 us, so the
+refresh interval is C and the early trip changes nothing in operation; the
+row is still missed as written and open in signoff/pending.
 
 .. image:: retention_corners.png
    :width: 80%

@@ -110,8 +110,9 @@ configuration.
 The retention level V_ret is 0.70 V. Read access at ss, 0 C stays within
 3.5 ns down to a stored level of 0.60 V (3.09 ns) on the schematic, as the
 plot doc/access_level.png shows. The crossings of the operating ranges
-(`make crossings`, doc/crossings.rst) were last run before the cell was
-widened. Open items, with their reasons and best figures, are listed in
+(`make crossings`, doc/crossings.rst) hold every row but the monitor's trip
+ratio at ss with the low passives (0.379 against 0.4), listed in
+signoff/pending. Open items, with their reasons and best figures, are listed in
 signoff/pending.
 
 ## 4 Set-up and use
