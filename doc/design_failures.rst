@@ -241,13 +241,16 @@ the array with shorter nets (Column layout, section 9).
 
 The row monitor_trip holds mismatch samples at the typical corner only, so a
 row of the project's configuration now runs the retention testbench at every
-process corner at 1.08 and 1.32 V. At ss and sf with 1.32 V the trip ratio is
-0.344 to 0.401, below the specification's 0.4 (``signoff sim
+process corner at 1.08 and 1.32 V. At ss and sf with 1.32 V the trip ratio
+falls to 0.344 and 0.363, below the specification's 0.4 (``signoff sim
 signoff/telltale.toml retention --samples 2``). The cause is the monitor's
 reference: its current flows through a resistor from VDD, so the trip level
 rises by 36 to 40 mV with the supply, while the cells fail at a fixed 0.70 V.
 A self-biased reference of Vgs over R removed most of the supply shift in an
 operating point but nearly tripled the shift over process, in the direction
-that lowers the ratio at ss, so it was not kept. The fix needs a trip level
-that holds over supply and keeps the present process trend; the row is open.
+that lowers the ratio at ss, so it was not kept. Feeding the resistor from
+VWWL instead of VDD left one miss, at sf with 0.371, but moved the trip level
+by 23 to 26 mV over VWWL's range, so the dependence only moved to the other
+supply; it was not kept either. The fix needs a trip level that holds over
+supply and keeps the present process trend; the row is open.
 
