@@ -107,7 +107,7 @@ xw_wbl    wbl       vss  cparasitic c={line_wire}
 xw_wblb   wblb      vss  cparasitic c={line_wire}
 
 * other fifteen columns and wire, from their gate widths
-xl_pch    pch       vss  cparasitic c=258f                           $ 15 x 15.6 fF of gate, 24 fF of wire
+xl_pch    pch       vss  cparasitic c=294f                           $ 15 x 18.0 fF of gate, 24 fF of wire
 xl_pchb   pchb      vss  cparasitic c=232f                           $ 15 x 13.9 fF of gate, 24 fF of wire
 xl_cd     clk_dout  vss  cparasitic c=69f                            $ 15 x 3.0 fF of gate, 24 fF of wire
 xl_cw     clk_wb    vss  cparasitic c=35f                            $ 15 x 0.7 fF of gate, 24 fF of wire

@@ -107,11 +107,11 @@ xqa2n qa1       en_rblb   vss  vss  sg13_lv_nmos w=0.80u l=0.13u  $ reset path, 
 xqb1n q         pch       qb1  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
 xqb2n qb1       en_rbl    vss  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
 xqcn  q         qb        vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ feedback
-xqa1p qp1       srblb     vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqa2p qp1       en_rblb   vdd  vdd  sg13_lv_pmos w=1.80u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqb1p qp2       pch       qp1  vdd  sg13_lv_pmos w=1.50u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqb2p qp2       en_rbl    qp1  vdd  sg13_lv_pmos w=1.50u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqcp  q         qb        qp2  vdd  sg13_lv_pmos w=1.80u l=0.13u  $ last in the stack, next to q
+xqa1p qp1       srblb     vdd  vdd  sg13_lv_pmos w=1.80u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqa2p qp1       en_rblb   vdd  vdd  sg13_lv_pmos w=2.70u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqb1p qp2       pch       qp1  vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqb2p qp2       en_rbl    qp1  vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqcp  q         qb        qp2  vdd  sg13_lv_pmos w=2.70u l=0.13u  $ last in the stack, next to q
 xqg1p qg1       pchb      vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ direct preset, two in series
 xqg2p q         en_rbl    qg1  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ direct preset, two in series
 
@@ -121,19 +121,19 @@ xqd2n qd1       en_rbl    vss  vss  sg13_lv_nmos w=0.80u l=0.13u  $ set path, tw
 xqe1n qb        pch       qe1  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
 xqe2n qe1       en_rbl_b  vss  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
 xqfn  qb        q         vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ feedback
-xqd1p qbp1      srbl      vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqd2p qbp1      en_rbl    vdd  vdd  sg13_lv_pmos w=1.80u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqe1p qbp2      pch       qbp1 vdd  sg13_lv_pmos w=1.50u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqe2p qbp2      en_rbl_b  qbp1 vdd  sg13_lv_pmos w=1.50u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqfp  qb        q         qbp2 vdd  sg13_lv_pmos w=1.80u l=0.13u  $ last in the stack, next to qb
+xqd1p qbp1      srbl      vdd  vdd  sg13_lv_pmos w=1.80u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqd2p qbp1      en_rbl    vdd  vdd  sg13_lv_pmos w=2.70u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqe1p qbp2      pch       qbp1 vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqe2p qbp2      en_rbl_b  qbp1 vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
+xqfp  qb        q         qbp2 vdd  sg13_lv_pmos w=2.70u l=0.13u  $ last in the stack, next to qb
 xqh1p qh1       pchb      vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ mirror of xqg1p
 xqh2p qb        en_rbl_b  qh1  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ mirror of xqg2p
 
 * The flip-flop inputs lie across the periphery, and their wire held q back
 * by 1 ns on the drawn column, so they take qbuf, an inverter of qb, and q
 * drives only the latch.
-xqbp  qbuf      qb        vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ drives the wire to both flip-flop inputs
-xqbn  qbuf      qb        vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ half the pmos
+xqbp  qbuf      qb        vdd  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ drives the wire to both flip-flop inputs
+xqbn  qbuf      qb        vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ half the pmos
 
 * ----------------------------------------------------------------------------
 * DOUT flip-flop, captures qbuf at the rising edge of clk_dout

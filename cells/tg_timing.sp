@@ -99,14 +99,14 @@ xe5p  tpdb    e4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of xd5p
 xe5n  tpdb    e4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of xd5n
 
 * pulse, pcxb = tp xnor tpd
-xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx2n  xx1     tpdb    vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx3n  pcxb    tpb     xx3 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx4n  xx3     tpd     vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx1p  xp1     tp      vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
-xx2p  xp1     tpdb    vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
-xx3p  pcxb    tpb     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
-xx4p  pcxb    tpd     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx2n  xx1     tpdb    vss vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx3n  pcxb    tpb     xx3 vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx4n  xx3     tpd     vss vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx1p  xp1     tp      vdd vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx2p  xp1     tpdb    vdd vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx3p  pcxb    tpb     xp1 vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx4p  pcxb    tpd     xp1 vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
 
 * drivers to sixteen columns, ~100 fF on each line with wire
 xb1p  pch     pcxb    vdd vdd  sg13_lv_pmos w=12.00u l=0.13u $ 8 um left pch below 0.9 VDD in the pulse, ~210 fF on the drawn column

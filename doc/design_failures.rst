@@ -254,3 +254,29 @@ by 23 to 26 mV over VWWL's range, so the dependence only moved to the other
 supply; it was not kept either. The fix needs a trip level that holds over
 supply and keeps the present process trend; the row is open.
 
+
+19 DOUT path and latch preset on the drawn column
+-------------------------------------------------
+
+Hand reruns of the access testbench on the extracted netlist at ss, 0 C
+showed three causes behind the misses of note 17. In the idle cycle of a
+mode change, the mode decode, drawn with minimum devices and 25 fF of wire
+on spcb and sppb, changed the line enables only as pch ended, so the newly
+unselected line was not pulled low and its keeper discharged the other line.
+In predict-previous the DOUT clock gate drove sixteen columns alone and gave
+clk_dout a 0.5 ns edge, so dckb fell 1.1 ns after the edge, and the new DOUT
+reached en_rbl_b 0.4 ns after pch had ended. In predict-constant the preset
+of q waited for srblb to clear and then lost the race with qb's pull-up. The
+mode decode is now sized for its wire, the DOUT clock gate has a
+sg13g2_buf_8 after it, the DOUT flip-flop and the line-enable gates are
+twice as wide, q and qb are each lifted directly during pch by two pmos, and
+the preset nmos are 2.0 um. The timing block's replica copies those sizes,
+the buffer and the drawn wire of dckb, dck, dq, dqb and the enables, so pch
+starts after the column's enables settle. A line that turns from unselected
+to precharged must rise from 0 to 0.9 VDD inside the pulse, so the precharge
+pmos are 4.5 um and the pch and pchb drivers 12 um. With that load the pulse
+reached only 0.75 V at ss, 0 C, and the latch was not preset, so the pulse
+gate is twice as wide. The latch then resolved too late for the DOUT master
+on one drawing, so its pull-up stacks and the qbuf inverter are wider too.
+The row column_access is met on the extracted column with 0.25 ns to spare
+at 0 C (`signoff run signoff/tg_column.toml`).
