@@ -95,20 +95,23 @@ xcr2  rep      vss      cap_cmim w=2.6u l=2.6u                       $ cell size
 * ----------------------------------------------------------------------------
 * Comparator
 * ----------------------------------------------------------------------------
-* xni sinks more than the mirrored reference current while rep is above the
-* gate voltage of xnr, so trip rises when rep falls through that level
-* (0.64 to 0.68 V over the corners at 85 C). The kick of rep through the
-* gate of xni at clear drives cmp below ground, and I_ref alone recovers it.
+* The gate of xnr is held at the emitter-base voltage of xqr, and xni is a
+* device of the same kind, so trip rises when rep falls to about 15 mV above
+* that voltage (0.644 to 0.670 V over the corners at 85 C), whatever the
+* threshold of the thick-oxide nmos. The diode voltage follows its current by
+* the logarithm only, so VDD and the resistor corner each move the level by
+* about 13 mV. The kick of rep through the gate of xni at clear drives cmp
+* below ground, and the mirrored current of xnr alone recovers it.
 
 * reference
-xrb   vdd      ref      vss      rhigh w=0.50u l=200u                $ 590 kOhm, about 1 uA at 85 C
-xnr   ref      ref      vss      vss  sg13_hv_nmos w=4.0u l=4.0u     $ W/L of xni on 4x its area, for matching
-xnm   mir      ref      vss      vss  sg13_hv_nmos w=4.0u l=4.0u     $ matches xnr
+xrb   vdd      ref      vss      rhigh w=0.50u l=200u                $ 590 kOhm, 0.6 to 1.5 uA into xqr at 85 C
+xqr   vss      vss      ref      pnpMPA a=2p p=6u                    $ kit's default size, 0.63 to 0.66 V at 85 C
+xnr   mir      ref      vss      vss  sg13_hv_nmos w=4.0u l=4.0u     $ W/L of xni on 4x its area, for matching
 
 * mirror and input
 xpd   mir      mir      vdd      vdd  sg13_lv_pmos w=2.0u l=2.0u     $ long gate for matching
 xpo   cmp      mir      vdd      vdd  sg13_lv_pmos w=2.0u l=2.0u     $ matches xpd
-xni   cmp      rep      vss      vss  sg13_hv_nmos w=2.0u l=2.0u     $ thick oxide adds no leak to rep; small for the kick
+xni   cmp      rep      vss      vss  sg13_hv_nmos w=2.0u l=2.0u     $ thick oxide adds no leak to rep; its gate counts in the replica load
 
 * output buffer
 xo1p  cmp_b    cmp      vdd      vdd  sg13_lv_pmos w=0.30u l=0.13u   $ small load on cmp, which I_ref alone charges

@@ -121,5 +121,13 @@ with it the trip level, so the monitor trips early. The same cause lowers the
 ratio at ss and sf with 1.32 V in the macro's own configuration (row
 monitor_trip_supply). At ss_bcs the monitor trips after 1193 us, far beyond
 the cap C of 120 us, so the refresh interval there is C and the early trip
-changes nothing in operation; the row stays listed in signoff/pending. The
+changes nothing in operation; the row was listed in signoff/pending. The
 next closest figure is the cap ratio at ff_low, 0.71 against 0.8.
+
+The monitor's reference was then changed to a substrate pnp (Retention,
+section 3), and the retention bench alone was run again at the three
+crossings on the schematic (``signoff sim crossings/telltale_crossings.toml
+retention --at temp=85 --samples 2``). The trip ratio is 0.637 to 0.682 at
+ff_low, 0.625 to 0.677 at ss_bcs and 0.545 to 0.582 at ff_wcs, so
+crossing_monitor_trip is met. The whole macro and the access bench were not
+run again.

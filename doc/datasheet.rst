@@ -273,31 +273,31 @@ the schematic at 85 C, two fixed-seed mismatch samples at each corner,
      - monitor trip (us)
      - trip ratio
    * - ff, 1.32 V
-     - 188.9 to 192.2
-     - 91.7 to 103.3
-     - 0.486 to 0.537
+     - 188.8 to 192.2
+     - 106.3 to 111.3
+     - 0.553 to 0.590
    * - fs, 1.08 V
      - 380.6 to 387.7
-     - 250.3 to 285.2
-     - 0.658 to 0.736
+     - 247.5 to 260.2
+     - 0.638 to 0.684
    * - tt, 1.20 V
      - 842.7 to 859.3
-     - 403.4 to 455.9
-     - 0.479 to 0.531
+     - 501.8 to 528.4
+     - 0.584 to 0.627
    * - sf, 1.08 V
      - 1623 to 1661
-     - 805.6 to 917.1
-     - 0.496 to 0.552
+     - 1057 to 1117
+     - 0.637 to 0.688
    * - ss, 1.08 V
      - 3689 to 3778
-     - 1687 to 1920
-     - 0.457 to 0.508
+     - 2347 to 2485
+     - 0.621 to 0.674
 
 The specification asks for at least 2 us of worst-cell retention (10 us
 stretch) at ff, 1.32 V, 85 C, and a trip ratio of 0.4 to 0.8 at every
 process and supply corner. At ff with 1.08 V the worst cell holds 167.0 to
-170.1 us, the lowest of the four points of the cap rule. At the other supply
-end of each corner the ratio is below (row monitor_trip_supply, same
+170.1 us, the lowest of the four points of the cap rule. The other supply end
+of each corner gives the figures below (row monitor_trip_supply, same
 testbench, ``signoff sim signoff/telltale.toml retention --samples 2``).
 
 .. list-table::
@@ -309,36 +309,33 @@ testbench, ``signoff sim signoff/telltale.toml retention --samples 2``).
      - trip ratio
    * - ff, 1.08 V
      - 167.0 to 170.1
-     - 114.7 to 130.2
-     - 0.687 to 0.765
+     - 110.1 to 115.6
+     - 0.647 to 0.692
    * - fs, 1.32 V
      - 422.4 to 429.9
-     - 203.7 to 229.6
-     - 0.482 to 0.534
+     - 237.7 to 249.3
+     - 0.553 to 0.590
    * - tt, 1.08 V
      - 782.3 to 798.4
-     - 446.3 to 506.6
-     - 0.570 to 0.634
+     - 509.3 to 537.0
+     - 0.638 to 0.686
    * - tt, 1.32 V
      - 872.5 to 889.3
-     - 364.1 to 410.3
-     - 0.417 to 0.461
+     - 491.0 to 516.0
+     - 0.552 to 0.591
    * - sf, 1.32 V
      - 1816 to 1855
-     - 659.6 to 743.1
-     - 0.363 to 0.401, missed
+     - 1021 to 1075
+     - 0.550 to 0.592
    * - ss, 1.32 V
      - 4063 to 4156
-     - 1399 to 1576
-     - 0.344 to 0.379, missed
+     - 2260 to 2385
+     - 0.544 to 0.587
 
-The trip level of the monitor is the gate voltage of a thick-oxide diode fed
-from VDD through 590 kOhm, so it rises by 36 to 40 mV from 1.08 to 1.32 V,
-while the cells' retention level stays at 0.70 V. The trip ratio therefore
-falls with the supply, and at ss and sf with 1.32 V the monitor trips early.
-There it trips after 660 to 1576 us, far beyond the cap C of 120 us, so the
-refresh interval is C and the early trip changes nothing in operation; the
-row is still missed as written and open in signoff/pending.
+The trip level of the monitor is the emitter-base voltage of a substrate pnp
+plus about 15 mV, compared through two thick-oxide devices of the same kind.
+It stays within 0.644 to 0.670 V over process, resistor corner and supply at
+85 C, while the cells' retention level stays at 0.70 V.
 
 .. image:: retention_corners.png
    :width: 80%

@@ -251,6 +251,17 @@ operating point but nearly tripled the shift over process, in the direction
 that lowers the ratio at ss, so it was not kept. Feeding the resistor from
 VWWL instead of VDD left one miss, at sf with 0.371, but moved the trip level
 by 23 to 26 mV over VWWL's range, so the dependence only moved to the other
-supply; it was not kept either. The fix needs a trip level that holds over
-supply and keeps the present process trend; the row is open.
+supply; it was not kept either.
+
+The fix keeps the resistor from VDD but feeds it into a substrate pnp, whose
+emitter-base voltage holds the gate of a copy of the input device that is no
+longer diode-connected. The threshold of the thick-oxide devices then cancels
+between the copy and the input, and the pnp's voltage follows its current by
+the logarithm only, so the trip level moves by about 13 mV over VDD and by
+about 13 mV over the resistor corners (0.644 to 0.670 V at 85 C). The trip
+ratio is 0.544 to 0.692 over the ten points of monitor_trip_supply, and
+0.625 to 0.677 at ss with bcs passives. A first sizing halved the input
+device to save current and gave 0.441 to 0.585, because the input's gate is
+part of the replica's capacitance and rep fell faster without it. The input
+kept its size.
 

@@ -126,11 +126,67 @@ leak about 700 times as much as a write device at ff, 85 C. The replica WBL
 falls after wwl_arm, so rep is isolated at its written level as a cell is.
 
 The comparator compares the current of a thick-oxide input device, whose gate
-is rep, with a reference current from a high-resistance poly resistor. The
-reference current is mirrored from a diode-connected copy of the input
-device, so trip rises when rep falls through a level set by the gate voltage
-of that copy (0.64 to 0.68 V over the corners at 85 C). The comparator is open
-loop.
+is rep, with the current of a second thick-oxide device, whose gate is held at
+the emitter-base voltage of a substrate pnp (pnpMPA). The pnp is fed from VDD
+through a high-resistance poly resistor of 590 kOhm. The current of the second
+device is mirrored onto the input, so trip rises when rep falls through the
+pnp's voltage plus an offset of about 15 mV. The threshold of the thick-oxide
+devices cancels between the two, and the pnp's voltage depends on its current
+only by the logarithm, so VDD and the resistor corner each move the trip level
+by about 13 mV. VWWL does not reach the comparator. The comparator is open
+loop, and its reference is not self-biased, so it needs no start-up circuit.
+In a transient from 0 V supplies at ss, 0 C, ref follows VDD and is settled
+when the ramp ends.
+
+The trip level below is the level of rep at which the comparator output
+crosses VDD/2, from operating points of the comparator alone on the schematic
+with nominal devices at 85 C. Each process corner carries its own passives,
+and the last two rows swap them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - process
+     - passives
+     - VDD 1.08 V
+     - VDD 1.32 V
+     - pnp at 1.08 V
+   * - tt
+     - typical
+     - 0.649 V
+     - 0.662 V
+     - 0.635 V
+   * - ss
+     - wcs
+     - 0.644 V
+     - 0.657 V
+     - 0.629 V
+   * - ff
+     - bcs
+     - 0.656 V
+     - 0.669 V
+     - 0.642 V
+   * - sf
+     - typical
+     - 0.650 V
+     - 0.663 V
+     - 0.635 V
+   * - fs
+     - typical
+     - 0.649 V
+     - 0.662 V
+     - 0.635 V
+   * - ss
+     - bcs
+     - 0.657 V
+     - 0.670 V
+     - 0.642 V
+   * - ff
+     - wcs
+     - 0.643 V
+     - 0.656 V
+     - 0.629 V
 
 The monitor has the ports below.
 
@@ -165,19 +221,22 @@ alone on the schematic, with both inputs fed through 500 Ohm.
      - worst
      - where
    * - arm rising to trip falling
-     - 3.5 ns
+     - 4.4 ns
      - ss, 0 C
    * - clear rising to trip rising, after an arm
-     - 10.6 ns
+     - 6.2 ns
      - ss, 0 C
    * - wwl_arm below 0.3 V ahead of the replica WBL fall
      - 1.8 ns
      - ff, 85 C
    * - supply current while rep is high
-     - 2.38 uA
+     - 3.16 uA
      - tt, 27 C
+   * - supply current while rep is high
+     - 4.48 uA
+     - ff, 1.32 V, 85 C
 
-At tt, 27 C the monitor draws 14 fJ from VDD in each 5 ns cycle.
+At tt, 27 C the monitor draws 19 fJ from VDD in each 5 ns cycle.
 
 4 Results
 ---------
@@ -250,18 +309,14 @@ the four points of the cap rule is 352.2 us at ff, 1.08 V, so C is 0.71 of it.
 5 Limitations
 -------------
 
-The trip ratio is highest at fs. The threshold of the thick-oxide reference
-device falls by about 40 mV at fs, where the fast NMOS meets the low supply,
-while the retention level of the cells is fixed. At ff the higher supply lifts
-the reference current and cancels the same shift.
+The trip ratio falls by about 0.09 from 1.08 to 1.32 V at every corner. The
+worst cell holds 10 to 13% longer at the higher supply, while the monitor
+trips about 4% earlier because its trip level rises by 13 mV.
 
 At tt, ss and sf, 85 C, the monitor trips after more than the cap C
 (250 us), so the controller ends each measurement at C and refreshes at that
-interval, which is at most 0.14 of the retention there. With VDD at 1.32 V
-the trip ratio falls to 0.376 to 0.379 at ss and 0.395 to 0.399 at sf, 85 C
-(same runs), because the higher supply lifts the reference current. The
-monitor then trips early, which only shortens the interval, and the cap
-applies there in any case. The trip ratio was not measured below 85 C.
+interval, which is at most 0.14 of the retention there. The trip ratio was
+not measured below 85 C.
 
 Each run stops at the first stored-high node to reach V_ret, which is the
 worst cell, or at the monitor's trip if that comes later. A sample at ff,
