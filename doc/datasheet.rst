@@ -444,23 +444,23 @@ went longer than the interval without refresh at any corner.
      - interval (cycles)
      - calibration time (us)
    * - ff
-     - 103.7
-     - 20,742
-     - 103.8
+     - 111.2
+     - 22,250
+     - 111.3
    * - fs
-     - 273.5
+     - 253.6
      - 24,000 (C)
      - 120.1
    * - tt
-     - 503.8
+     - 387.1
      - 24,000 (C)
      - 120.1
    * - sf
-     - 1005
+     - 646.9
      - 24,000 (C)
      - 120.1
    * - ss
-     - 2056
+     - 1428
      - 24,000 (C)
      - 120.1
 

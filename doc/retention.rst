@@ -316,7 +316,9 @@ trips about 4% earlier because its trip level rises by 13 mV.
 At tt, ss and sf, 85 C, the monitor trips after more than the cap C
 (250 us), so the controller ends each measurement at C and refreshes at that
 interval, which is at most 0.14 of the retention there. The trip ratio was
-not measured below 85 C.
+not measured below 85 C. The pnp's voltage rises by about 1.4 mV/K as the die
+cools, so at ss, 0 C the trip level is about 0.77 V (model bench) and the
+monitor trips earlier than at 85 C, which only shortens the interval.
 
 Each run stops at the first stored-high node to reach V_ret, which is the
 worst cell, or at the monitor's trip if that comes later. A sample at ff,
