@@ -24,9 +24,12 @@ inputs, so the insertion delay of its own clock tree never moves the decoded
 address, DOUT or the write-back capture against pch and RWL.
 
 Registers that a read does not change are clocked through clock gates
-(sg13g2_lgcp_1), and the upper bits of the two counters step only on a carry or
-a borrow of their lower bits. Only the trip synchronizer and the two lowest
-bits of each counter are clocked at every edge, 6 flops in all.
+(sg13g2_lgcp_1). One 3-bit phase counter in Gray code is the only counter
+clocked at every edge. The refresh countdown and the cycle counter count
+groups of eight cycles, each at a phase of its own, and take the cycle within
+a group from the phase counter, so both stay exact to the cycle. Only the
+phase counter and the trip synchronizer are clocked at every edge, 5 flops in
+all, and seven clock gates see CLK.
 
 2 Ports
 -------
@@ -306,27 +309,37 @@ edges named in the clock column.
      - contents
    * - busy, wb_load
      - 2
-     - near a slot or a write
+     - near a slot, a write or a burst start (control clock)
      - 1, 0
      - slot flag and write-back load
    * - pending row, flag
      - 5
-     - slots
+     - control clock, loaded at slots
      - row 15, 0
      - row pending write-back
-   * - fraction, long spacing, burst
-     - 6
-     - slots and burst starts
+   * - fraction, burst
+     - 5
+     - control clock, loaded at slots and burst starts
      - 0
      - slot spacing and burst count
-   * - countdown
-     - 12
-     - bits 0 to 1 every edge (late), 2 to 5 and 6 to 11 on a borrow or a load
+   * - slot phase
+     - 3
+     - control clock, loaded at slots and burst starts
      - not reset
-     - cycles to the next slot
+     - phase of the cycle before busy rises
+   * - phase counter
+     - 3
+     - every edge, late
+     - 0
+     - cycle within a group of eight, Gray code
+   * - countdown
+     - 9
+     - bits 0 to 2 at the phase wrap or a load, 3 to 8 on a borrow or a load
+     - not reset
+     - groups of eight cycles to the slot flag
    * - interval
      - 16
-     - loads
+     - monitor clock, loaded at START and at the end of a round
      - 200
      - interval in force
    * - trip synchronizer
@@ -334,11 +347,16 @@ edges named in the clock column.
      - every edge, late
      - not reset
      - trip
-   * - cycle count
-     - 16
-     - bits 0 to 1 every edge (late), 2 to 5 and 6 to 15 on a carry or a restart
+   * - cycle phase
+     - 3
+     - monitor clock, loaded at a restart
      - 0
-     - phase length and trip count
+     - phase at which the count's low three bits are zero
+   * - cycle count
+     - 13
+     - bits 3 to 5 when the low bits wrap or at a restart, 6 to 15 on a carry or a restart
+     - 0
+     - phase length and trip count, in groups of eight cycles
    * - sequence, match flags, cal_done
      - 5
      - phase ends, the match of I and low matches up to I + 8
@@ -346,6 +364,21 @@ edges named in the clock column.
      - monitor phase, count against I and I + 8
 
 The countdown is loaded at the first slot after START and needs no reset.
+Busy must rise floor(I/16) - 1 edges after the load, one edge later after a
+fraction carry, and at the next edge in a burst. The load adds the phase that
+follows the load edge to the number of cycles from that edge to the cycle
+before the rise. Of the sum, the bits above the lowest three go into the
+countdown, which steps down at every wrap of the phase, and the lowest three
+into the slot phase. Busy rises at the end of the cycle in which the countdown
+is zero and the phase equals the slot phase.
+
+The cycle count is 16 bits wide, of which the upper 13 are registers. Each
+restart stores the phase at which the low three bits of the new count are
+zero, and the low three bits are the phase less that value. The upper bits
+step when the low bits wrap. Every restart falls on an edge of the monitor
+clock, and so does every load of the interval, so neither needs a gate of its
+own.
+
 The comparison against I + 8 uses two flags instead of a subtractor, because
 the count passes every value. The first flag is set when the count equals I,
 and the second at the next match of the low three bits, which is exactly
@@ -362,10 +395,10 @@ writes the subcircuit, taking each cell's pin order from the kit's SPICE file,
 and prints the cell and transistor counts. It stops on any output that is not
 driven by a cell, on nets shared by two ports, on constants at cell pins, and
 on undriven or doubly driven nets. One tie cell serves every constant input.
-The netlist written from the RTL of this revision holds 363 cells with 3930
-transistors (``make ctrl``). Of these cells 64 are sg13g2_dfrbpq_1 flops and 9
-are sg13g2_lgcp_1 clock gates. Six of the flops are clocked at every edge
-(section 4).
+The netlist written from the RTL of this revision holds 469 cells with
+4632 transistors (``make ctrl``). Of these cells 66 are sg13g2_dfrbpq_1
+flops and 7 are sg13g2_lgcp_1 clock gates. Five of the flops are clocked at
+every edge (section 4).
 
 Every clock-gate enable is a function of registers and synchronous inputs,
 which settle in the high phase, before the gate's latch opens. The enable of
@@ -374,7 +407,7 @@ gate of two interface registers.
 
 A gated clock arrives later than CLK by the delay of its gate, which is about
 as long as the clock-to-output delay of a flop on CLK. The trip synchronizer
-and the lowest bits of both counters feed gated registers, so they are clocked
+and the phase counter feed gated registers, so they are clocked
 by the late clock (marked late in section 4), which passes a clock gate that is
 always on. Their outputs then change after every gated clock edge. The logic
 testbenches of section 8 run without cell delays and cannot show this margin,

@@ -20,8 +20,8 @@ slow and the fast corner in OpenSTA and prints three figures:
 .. code-block:: text
 
    violations = 0
-   slack_slow_ns = 0.2134
-   slack_fast_ns = 0.0735
+   slack_slow_ns = 0.1362
+   slack_fast_ns = 0.0734
 
 The target ends with an error when the flow fails, when a report or the SPEF
 is missing, when a slack line cannot be read, or when check_setup finds an
@@ -170,8 +170,7 @@ corner.
 5 Results
 ---------
 
-The figures below come from the run ``signoff sim signoff/telltale.toml flow
---corner tt -j 1 --out /tmp/runs/flow-2`` on this revision.
+The figures below come from ``make flow`` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -181,27 +180,29 @@ The figures below come from the run ``signoff sim signoff/telltale.toml flow
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - worst setup slack
-     - 1.441 ns (clock gate countdown_high_gate)
-     - 2.872 ns (output row_load)
+     - 0.367 ns (start to countdown[7])
+     - 2.447 ns (start to countdown[6])
    * - worst hold slack
-     - 0.213 ns (start to wb_valid)
-     - 0.074 ns (trip_meta to trip_sync)
+     - 0.136 ns (trip to trip_meta)
+     - 0.073 ns (trip_meta to trip_sync)
    * - setup slack to the outputs
-     - 1.809 ns (row_load)
-     - 2.872 ns (row_load)
+     - 1.901 ns (rd_en_d)
+     - 2.908 ns (rd_en_d)
    * - hold slack to the outputs
-     - 0.350 ns (rd_row_d[2])
-     - 0.123 ns (rd_row_d[2])
+     - 0.363 ns (rd_en_d)
+     - 0.128 ns (rd_en_d)
    * - row figure
-     - slack_slow_ns = 0.2134
-     - slack_fast_ns = 0.0735
+     - slack_slow_ns = 0.1362
+     - slack_fast_ns = 0.0734
 
-Detailed routing ended with 0 violations after four iterations (137 in the
+Detailed routing ended with 0 violations after four iterations (209 in the
 first). With two threads the router's intermediate counts can differ from run
-to run. The layout holds 540 cells (64 flops, 9 clock gates, 32 clock
-buffers and 67 repair buffers) in 7,922 um^2, on a die of 163.8 um square.
-The run took 227 s of CPU (212 s user, 14 s system) and 3.1 minutes on two
-cores, measured with /usr/bin/time -v. The measurement of the interface
+to run. The layout holds 774 cells (66 flops, 7 clock gates, 28 clock
+buffers, 5 clock inverters and 98 repair buffers) in 10,322 um^2, on a die of
+183.2 um square. The worst setup path runs from START through the adder that
+loads the countdown (Controller, section 4). The run took 233 s of CPU (220 s
+user, 13 s system) and 3.4 minutes on two cores, measured with
+/usr/bin/time -v. The measurement of the interface
 registers took 784 s of CPU at ss and 400 s at ff, and is not part of the
 bench.
 

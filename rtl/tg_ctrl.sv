@@ -57,9 +57,15 @@ module tg_ctrl (
     logic [3:0]  pending_row;
     logic        wb_valid;
 
-    logic [11:0] countdown;
-    logic [1:0]  countdown_next;
+    logic [2:0]  phase_gray;
+    logic [2:0]  phase;
+    logic [2:0]  phase_next;
+
+    logic [8:0]  countdown;
+    logic [2:0]  slot_phase;
     logic [11:0] countdown_load;
+    logic [11:0] countdown_target;
+    logic [2:0]  load_phase;
     logic        slot_due;
     logic        load_countdown;
 
@@ -76,6 +82,8 @@ module tg_ctrl (
     logic        trip_meta;
     logic        trip_sync;
     logic [15:0] cycles;
+    logic [12:0] cycle_groups;
+    logic [2:0]  cycle_phase;
     logic        measuring;
     logic        phase_done;
     logic        at_cap;
@@ -95,22 +103,30 @@ module tg_ctrl (
 
     logic        clk_late;
     logic        clk_control;
-    logic        clk_schedule;
     logic        clk_countdown_mid;
     logic        clk_countdown_high;
-    logic        clk_interval;
     logic        clk_monitor;
     logic        clk_cycles_mid;
     logic        clk_cycles_high;
 
     // ------------------------------------------------------------------------
-    // Late clock
+    // Late clock and phase counter
     // ------------------------------------------------------------------------
 
-    // The trip synchronizer and the counter LSBs feed gated registers. Their
+    // The trip synchronizer and the phase counter feed gated registers. Their
     // clock passes a gate that is always on, so it is delayed like the gated
     // clocks, and the gated registers keep their hold margin.
     sg13g2_lgcp_1 late_gate (.GCLK(clk_late), .CLK(clk), .GATE(1'b1));
+
+    // The phase counter is the only counter clocked at every edge. The
+    // countdown and the cycle counter step in groups of eight cycles at a
+    // phase of their own, so both stay exact to the cycle. The phase is held
+    // in Gray code, so one of its flops toggles at each edge.
+    assign phase      = {phase_gray[2], ^phase_gray[2:1], ^phase_gray};
+    assign phase_next = start ? 3'd0 : phase + 3'd1;
+
+    always_ff @(posedge clk_late)
+        phase_gray <= phase_next ^ (phase_next >> 1);
 
     // ------------------------------------------------------------------------
     // Requests
@@ -135,8 +151,10 @@ module tg_ctrl (
     assign row_load  = slot | accept_write | start;
     assign data_load = accept_write | start;
 
-    // slot flag and write-back load, clocked only around a slot or a write
-    assign control_change = start | slot_due | busy | wb_load | accept_write;
+    // Slot flag, write-back load and schedule share one gate, which runs only
+    // around a slot, a write, a burst start or START. Every register below
+    // holds its value at the edges that are not its own.
+    assign control_change = start | slot_due | busy | wb_load | accept_write | burst_start;
 
     sg13g2_lgcp_1 control_gate (.GCLK(clk_control), .CLK(clk), .GATE(control_change));
 
@@ -155,39 +173,46 @@ module tg_ctrl (
     assign {fraction_carry, fraction_sum} = fraction + (burst ? 4'd1 : interval_value[3:0]);
     assign burst_next = ~start & (burst_start | (burst & ~(slot & fraction_carry)));
 
-    sg13g2_lgcp_1 schedule_gate (.GCLK(clk_schedule), .CLK(clk), .GATE(slot | burst_start | start));
-
-    always_ff @(posedge clk_schedule) begin
+    always_ff @(posedge clk_control) begin
         if (start)
             pending_row <= 4'd15;
         else if (slot)
             pending_row <= pending_row + 4'd1;
-        wb_valid     <= ~start & (wb_valid | slot);
-        fraction     <= (start | burst_start) ? 4'd0 : fraction_sum;
-        long_spacing <= ~start & ~burst_start & ~burst & fraction_carry;
-        burst        <= burst_next;
+        wb_valid <= ~start & (wb_valid | slot);
+        if (start | burst_start)
+            fraction <= 4'd0;
+        else if (slot)
+            fraction <= fraction_sum;
+        burst <= burst_next;
     end
 
-    // countdown, prescaled in three groups
-    assign load_countdown = slot | burst_start;
-    assign countdown_load = burst_next ? 12'd2 : interval_value[15:4];
-    assign countdown_next = load_countdown ? countdown_load[1:0] : countdown[1:0] - 2'd1;
-    assign slot_due       = long_spacing ? (countdown == 12'd1) : (countdown == 12'd2);
+    // countdown in groups of eight cycles
+    // slot_due rises countdown_load - 2 cycles after the load, one cycle later
+    // after a carry. That cycle is held as whole groups, counted at the wrap
+    // of the phase, and the phase within the last group. The phase is masked
+    // outside a load so that the adder stays quiet.
+    assign load_countdown   = slot | burst_start;
+    assign countdown_load   = burst_next ? 12'd2 : interval_value[15:4];
+    assign long_spacing     = ~start & ~burst_start & ~burst & fraction_carry;
+    assign load_phase       = load_countdown ? phase_next : 3'd0;
+    assign countdown_target = countdown_load - 12'd2 + 12'(long_spacing) + 12'(load_phase);
+    assign slot_due         = (countdown == 9'd0) & (phase == slot_phase);
 
-    always_ff @(posedge clk_late)
-        countdown[1:0] <= countdown_next;
+    always_ff @(posedge clk_control)
+        if (load_countdown)
+            slot_phase <= countdown_target[2:0];
 
     sg13g2_lgcp_1 countdown_mid_gate (.GCLK(clk_countdown_mid), .CLK(clk),
-                                      .GATE(load_countdown | (countdown[1:0] == 2'd0)));
+                                      .GATE(load_countdown | (&phase)));
 
     always_ff @(posedge clk_countdown_mid)
-        countdown[5:2] <= load_countdown ? countdown_load[5:2] : countdown[5:2] - 4'd1;
+        countdown[2:0] <= load_countdown ? countdown_target[5:3] : countdown[2:0] - 3'd1;
 
     sg13g2_lgcp_1 countdown_high_gate (.GCLK(clk_countdown_high), .CLK(clk),
-                                       .GATE(load_countdown | (countdown[5:0] == 6'd0)));
+                                       .GATE(load_countdown | ((&phase) & (countdown[2:0] == 3'd0))));
 
     always_ff @(posedge clk_countdown_high)
-        countdown[11:6] <= load_countdown ? countdown_load[11:6] : countdown[11:6] - 6'd1;
+        countdown[8:3] <= load_countdown ? countdown_target[11:6] : countdown[8:3] - 6'd1;
 
     // ------------------------------------------------------------------------
     // Monitor sequence
@@ -230,21 +255,27 @@ module tg_ctrl (
         end
     end
 
-    // cycle counter, prescaled in three groups
-    always_ff @(posedge clk_late)
-        cycles[1:0] <= restart_cycles ? {1'b0, ~start} : cycles[1:0] + 2'd1;
+    // cycle counter in groups of eight cycles
+    // A restart stores the phase at which the count's three low bits are zero,
+    // and the low bits are the phase counted from there. Every restart edge
+    // is a monitor edge.
+    assign cycles = {cycle_groups, phase - cycle_phase};
+
+    always_ff @(posedge clk_monitor)
+        if (restart_cycles)
+            cycle_phase <= phase_next - {2'b0, ~start};
 
     sg13g2_lgcp_1 cycles_mid_gate (.GCLK(clk_cycles_mid), .CLK(clk),
-                                   .GATE(restart_cycles | (&cycles[1:0])));
+                                   .GATE(restart_cycles | (&cycles[2:0])));
 
     always_ff @(posedge clk_cycles_mid)
-        cycles[5:2] <= restart_cycles ? 4'd0 : cycles[5:2] + 4'd1;
+        cycle_groups[2:0] <= restart_cycles ? 3'd0 : cycle_groups[2:0] + 3'd1;
 
     sg13g2_lgcp_1 cycles_high_gate (.GCLK(clk_cycles_high), .CLK(clk),
                                     .GATE(restart_cycles | (&cycles[5:0])));
 
     always_ff @(posedge clk_cycles_high)
-        cycles[15:6] <= restart_cycles ? 10'd0 : cycles[15:6] + 10'd1;
+        cycle_groups[12:3] <= restart_cycles ? 10'd0 : cycle_groups[12:3] + 10'd1;
 
     // ------------------------------------------------------------------------
     // Count against the interval
@@ -277,12 +308,13 @@ module tg_ctrl (
     // Interval and calibration flag
     // ------------------------------------------------------------------------
 
+    // Every load ends a phase or a measurement, so the interval shares the
+    // monitor's clock.
     assign load_interval = start | fail | (accept & (lower | raise));
 
-    sg13g2_lgcp_1 interval_gate (.GCLK(clk_interval), .CLK(clk), .GATE(load_interval));
-
-    always_ff @(posedge clk_interval)
-        interval_value <= (start | fail) ? PRESET : cycles;
+    always_ff @(posedge clk_monitor)
+        if (load_interval)
+            interval_value <= (start | fail) ? PRESET : cycles;
 
     always_ff @(posedge clk_monitor)
         cal_done <= ~start & (cal_done | accept | fail);
