@@ -32,8 +32,7 @@ xw_ck  clk      vss      cparasitic c=130f                          $ controller
 xtim   clk rd_en wr_en pch pchb rwl_en wwl_en vdd vss  tg_timing
 
 * gated clocks as the controller makes them
-xgd    clk_doutg clk  gate_dout  vdd vss  sg13g2_lgcp_1
-xgdb   clk_dout  clk_doutg  vdd vss  sg13g2_buf_8
+xgd    clk_dout  clk  gate_dout  vdd vss  sg13g2_lgcp_1
 xgw    clk_wb    clk  gate_wb    vdd vss  sg13g2_lgcp_1
 
 * ----------------------------------------------------------------------------
@@ -107,9 +106,9 @@ xw_wbl    wbl       vss  cparasitic c={line_wire}
 xw_wblb   wblb      vss  cparasitic c={line_wire}
 
 * other fifteen columns and wire, from their gate widths
-xl_pch    pch       vss  cparasitic c=294f                           $ 15 x 18.0 fF of gate, 24 fF of wire
-xl_pchb   pchb      vss  cparasitic c=232f                           $ 15 x 13.9 fF of gate, 24 fF of wire
-xl_cd     clk_dout  vss  cparasitic c=69f                            $ 15 x 3.0 fF of gate, 24 fF of wire
+xl_pch    pch       vss  cparasitic c=159f                           $ 15 x 9.0 fF of gate, 24 fF of wire
+xl_pchb   pchb      vss  cparasitic c=120f                           $ 15 x 6.4 fF of gate, 24 fF of wire
+xl_cd     clk_dout  vss  cparasitic c=40f                            $ 15 x 1.0 fF of gate, 24 fF of wire
 xl_cw     clk_wb    vss  cparasitic c=35f                            $ 15 x 0.7 fF of gate, 24 fF of wire
 xl_ren    rwl_en    vss  cparasitic c=6f                             $ wire to the decoder
 xl_wen    wwl_en    vss  cparasitic c=6f                             $ wire to the decoder

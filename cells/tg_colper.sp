@@ -9,48 +9,48 @@
 * ----------------------------------------------------------------------------
 
 * mode decode
-xmd0p mode0b    mode0     vdd  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ a mode change settles within one cycle
-xmd0n mode0b    mode0     vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ half the pmos
-xmd1p mode1b    mode1     vdd  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ a mode change settles within one cycle
-xmd1n mode1b    mode1     vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ half the pmos
-xpp1p pp1       mode1b    vdd  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ spp = mode1 & !mode0, two in series
-xpp2p spp       mode0     pp1  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ spp = mode1 & !mode0, two in series
-xpp1n spp       mode1b    vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ spp = mode1 & !mode0
-xpp2n spp       mode0     vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ spp = mode1 & !mode0
-xpc1p pc1       mode1     vdd  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ spc = !mode1 & mode0, two in series
-xpc2p spc       mode0b    pc1  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ spc = !mode1 & mode0, two in series
-xpc1n spc       mode1     vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ spc = !mode1 & mode0
-xpc2n spc       mode0b    vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ spc = !mode1 & mode0
-xppbp sppb      spp       vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ 25 fF of drawn wire to the enables
-xppbn sppb      spp       vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ half the pmos
-xpcbp spcb      spc       vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ 25 fF of drawn wire to the enables
-xpcbn spcb      spc       vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ half the pmos
+xmd0p mode0b    mode0     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static pin, minimum
+xmd0n mode0b    mode0     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static pin, minimum
+xmd1p mode1b    mode1     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static pin, minimum
+xmd1n mode1b    mode1     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static pin, minimum
+xpp1p pp1       mode1b    vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spp = mode1 & !mode0, static
+xpp2p spp       mode0     pp1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spp = mode1 & !mode0, static
+xpp1n spp       mode1b    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spp = mode1 & !mode0, static
+xpp2n spp       mode0     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spp = mode1 & !mode0, static
+xpc1p pc1       mode1     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spc = !mode1 & mode0, static
+xpc2p spc       mode0b    pc1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spc = !mode1 & mode0, static
+xpc1n spc       mode1     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spc = !mode1 & mode0, static
+xpc2n spc       mode0b    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spc = !mode1 & mode0, static
+xppbp sppb      spp       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static, minimum
+xppbn sppb      spp       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static, minimum
+xpcbp spcb      spc       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static, minimum
+xpcbn spcb      spc       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static, minimum
 xke1p perb      sppb      vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper enable, spp | spc
 xke2p perb      spcb      vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper enable, spp | spc
 xke1n perb      sppb      ke1  vss  sg13_lv_nmos w=0.30u l=0.13u  $ keeper enable, spp | spc
 xke2n ke1       spcb      vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ keeper enable, spp | spc
-xpkp  pconstb   pconst    vdd  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ a mode change settles within one cycle
-xpkn  pconstb   pconst    vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ half the pmos
+xpkp  pconstb   pconst    vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static pin, minimum
+xpkn  pconstb   pconst    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static pin, minimum
 
 * en_rbl_b = spp Q + spc pconst, from the slave node dqb = !Q
-xea1n ean       sppb      vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, 29 fF of drawn wire within pch
-xea2n ean       dqb       vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, on the pch replica path
-xea3n en_rbl_b  spcb      ean  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, 29 fF of drawn wire within pch
-xea4n en_rbl_b  pconstb   ean  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, 29 fF of drawn wire within pch
-xea1p en_rbl_b  sppb      ea1  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, twice the nmos
-xea2p ea1       dqb       vdd  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, on the pch replica path
-xea3p en_rbl_b  spcb      ea2  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, twice the nmos
-xea4p ea2       pconstb   vdd  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, twice the nmos
+xea1n ean       sppb      vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xea2n ean       dqb       vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, on the pch replica path
+xea3n en_rbl_b  spcb      ean  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xea4n en_rbl_b  pconstb   ean  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xea1p en_rbl_b  sppb      ea1  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series
+xea2p ea1       dqb       vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series, on the pch replica path
+xea3p en_rbl_b  spcb      ea2  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series
+xea4p ea2       pconstb   vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series
 
 * en_rblb_b = spp !Q + spc !pconst, from the slave node dq = Q
-xeb1n ebn       sppb      vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, 29 fF of drawn wire within pch
-xeb2n ebn       dq        vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, on the pch replica path
-xeb3n en_rblb_b spcb      ebn  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, 29 fF of drawn wire within pch
-xeb4n en_rblb_b pconst    ebn  vss  sg13_lv_nmos w=1.20u l=0.13u  $ two in series, 29 fF of drawn wire within pch
-xeb1p en_rblb_b sppb      eb1  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, twice the nmos
-xeb2p eb1       dq        vdd  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, on the pch replica path
-xeb3p en_rblb_b spcb      eb2  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, twice the nmos
-xeb4p eb2       pconst    vdd  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ two in series, twice the nmos
+xeb1n ebn       sppb      vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xeb2n ebn       dq        vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, on the pch replica path
+xeb3n en_rblb_b spcb      ebn  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xeb4n en_rblb_b pconst    ebn  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xeb1p en_rblb_b sppb      eb1  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series
+xeb2p eb1       dq        vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series, on the pch replica path
+xeb3p en_rblb_b spcb      eb2  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series
+xeb4p eb2       pconst    vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series
 
 * complements for the latch
 xeap  en_rbl    en_rbl_b  vdd  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ latch gating, settles within pch
@@ -66,11 +66,11 @@ xebn  en_rblb   en_rblb_b vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ latch gating
 * pull-down foot is shared because both enables are never high together, and
 * in precharge-every-read, where both are low, it connects neither line.
 
-xra1p ra1       en_rbl_b  vdd  vdd  sg13_lv_pmos w=4.50u l=0.13u  $ two in series, a line at 0 back to 0.9 VDD within pch at ss and ff
-xra2p rbl       pchb      ra1  vdd  sg13_lv_pmos w=4.50u l=0.13u  $ pch device next to the line, isolates it in evaluation
+xra1p ra1       en_rbl_b  vdd  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, a line at 0 back to VDD within the short pch at ff
+xra2p rbl       pchb      ra1  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ pch device next to the line, isolates it in evaluation
 xra1n rbl       en_rbl_b  foot vss  sg13_lv_nmos w=0.60u l=0.13u  $ beats a keeper left on by the last read
-xrb1p rb1       en_rblb_b vdd  vdd  sg13_lv_pmos w=4.50u l=0.13u  $ mirror of xra1p
-xrb2p rblb      pchb      rb1  vdd  sg13_lv_pmos w=4.50u l=0.13u  $ mirror of xra2p
+xrb1p rb1       en_rblb_b vdd  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ mirror of xra1p
+xrb2p rblb      pchb      rb1  vdd  sg13_lv_pmos w=3.00u l=0.13u  $ mirror of xra2p
 xrb1n rblb      en_rblb_b foot vss  sg13_lv_nmos w=0.60u l=0.13u  $ mirror of xra1n
 xfoot foot      pch       vss  vss  sg13_lv_nmos w=0.80u l=0.13u  $ shared pull-down foot, at most one line is pulled down
 
@@ -99,41 +99,35 @@ xsr2n sr1       en_rbl    vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ only a prech
 xsr3n srblb     pch       sr2  vss  sg13_lv_nmos w=0.60u l=0.13u  $ mirror of xsr1n
 xsr4n sr2       en_rblb   vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ mirror of xsr2n
 
-* q = !(srblb en_rblb + pch en_rbl + qb), and q is lifted during pch when
-* the prediction is 1. The stack through qb alone waits for srblb to clear
-* and lost the race with qb's own pull-up on the drawn column.
+* q = !(srblb en_rblb + pch en_rbl + qb)
 xqa1n q         srblb     qa1  vss  sg13_lv_nmos w=0.80u l=0.13u  $ reset path, two in series
 xqa2n qa1       en_rblb   vss  vss  sg13_lv_nmos w=0.80u l=0.13u  $ reset path, two in series
-xqb1n q         pch       qb1  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
-xqb2n qb1       en_rbl    vss  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
+xqb1n q         pch       qb1  vss  sg13_lv_nmos w=0.60u l=0.13u  $ preset, two in series
+xqb2n qb1       en_rbl    vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ preset, two in series
 xqcn  q         qb        vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ feedback
-xqa1p qp1       srblb     vdd  vdd  sg13_lv_pmos w=1.80u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqa2p qp1       en_rblb   vdd  vdd  sg13_lv_pmos w=2.70u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqb1p qp2       pch       qp1  vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqb2p qp2       en_rbl    qp1  vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqcp  q         qb        qp2  vdd  sg13_lv_pmos w=2.70u l=0.13u  $ last in the stack, next to q
-xqg1p qg1       pchb      vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ direct preset, two in series
-xqg2p q         en_rbl    qg1  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ direct preset, two in series
+xqa1p qp1       srblb     vdd  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ three in series, ~0.25 ns from qb to q at ss
+xqa2p qp1       en_rblb   vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ three in series, ~0.25 ns from qb to q at ss
+xqb1p qp2       pch       qp1  vdd  sg13_lv_pmos w=1.00u l=0.13u  $ three in series, ~0.25 ns from qb to q at ss
+xqb2p qp2       en_rbl    qp1  vdd  sg13_lv_pmos w=1.00u l=0.13u  $ three in series, ~0.25 ns from qb to q at ss
+xqcp  q         qb        qp2  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ last in the stack, next to q
 
-* qb = !(srbl en_rbl + pch en_rbl_b + q), lifted during pch when the prediction is 0
+* qb = !(srbl en_rbl + pch en_rbl_b + q)
 xqd1n qb        srbl      qd1  vss  sg13_lv_nmos w=0.80u l=0.13u  $ set path, two in series
 xqd2n qd1       en_rbl    vss  vss  sg13_lv_nmos w=0.80u l=0.13u  $ set path, two in series
-xqe1n qb        pch       qe1  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
-xqe2n qe1       en_rbl_b  vss  vss  sg13_lv_nmos w=2.00u l=0.13u  $ preset, two in series, done within pch at ss
+xqe1n qb        pch       qe1  vss  sg13_lv_nmos w=0.60u l=0.13u  $ preset, two in series
+xqe2n qe1       en_rbl_b  vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ preset, two in series
 xqfn  qb        q         vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ feedback
-xqd1p qbp1      srbl      vdd  vdd  sg13_lv_pmos w=1.80u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqd2p qbp1      en_rbl    vdd  vdd  sg13_lv_pmos w=2.70u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqe1p qbp2      pch       qbp1 vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqe2p qbp2      en_rbl_b  qbp1 vdd  sg13_lv_pmos w=2.20u l=0.13u  $ three in series, resolves the latch before the DOUT master closes
-xqfp  qb        q         qbp2 vdd  sg13_lv_pmos w=2.70u l=0.13u  $ last in the stack, next to qb
-xqh1p qh1       pchb      vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ mirror of xqg1p
-xqh2p qb        en_rbl_b  qh1  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ mirror of xqg2p
+xqd1p qbp1      srbl      vdd  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ three in series, ~0.25 ns from q to qb at ss
+xqd2p qbp1      en_rbl    vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ three in series, ~0.25 ns from q to qb at ss
+xqe1p qbp2      pch       qbp1 vdd  sg13_lv_pmos w=1.00u l=0.13u  $ three in series, ~0.25 ns from q to qb at ss
+xqe2p qbp2      en_rbl_b  qbp1 vdd  sg13_lv_pmos w=1.00u l=0.13u  $ three in series, ~0.25 ns from q to qb at ss
+xqfp  qb        q         qbp2 vdd  sg13_lv_pmos w=1.20u l=0.13u  $ last in the stack, next to qb
 
 * The flip-flop inputs lie across the periphery, and their wire held q back
 * by 1 ns on the drawn column, so they take qbuf, an inverter of qb, and q
 * drives only the latch.
-xqbp  qbuf      qb        vdd  vdd  sg13_lv_pmos w=2.40u l=0.13u  $ drives the wire to both flip-flop inputs
-xqbn  qbuf      qb        vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ half the pmos
+xqbp  qbuf      qb        vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ drives the wire to both flip-flop inputs
+xqbn  qbuf      qb        vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ half the pmos
 
 * ----------------------------------------------------------------------------
 * DOUT flip-flop, captures qbuf at the rising edge of clk_dout
@@ -142,28 +136,28 @@ xqbn  qbuf      qb        vss  vss  sg13_lv_nmos w=1.20u l=0.13u  $ half the pmo
 * gate after the clock. The timing block holds a copy of this flip-flop as the
 * replica that starts pch. Keep the two alike.
 
-xdc1p dckb      clk_dout  vdd  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ 13 fF of drawn wire on dckb
-xdc1n dckb      clk_dout  vss  vss  sg13_lv_nmos w=0.60u l=0.13u  $ half the pmos
-xdc2p dck       dckb      vdd  vdd  sg13_lv_pmos w=1.60u l=0.13u  $ four gates and 9 fF of drawn wire
-xdc2n dck       dckb      vss  vss  sg13_lv_nmos w=0.80u l=0.13u  $ half the pmos
+xdc1p dckb      clk_dout  vdd  vdd  sg13_lv_pmos w=0.40u l=0.13u  $ only load on clk_dout, shared by sixteen columns
+xdc1n dckb      clk_dout  vss  vss  sg13_lv_nmos w=0.20u l=0.13u  $ only load on clk_dout, shared by sixteen columns
+xdc2p dck       dckb      vdd  vdd  sg13_lv_pmos w=0.80u l=0.13u  $ drives four gates
+xdc2n dck       dckb      vss  vss  sg13_lv_nmos w=0.40u l=0.13u  $ drives four gates
 
 * master, open while clk_dout is low
 xdm1n qbuf      dckb      dm1  vss  sg13_lv_nmos w=0.30u l=0.13u  $ input gate
 xdm1p qbuf      dck       dm1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ input gate
-xdm2p dm2       dm1       vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ drives the slave through its pass gate
-xdm2n dm2       dm1       vss  vss  sg13_lv_nmos w=1.00u l=0.13u  $ drives the slave through its pass gate
-xdm3p dm3       dm2       vdd  vdd  sg13_lv_pmos w=2.00u l=0.13u  $ drives the other slave rail
-xdm3n dm3       dm2       vss  vss  sg13_lv_nmos w=1.00u l=0.13u  $ drives the other slave rail
+xdm2p dm2       dm1       vdd  vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the slave through its pass gate
+xdm2n dm2       dm1       vss  vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the slave through its pass gate
+xdm3p dm3       dm2       vdd  vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the other slave rail
+xdm3n dm3       dm2       vss  vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the other slave rail
 xdf1p df1       dm2       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper, minimum
 xdf2p dm1       dckb      df1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper, minimum
 xdf2n dm1       dck       df2  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper, minimum
 xdf1n df2       dm2       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper, minimum
 
 * slave, open while clk_dout is high
-xds1n dm2       dck       dqb  vss  sg13_lv_nmos w=0.80u l=0.13u  $ pass gate, !Q rail, 18 fF of drawn wire
-xds1p dm2       dckb      dqb  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ pass gate, !Q rail, 18 fF of drawn wire
-xds2n dm3       dck       dq   vss  sg13_lv_nmos w=0.80u l=0.13u  $ pass gate, Q rail, 16 fF of drawn wire
-xds2p dm3       dckb      dq   vdd  sg13_lv_pmos w=1.20u l=0.13u  $ pass gate, Q rail, 16 fF of drawn wire
+xds1n dm2       dck       dqb  vss  sg13_lv_nmos w=0.40u l=0.13u  $ pass gate, !Q rail
+xds1p dm2       dckb      dqb  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ pass gate, !Q rail
+xds2n dm3       dck       dq   vss  sg13_lv_nmos w=0.40u l=0.13u  $ pass gate, Q rail
+xds2p dm3       dckb      dq   vdd  sg13_lv_pmos w=0.60u l=0.13u  $ pass gate, Q rail
 xdk1p dqb       dq        vdd  vdd  sg13_lv_pmos w=0.15u l=0.30u  $ weak cross-coupled hold, the pass gates overwrite it
 xdk1n dqb       dq        vss  vss  sg13_lv_nmos w=0.15u l=0.30u  $ weak cross-coupled hold, the pass gates overwrite it
 xdk2p dq        dqb       vdd  vdd  sg13_lv_pmos w=0.15u l=0.30u  $ weak cross-coupled hold, the pass gates overwrite it

@@ -405,14 +405,11 @@ xd15hn  d15_s       wdata_q15   vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long 
 * The enables come from the registers above and from the controller's
 * wb_load register, which all settle early in the high phase, before the
 * gate latches open. The timing block's replica holds a copy of the DOUT
-* gate and its buffer, so both stay sg13g2_lgcp_1 and sg13g2_buf_8.
+* gate, so both stay sg13g2_lgcp_1.
 
 * DOUT gate, pulses at the edge after a user read
 xdoutsel  dout_en     wr_sel      rd_en       vdd vss sg13g2_nor2b_1
-xdoutgate clk_dout_g  clk         dout_en     vdd vss sg13g2_lgcp_1
-* The gate alone gave clk_dout a 0.5 ns edge into sixteen columns at ss, and
-* the DOUT path then reached the line enables after pch had ended.
-xdoutbuf  clk_dout    clk_dout_g  vdd vss sg13g2_buf_8
+xdoutgate clk_dout    clk         dout_en     vdd vss sg13g2_lgcp_1
 
 * WB gate, pulses after a slot and for a merge
 xwbgate   clk_wb      clk         wb_load     vdd vss sg13g2_lgcp_1

@@ -14,42 +14,32 @@
 * after their enables have settled.
 
 * clock gate and the load of the real clk_dout
-xgate gclk0   clk     vdd vdd  vss  sg13g2_lgcp_1
-xgbuf gclk    gclk0   vdd vss  sg13g2_buf_8                           $ as the DOUT gate's buffer in tg_ifreg
-xcg   gclk    vss     cparasitic c=70f                               $ fifteen other clk_dout loads and wire
-
-* the drawn column's wire on the same nets, so that pch starts after the
-* column's line enables have settled and not after the bare schematic's
-xwck1 rckb    vss     cparasitic c=13f                               $ dckb as drawn
-xwck2 rck     vss     cparasitic c=9f                                $ dck as drawn
-xwq1  rq      vss     cparasitic c=17f                               $ dq as drawn
-xwq2  rqb     vss     cparasitic c=17f                               $ dqb as drawn
-xwe1  tp      vss     cparasitic c=27f                               $ en_rbl_b and en_rblb_b as drawn
-xwe2  tpb     vss     cparasitic c=27f                               $ en_rbl_b and en_rblb_b as drawn
+xgate gclk    clk     vdd vdd  vss  sg13g2_lgcp_1
+xcg   gclk    vss     cparasitic c=40f                               $ fifteen other clk_dout loads and wire
 
 * local clock
-xrc1p rckb    gclk    vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ copy of the DOUT flip-flop
-xrc1n rckb    gclk    vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ copy of the DOUT flip-flop
-xrc2p rck     rckb    vdd vdd  sg13_lv_pmos w=1.60u l=0.13u  $ copy of the DOUT flip-flop
-xrc2n rck     rckb    vss vss  sg13_lv_nmos w=0.80u l=0.13u  $ copy of the DOUT flip-flop
+xrc1p rckb    gclk    vdd vdd  sg13_lv_pmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
+xrc1n rckb    gclk    vss vss  sg13_lv_nmos w=0.20u l=0.13u  $ copy of the DOUT flip-flop
+xrc2p rck     rckb    vdd vdd  sg13_lv_pmos w=0.80u l=0.13u  $ copy of the DOUT flip-flop
+xrc2n rck     rckb    vss vss  sg13_lv_nmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
 
 * master
 xrm1n rd      rckb    rm1 vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
 xrm1p rd      rck     rm1 vdd  sg13_lv_pmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
-xrm2p rm2     rm1     vdd vdd  sg13_lv_pmos w=2.00u l=0.13u  $ copy of the DOUT flip-flop
-xrm2n rm2     rm1     vss vss  sg13_lv_nmos w=1.00u l=0.13u  $ copy of the DOUT flip-flop
-xrm3p rm3     rm2     vdd vdd  sg13_lv_pmos w=2.00u l=0.13u  $ copy of the DOUT flip-flop
-xrm3n rm3     rm2     vss vss  sg13_lv_nmos w=1.00u l=0.13u  $ copy of the DOUT flip-flop
+xrm2p rm2     rm1     vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ copy of the DOUT flip-flop
+xrm2n rm2     rm1     vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ copy of the DOUT flip-flop
+xrm3p rm3     rm2     vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ copy of the DOUT flip-flop
+xrm3n rm3     rm2     vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ copy of the DOUT flip-flop
 xrf1p rf1     rm2     vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
 xrf2p rm1     rckb    rf1 vdd  sg13_lv_pmos w=0.30u l=0.13u  $ copy of the DOUT flip-flop
 xrf2n rm1     rck     rf2 vss  sg13_lv_nmos w=0.15u l=0.13u  $ copy of the DOUT flip-flop
 xrf1n rf2     rm2     vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ copy of the DOUT flip-flop
 
 * slave
-xrs1n rm2     rck     rqb vss  sg13_lv_nmos w=0.80u l=0.13u  $ copy of the DOUT flip-flop
-xrs1p rm2     rckb    rqb vdd  sg13_lv_pmos w=1.20u l=0.13u  $ copy of the DOUT flip-flop
-xrs2n rm3     rck     rq  vss  sg13_lv_nmos w=0.80u l=0.13u  $ copy of the DOUT flip-flop
-xrs2p rm3     rckb    rq  vdd  sg13_lv_pmos w=1.20u l=0.13u  $ copy of the DOUT flip-flop
+xrs1n rm2     rck     rqb vss  sg13_lv_nmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
+xrs1p rm2     rckb    rqb vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of the DOUT flip-flop
+xrs2n rm3     rck     rq  vss  sg13_lv_nmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
+xrs2p rm3     rckb    rq  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of the DOUT flip-flop
 xrk1p rqb     rq      vdd vdd  sg13_lv_pmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
 xrk1n rqb     rq      vss vss  sg13_lv_nmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
 xrk2p rq      rqb     vdd vdd  sg13_lv_pmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
@@ -65,10 +55,10 @@ xrtp  rd      rout    vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, rd is ne
 xrtn  rd      rout    vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, rd is needed only at the next edge
 
 * buffers, one gate like the column's line-enable gate on each rail
-xtap  tp      rqb     vdd vdd  sg13_lv_pmos w=2.40u l=0.13u  $ loads its rail like a column's enable gate
-xtan  tp      rqb     vss vss  sg13_lv_nmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
-xtbp  tpb     rq      vdd vdd  sg13_lv_pmos w=2.40u l=0.13u  $ loads its rail like a column's enable gate
-xtbn  tpb     rq      vss vss  sg13_lv_nmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
+xtap  tp      rqb     vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
+xtan  tp      rqb     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ loads its rail like a column's enable gate
+xtbp  tpb     rq      vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
+xtbn  tpb     rq      vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ loads its rail like a column's enable gate
 
 * ----------------------------------------------------------------------------
 * Precharge pulse
@@ -99,22 +89,22 @@ xe5p  tpdb    e4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of xd5p
 xe5n  tpdb    e4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of xd5n
 
 * pulse, pcxb = tp xnor tpd
-xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
-xx2n  xx1     tpdb    vss vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
-xx3n  pcxb    tpb     xx3 vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
-xx4n  xx3     tpd     vss vss  sg13_lv_nmos w=3.00u l=0.13u  $ two in series, drives the 12 um pch drivers
-xx1p  xp1     tp      vdd vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
-xx2p  xp1     tpdb    vdd vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
-xx3p  pcxb    tpb     xp1 vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
-xx4p  pcxb    tpd     xp1 vdd  sg13_lv_pmos w=6.00u l=0.13u  $ two in series, drives the 12 um pch drivers
+xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx2n  xx1     tpdb    vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx3n  pcxb    tpb     xx3 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx4n  xx3     tpd     vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
+xx1p  xp1     tp      vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx2p  xp1     tpdb    vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx3p  pcxb    tpb     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx4p  pcxb    tpd     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
 
 * drivers to sixteen columns, ~100 fF on each line with wire
-xb1p  pch     pcxb    vdd vdd  sg13_lv_pmos w=12.00u l=0.13u $ 8 um left pch below 0.9 VDD in the pulse, ~210 fF on the drawn column
-xb1n  pch     pcxb    vss vss  sg13_lv_nmos w=6.00u l=0.13u  $ half the pmos
-xb2p  pcm     pcxb    vdd vdd  sg13_lv_pmos w=4.50u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
-xb2n  pcm     pcxb    vss vss  sg13_lv_nmos w=2.25u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
-xb3p  pchb    pcm     vdd vdd  sg13_lv_pmos w=12.00u l=0.13u $ ~230 fF on the drawn column, one stage behind pch
-xb3n  pchb    pcm     vss vss  sg13_lv_nmos w=6.00u l=0.13u  $ half the pmos
+xb1p  pch     pcxb    vdd vdd  sg13_lv_pmos w=8.00u l=0.13u  $ ~80 ps edge into ~100 fF at ss
+xb1n  pch     pcxb    vss vss  sg13_lv_nmos w=4.00u l=0.13u  $ ~80 ps edge into ~100 fF at ss
+xb2p  pcm     pcxb    vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
+xb2n  pcm     pcxb    vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
+xb3p  pchb    pcm     vdd vdd  sg13_lv_pmos w=8.00u l=0.13u  $ ~80 ps edge into ~90 fF at ss, one stage behind pch
+xb3n  pchb    pcm     vss vss  sg13_lv_nmos w=4.00u l=0.13u  $ ~80 ps edge into ~90 fF at ss, one stage behind pch
 
 * ----------------------------------------------------------------------------
 * Wordline enables

@@ -266,8 +266,8 @@ part of the replica's capacitance and rep fell faster without it. The input
 kept its size.
 
 
-19 DOUT path and latch preset on the drawn column
--------------------------------------------------
+19 Drawn column met at the cost of the power row
+-----------------------------------------------
 
 Hand reruns of the access testbench on the extracted netlist at ss, 0 C
 showed three causes behind the misses of note 17. In the idle cycle of a
@@ -275,19 +275,19 @@ mode change, the mode decode, drawn with minimum devices and 25 fF of wire
 on spcb and sppb, changed the line enables only as pch ended, so the newly
 unselected line was not pulled low and its keeper discharged the other line.
 In predict-previous the DOUT clock gate drove sixteen columns alone and gave
-clk_dout a 0.5 ns edge, so dckb fell 1.1 ns after the edge, and the new DOUT
-reached en_rbl_b 0.4 ns after pch had ended. In predict-constant the preset
-of q waited for srblb to clear and then lost the race with qb's pull-up. The
-mode decode is now sized for its wire, the DOUT clock gate has a
-sg13g2_buf_8 after it, the DOUT flip-flop and the line-enable gates are
-twice as wide, q and qb are each lifted directly during pch by two pmos, and
-the preset nmos are 2.0 um. The timing block's replica copies those sizes,
-the buffer and the drawn wire of dckb, dck, dq, dqb and the enables, so pch
-starts after the column's enables settle. A line that turns from unselected
-to precharged must rise from 0 to 0.9 VDD inside the pulse, so the precharge
-pmos are 4.5 um and the pch and pchb drivers 12 um. With that load the pulse
-reached only 0.75 V at ss, 0 C, and the latch was not preset, so the pulse
-gate is twice as wide. The latch then resolved too late for the DOUT master
-on one drawing, so its pull-up stacks and the qbuf inverter are wider too.
-The row column_access is met on the extracted column with 0.25 ns to spare
-at 0 C (`signoff run signoff/tg_column.toml`).
+clk_dout a 0.5 ns edge, so the new DOUT reached en_rbl_b 0.4 ns after pch
+had ended. In predict-constant the preset of q waited for srblb to clear and
+then lost the race with qb's pull-up. A fifth attempt sized the mode decode
+for its wire, put a sg13g2_buf_8 after the DOUT clock gate, doubled the DOUT
+flip-flop and the line-enable gates, lifted q and qb directly during pch,
+widened the preset nmos, the latch stacks and the precharge pmos, drove pch
+and pchb with 12 um stages from a pulse gate twice as wide, and gave the
+timing block's replica the drawn wire of the DOUT path. The extracted column
+then met column_access (2.78 ns at 0 C, 2.36 ns at 85 C, `signoff run
+signoff/tg_column.toml` on commit afa6190). In the whole macro, however, the
+timing block drew 1.61 pJ a read cycle instead of 0.87 pJ and a swing 0.174
+pJ instead of 0.089 pJ, so the power row failed at 1.257 mW against 1.0 mW,
+and model_access failed at ff with 11.6% (CI run of commit 2ec966a). The
+attempt was not kept. The same DOUT path must close with shorter nets, in a
+periphery folded under the array, rather than with more load on pch, pchb
+and clk_dout.

@@ -65,7 +65,8 @@ fix, and the test or run that covers it, with whether that test exists.
        storage device, monitor built of the cell's own devices.
      - Retention row at ff with mismatch, monitor row at tt with mismatch,
        and the project row monitor_trip_supply at every process corner at
-       1.08 and 1.32 V (exist; the last is missed at ss and sf with 1.32 V).
+       1.08 and 1.32 V (exist and met, with the trip level held by a
+       substrate pnp).
    * - R6
      - A monitor that trips at once or never trips sets an interval of one
        cycle or keeps a cold count while the die heats.

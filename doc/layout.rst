@@ -179,10 +179,9 @@ right edge. The array's vss line lands on the line head's vss rail.
 5 Area
 ------
 
-The column measures 75.3 um by 177.6 um (13,370 um^2, the tg_column.area_um2
-figure of `signoff run signoff/tg_column.toml`), against 12,803 um^2 before
-the periphery was resized (section 9) and 15,593 um^2 for the drawing of
-section 8 in the same run on commit e2ac990. The array takes 12.0
+The column measures 75.3 um by 170.0 um (12,803 um^2, the tg_column.area_um2
+figure of `signoff run signoff/tg_column.toml`), against 15,593 um^2 for the
+drawing of section 8 in the same run on commit e2ac990. The array takes 12.0
 um by 74.6 um (895 um^2). The line head, 75 um wide with 43 devices in two
 rows, sets the width; the other strips use 30 to 40 um of it. The column is
 6.3 times the cell's width, so the periphery must still be folded under the
@@ -213,7 +212,7 @@ the access bench sets that estimate to 0 in the row on the extracted column.
 The wire capacitance of each net below is the sum of every capacitor on the
 net in build/signoff/tg_column/netlists/tg_column.spice, written by `signoff
 run signoff/tg_column.toml`, couplings to other nets included. The column
-carries 859.1 fF of wire in all, against 1,210 fF before. The previous
+carries 782.6 fF of wire in all, against 1,210 fF before. The previous
 drawing is that of section 8, extracted by the same command on commit
 e2ac990.
 
@@ -224,34 +223,34 @@ e2ac990.
      - wire now (fF)
      - previous drawing (fF)
    * - rbl, rblb
-     - 28.7, 27.3
+     - 25.7, 24.7
      - 26.4, 26.1
    * - srbl, srblb
-     - 10.9, 11.7
+     - 9.1, 9.2
      - 10.4, 9.1
    * - q, qb, qbuf
-     - 18.9, 25.2, 37.2
+     - 14.0, 18.4, 20.7
      - 16.2, 20.2, 20.0
    * - dm1, dm2 (DOUT master)
-     - 13.2, 10.9
+     - 12.9, 12.5
      - 19.8, 71.4
    * - dck, dckb (DOUT clock)
-     - 8.2, 14.1
+     - 9.0, 12.6
      - 59.5, 69.7
    * - dq, dqb (DOUT slave)
-     - 17.7, 18.1
+     - 16.4, 17.7
      - 77.7, 82.7
    * - en_rbl, en_rblb, en_rbl_b, en_rblb_b
-     - 36.4, 37.6, 30.9, 27.9
+     - 32.4, 34.5, 28.7, 24.9
      - 63.6, 63.3, 73.7, 70.5
    * - spcb, sppb (mode decode)
-     - 25.8, 25.4
+     - 25.2, 24.4
      - 10.3, 10.6
    * - pch, pchb
-     - 33.3, 18.9
+     - 26.1, 12.3
      - 26.3, 19.2
    * - wbl, wblb
-     - 42.0, 46.5
+     - 41.3, 45.8
      - 36.9, 38.9
 
 The array carries 11.4 fF of each read line (sixteen cells at 0.71 fF), so
@@ -385,58 +384,81 @@ the periphery as six strips.
 9 Read access on the present drawing
 ------------------------------------
 
-The six strips of section 1 were the fourth attempt on the row. On that
-drawing the first two reads were captured, and the third, the first in
-predict-constant after a mode change, found q still low when RWL rose
-(signoff run of signoff/tg_column.toml on commit c6039e8). Hand reruns of
-the extracted netlist showed three causes, recorded in the design failures
-(note 19): the mode decode changed the line enables only as pch ended in the
-idle cycle of a mode change, the bare DOUT clock gate gave clk_dout a 0.5 ns
-edge so that a new DOUT reached the enables after pch, and the preset of q
-waited for srblb to clear. The fifth attempt, now in the design, sizes the
-mode decode for its wire, buffers the DOUT clock gate with a sg13g2_buf_8,
-doubles the DOUT flip-flop and the line-enable gates, lifts q and qb directly
-during pch, widens the preset nmos to 2.0 um and the precharge pmos to 4.5 um,
-and drives pch and pchb with 12 um stages. The timing block's replica copies
-the DOUT path with the drawn wire of its nets (dckb 13 fF, dck 9 fF, dq and
-dqb 17 fF, the enables 27 fF), so pch starts after the column's own enables
-have settled.
-
-The row column_access is met, and `signoff run signoff/tg_column.toml` ends
-in SIGNOFF PASS. The times below are from that run on the extracted column
-at ss, 1.08 V, counted from RWL at 50% to the latch node at 50%.
+The six strips of section 1 are the fourth attempt on the row. In `signoff
+run signoff/tg_column.toml` on the present drawing the row still has no
+value at either temperature, but the first two reads are now read and
+captured: the post script stops at the third read. The times below were
+read from the same runs' access.dat, counted from RWL at 50%.
 
 .. list-table::
    :header-rows: 1
 
    * - read
-     - 0 C (ns)
-     - 85 C (ns)
+     - line at the trip point (0.57 V), 0 C, 85 C (ns)
+     - latch node at 50%, 0 C, 85 C (ns)
+     - result
    * - per_1 (q rises)
-     - 2.78
-     - 2.35
+     - 1.03, 0.80
+     - 2.47, 2.05
+     - DOUT captured
    * - per_0 (srblb rises)
-     - 1.79
-     - 1.40
+     - 1.05, 0.82
+     - 1.57, 1.21
+     - DOUT captured
    * - pc1_0 (q falls from its preset)
-     - 2.25
-     - 1.86
-   * - pc0_1 (q rises)
-     - 2.77
-     - 2.36
-   * - pp1_0 (q falls)
-     - 2.25
-     - 1.86
-   * - pp0_1 (q rises)
-     - 2.63
-     - 2.22
-   * - t_acc, the worst read
-     - 2.78
-     - 2.36
+     - 1.00, 0.80
+     - q is still low at RWL
+     - no value
 
-RWL rises 1.97 ns after the clock edge at 0 C, so the evaluation window is
-3.03 ns and the worst read ends 0.25 ns before the capturing edge. DOUT
-changes 1.10 ns after the edge. The margin is thin: on an earlier drawing of
-the same sizes, with the new preset devices not yet mirrored, the latch
-resolved late enough that DOUT captured the old word at 0 C, and the q and
-qb pull-up stacks and the qbuf inverter were widened for it.
+In pc1_0 the column has just been switched to predict-constant with pconst 1,
+so q must be preset high while pch is high. The preset pulls qb down through
+two 0.6 um nmos in series (pch and en_rbl_b) and then lifts q through the
+three pmos of its pull-up stack. On the extracted column at ss, 0 C, qb fell
+only to 0.67 V within the pulse of about 0.5 ns, and q stayed low (read from a
+hand rerun of the signoff run folder with qb saved). The following changes to
+the periphery were run by hand with ngspice on the extracted netlist of the
+drawing with the latch in a strip of its own (section 1), each on top of the
+one before, and none is in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - change
+     - first read that fails, and why
+   * - preset nmos (xqb, xqe) 0.6 to 1.2 um
+     - pc1_0: qb falls to 0.07 V in the pulse, but q crosses 50% 0.2 ns after
+       RWL
+   * - instead a direct preset, two 1.0 um pmos from vdd to q gated by pchb
+       and en_rbl, and the mirror on qb
+     - pp1_0: the preset fights the reset path, because srblb is still high
+       from the line held low in the cycles before, until rblb is precharged
+   * - and the sense-reset nmos (xsr) 0.6 to 1.2 um
+     - pp0_1: rbl is not precharged at RWL, because in predict-previous the
+       new DOUT must reach en_rbl_b within pch: dckb falls 0.45 ns after
+       clk_dout, dq takes 1.0 ns, and en_rbl_b falls only as pch ends
+   * - and the DOUT slave pass gates three times, its master drivers twice as
+       wide
+     - pp0_1: dq now falls in 0.4 ns, but en_rbl_b (26 fF, two 0.6 um nmos
+       in series) still falls 0.7 ns after dqb, as RWL rises
+
+The preset and the predict-previous path from clk_dout through the DOUT
+slave and the line enables to the precharge devices both have to finish
+within the precharge pulse. The timing block times that pulse from a replica
+of the DOUT path loaded as the schematic is, so on the drawn column the real
+path ends after the replica. Either the replica carries the drawn loads,
+which delays pch and shortens the evaluation window (budget_rwl_rise), or the
+path must shrink with a periphery folded under the array. The changes above
+add load to pch, pchb or the DOUT clock of every column while the row is
+still missed and the energy row is open, so they were not kept. The row
+stays open in signoff/pending with these attempts.
+
+A fifth attempt, recorded in the design failures (note 19), met the row on a
+redrawn column: mode decode sized for its wire, a buffered DOUT clock gate,
+a direct preset of q and qb, wider latch, precharge and pch drivers, and a
+replica that carries the drawn wire of the DOUT path. Read access at ss was
+2.78 ns at 0 C and 2.36 ns at 85 C, and `signoff run
+signoff/tg_column.toml` ended in SIGNOFF PASS on commit afa6190. The extra
+load on pch, pchb and clk_dout then failed the macro's power row (1.257 mW)
+and model_access at ff, so that drawing is not the present one.
+

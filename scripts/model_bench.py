@@ -305,9 +305,8 @@ vdd    vdd    0  {{vdd}}
 vpch   pch    0  pwl(0 0 {pch_on}n 0 {pch_on + 0.08}n {{vdd}} {pch_off}n {{vdd}} {pch_off + 0.08}n 0)
 vpchb  pchb   0  pwl(0 {{vdd}} {pch_on}n {{vdd}} {pch_on + 0.08}n 0 {pch_off}n 0 {pch_off + 0.08}n {{vdd}})
 vclk   clk    0  pwl(0 0 0.7n 0 0.78n {{vdd}} 1.5n {{vdd}} 1.58n 0 {clock}n 0 {clock + 0.08}n {{vdd}})
-xgd    clk_doutg clk vdd vdd 0  sg13g2_lgcp_1
-xgdb   clk_dout clk_doutg vdd 0 sg13g2_buf_8
-xl_cd  clk_dout 0 cparasitic c=69f
+xgd    clk_dout clk vdd vdd 0  sg13g2_lgcp_1
+xl_cd  clk_dout 0 cparasitic c=40f
 vfall  fall   0  pwl(0 {{vdd}} {fall} {stop + 0.1}n 0)
 
 * precharge-every-read, data 1: rbl falls and q rises
