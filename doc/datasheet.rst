@@ -345,14 +345,14 @@ It stays within 0.644 to 0.670 V over process, resistor corner and supply at
 
 Power is taken at tt with back-to-back random reads of random words held in
 every row, every column in precharge-every-read, and refresh at the preset
-interval: 0.923 mW against the limit of 1.0 mW (schematic, power
-testbench, CI run of commit e2ac990).
+interval: 0.910 mW against the limit of 1.0 mW (schematic, power
+testbench, CI run of commit ead4339).
 
 Read energy is every joule drawn from both supplies in a read cycle at tt.
 The energy testbench, run inside the model bench at tt, gives the energy of
 one column's read cycle by mode and outcome, and of the whole macro by
 block, below (schematic, model bench at tt in the CI run of commit
-e2ac990).
+ead4339).
 
 .. list-table::
    :header-rows: 1
@@ -379,24 +379,24 @@ e2ac990).
    * - block
      - pJ a read cycle
    * - timing block with the pch and pchb lines
-     - 0.867
+     - 0.868
    * - controller state logic
-     - 0.722
+     - 0.544
    * - row decoder and interface registers
-     - 0.380
+     - 0.378
    * - clock buffer
-     - 0.238
+     - 0.222
    * - monitor
-     - 0.014
+     - 0.019
    * - sixteen columns, this testbench's mix of reads
      - 1.637
 
 On the specification's trace, with the modes that scripts/tree.py picks
 (predict-previous on the upper eight columns, predict-constant on the lower
-eight), the real-number model gives 3.13 pJ a read cycle against 4.06 pJ with
-every column in precharge-every-read, a saving of 22.88% against the limit of
-20% (model, model bench at tt in the CI run of commit e2ac990). The overhead
-other than the bitline swings is 2.62 pJ against the project's 1.1 pJ.
+eight), the real-number model gives 2.94 pJ a read cycle against 3.87 pJ with
+every column in precharge-every-read, a saving of 24.03% against the limit of
+20% (model, model bench at tt in the CI run of commit ead4339). The overhead
+other than the bitline swings is 2.43 pJ against the project's 1.1 pJ.
 
 .. image:: read_energy.png
    :width: 90%
@@ -479,7 +479,9 @@ The column measures 75.3 um by 170.0 um (12,803 um^2) with 783 fF of drawn
 wire (extracted, `signoff run signoff/tg_column.toml` on commit c6039e8). The
 extracted column reads and captures the first two reads of the access bench
 at ss, but not the third, a preset of predict-constant (section 8), so the
-macro's runs use the schematic column with estimated wire.
+macro's runs use the schematic column with estimated wire. A fifth drawing
+met the access row on the extracted column but not the macro's power row
+(section 8).
 
 8 Sign-off status
 -----------------
@@ -495,14 +497,17 @@ items are the following.
    * - item
      - state
    * - column_access (drawn column)
-     - after four recorded attempts the extracted column captures the first
-       two reads at ss and misses the latch preset of the third; the
-       precharge pulse's replica must carry the drawn loads, or the periphery
-       be folded under the array (Column layout, sections 8 and 9)
+     - on the present drawing the extracted column captures the first two
+       reads at ss and misses the latch preset of the third; a fifth drawing
+       with a buffered DOUT clock gate, a direct latch preset and a replica
+       loaded as drawn met the row (2.78 ns at 0 C, 2.36 ns at 85 C) but
+       raised the macro's power to 1.257 mW, above the 1.0 mW row, so it was
+       not kept (Column layout, section 9)
    * - extracted column in the macro's runs, V_ret on the extracted column
-     - follow from column_access
+     - follow from column_access; with the fifth drawing in all sixteen
+       places the function run at ss found no operating point
    * - energy_overhead (project row)
-     - 2.62 pJ against 1.1 pJ; the prescaled state logic, tapered
+     - 2.43 pJ against 1.1 pJ; the prescaled trip counter, tapered
        pch drivers and lean periphery are not built
    * - architecture budgets
      - controller, timing, clock, row decoder and periphery energy, bitline

@@ -88,31 +88,33 @@ configuration.
 
 | row | limit | figure | source and run |
 |---|---|---|---|
-| function_tt, function | 0 bits at every corner | 0 bits at tt, ss, ff, sf and fs (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic, CI run of commit e2ac990 |
-| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.39 ns at 0 C, 1.13 ns at 85 C (CI run of commit e2ac990); 1.40 ns at 0 C in the sweep | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0` |
+| function_tt, function | 0 bits at every corner | 0 bits at tt, ss, ff, sf and fs (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic, CI run of commit ead4339 |
+| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.39 ns at 0 C, 1.13 ns at 85 C (CI run of commit ead4339); 1.40 ns at 0 C in the sweep | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0` |
 | access_stretch | at most 2.5 ns | 1.40 ns | schematic, same run |
-| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.38 to 1.48 ns | schematic, CI run of commit e2ac990 |
-| column_access (drawn column) | at most 3.5 ns at ss | no value: the first two reads are captured (q 2.47 ns after RWL at 0 C, 2.05 ns at 85 C), and the third misses the latch preset of predict-constant | extracted, `signoff run signoff/tg_column.toml` on commit c6039e8 |
-| retention | at least 2 us, ff, 1.32 V, 85 C | 188.9 us, worst of 2 mismatch samples of 256 cells | schematic, `signoff sim signoff/telltale.toml retention --corner C --at temp=85 --samples 2` at each corner |
-| retention_stretch | at least 10 us | 188.9 us | schematic, same runs |
-| monitor_trip | 0.4 to 0.8 at 85 C | 0.486 to 0.537 at ff, 0.479 to 0.531 at tt, 0.457 to 0.508 at ss, 0.496 to 0.552 at sf, 0.658 to 0.736 at fs | schematic, same runs |
-| monitor_trip_supply (project row) | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.344 to 0.765; missed at ss, 1.32 V (0.344) and sf, 1.32 V (0.363) | schematic, `signoff sim signoff/telltale.toml retention --samples 2` |
-| cap_below_retention and its two companions (project rows) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V; 0.64 at ff, 1.32 V; 0.28 at fs, 1.32 V | schematic, CI run of commit e2ac990 |
-| power | at most 1.0 mW, tt | 0.923 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run of commit e2ac990 |
-| energy | saving at least 20% | 22.88% | model on the specification's trace in the tree's modes, from the energy deck at tt, CI run of commit e2ac990 |
-| energy_saving_estimate (project row) | at least 22% | 29.04% | schematic, same run |
-| energy_overhead (project row) | at most 1.1 pJ | 2.62 pJ, missed | schematic, same run |
-| model_access | at most 10% | 1.05% at tt, 2.5% at ss, 4.72% at ff, 0.65% at sf, 0.86% at fs | model against the transistor access deck, CI run of commit e2ac990 |
+| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.38 to 1.48 ns | schematic, CI run of commit ead4339 |
+| column_access (drawn column) | at most 3.5 ns at ss | no value on the present drawing: the third read misses the latch preset of predict-constant (CI run of commit ead4339); a fifth drawing met it with 2.78 ns at 0 C and 2.36 ns at 85 C (`signoff run signoff/tg_column.toml` on commit afa6190) but failed the macro's power row, so it was not kept | extracted |
+| retention | at least 2 us, ff, 1.32 V, 85 C | 188.8 us, worst of 4 mismatch samples of 256 cells | schematic, CI run of commit ead4339 |
+| retention_stretch | at least 10 us | 188.8 us | schematic, same run |
+| monitor_trip | 0.4 to 0.8 at 85 C | 0.584 to 0.627 at tt (1.20 V), 0.621 to 0.674 at ss, 0.553 to 0.590 at ff, 0.637 to 0.688 at sf, 0.638 to 0.684 at fs, each at its corner's supply, 2 mismatch samples | schematic, same run |
+| monitor_trip_supply (project row) | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.544 to 0.692 | schematic, same run |
+| cap_below_retention and its two companions (project rows) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V; 0.64 at ff, 1.32 V; 0.32 at fs, 1.08 V; 0.28 at fs, 1.32 V | schematic, CI run of commit ead4339 |
+| power | at most 1.0 mW, tt | 0.910 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run of commit ead4339 |
+| energy | saving at least 20% | 24.03% | model on the specification's trace in the tree's modes, from the energy deck at tt, CI run of commit ead4339 |
+| energy_saving_estimate (project row) | at least 22% | 30.42% | schematic, same run |
+| energy_overhead (project row) | at most 1.1 pJ | 2.43 pJ, missed | schematic, same run |
+| model_access | at most 10% | 1.05% at tt, 2.5% at ss, 4.72% at ff, 0.65% at sf, 0.86% at fs | model against the transistor access deck, CI run of commit ead4339 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus through the model, on the RTL and the synthesised netlist, `make logic` |
 | jitter_no_burst, start_writeback, mode_change (project rows) | 0 | 0 failures | Icarus, through the model, `make logic` |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.201 ns at slow, 0.073 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, CI run of commit e2ac990 |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.136 ns at slow, 0.073 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, CI run of commit ead4339 |
 
 The retention level V_ret is 0.70 V. Read access at ss, 0 C stays within
 3.5 ns down to a stored level of 0.60 V (3.09 ns) on the schematic, as the
 plot doc/access_level.png shows. The crossings of the operating ranges
-(`make crossings`, doc/crossings.rst) hold every row but the monitor's trip
-ratio at ss with the low passives (0.379 against 0.4), listed in
-signoff/pending. Open items, with their reasons and best figures, are listed in
+(`make crossings` on commit 68a3f3c, doc/crossings.rst) held every row but
+the monitor's trip ratio at ss with the low passives (0.379). With the
+present monitor that ratio is 0.625 to 0.677 (`signoff sim
+crossings/telltale_crossings.toml retention --at temp=85 --samples 2` on
+commit ab529e2). Open items, with their reasons and best figures, are listed in
 signoff/pending.
 
 ## 4 Set-up and use
