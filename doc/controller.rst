@@ -395,7 +395,7 @@ writes the subcircuit, taking each cell's pin order from the kit's SPICE file,
 and prints the cell and transistor counts. It stops on any output that is not
 driven by a cell, on nets shared by two ports, on constants at cell pins, and
 on undriven or doubly driven nets. One tie cell serves every constant input.
-The netlist written from the RTL of this revision holds 469 cells with
+The netlist written from the RTL of commit d652ace holds 469 cells with
 4632 transistors (``make ctrl``). Of these cells 66 are sg13g2_dfrbpq_1
 flops and 7 are sg13g2_lgcp_1 clock gates. Five of the flops are clocked at
 every edge (section 4).
@@ -611,7 +611,7 @@ applies START for two cycles and samples every output bit of the controller,
 of the model of tg_ifreg and of the macro model (DOUT, trip) in both clock
 phases for 66 cycles of requests. DOUT is judged from the capture of a read
 of a row written since START, because a row never written holds no word.
-Both testbenches passed on the RTL and on the netlist of this revision (``make logic``: failures = 0,
+Both testbenches passed on the RTL and on the netlist of commit d652ace (``make logic``: failures = 0,
 unknown_outputs = 0, jitter_failures = 0, start_failures = 0,
 mode_change_failures = 0). The
 controller's testbench runs about 540,000 cycles.

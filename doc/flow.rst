@@ -170,7 +170,8 @@ corner.
 5 Results
 ---------
 
-The figures below come from ``make flow`` on this revision.
+The figures below come from ``make flow`` on commit d652ace, and the CI run
+of commit ead4339 printed the same slacks.
 
 .. list-table::
    :header-rows: 1
