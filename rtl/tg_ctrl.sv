@@ -102,6 +102,12 @@ module tg_ctrl (
     logic        load_interval;
 
     logic        clk_late;
+    logic        clk_group;
+    logic        group_change;
+    logic        countdown_mid_change;
+    logic        countdown_high_change;
+    logic        cycles_mid_change;
+    logic        cycles_high_change;
     logic        clk_control;
     logic        clk_countdown_mid;
     logic        clk_countdown_high;
@@ -127,6 +133,16 @@ module tg_ctrl (
 
     always_ff @(posedge clk_late)
         phase_gray <= phase_next ^ (phase_next >> 1);
+
+    // The counters' gates and the monitor's gate hang from one root gate,
+    // which opens only at an edge that one of them passes. In a run of reads
+    // that is the group edge of the countdown and of the cycle counter, so
+    // their clock pins stay quiet at the other edges. The control gate stays
+    // on the clock, because its registers feed the interface registers.
+    assign group_change = countdown_mid_change | countdown_high_change
+                        | monitor_change | cycles_mid_change | cycles_high_change;
+
+    sg13g2_lgcp_1 group_gate (.GCLK(clk_group), .CLK(clk), .GATE(group_change));
 
     // ------------------------------------------------------------------------
     // Requests
@@ -202,14 +218,17 @@ module tg_ctrl (
         if (load_countdown)
             slot_phase <= countdown_target[2:0];
 
-    sg13g2_lgcp_1 countdown_mid_gate (.GCLK(clk_countdown_mid), .CLK(clk),
-                                      .GATE(load_countdown | (&phase)));
+    assign countdown_mid_change  = load_countdown | (&phase);
+    assign countdown_high_change = load_countdown | ((&phase) & (countdown[2:0] == 3'd0));
+
+    sg13g2_lgcp_1 countdown_mid_gate (.GCLK(clk_countdown_mid), .CLK(clk_group),
+                                      .GATE(countdown_mid_change));
 
     always_ff @(posedge clk_countdown_mid)
         countdown[2:0] <= load_countdown ? countdown_target[5:3] : countdown[2:0] - 3'd1;
 
-    sg13g2_lgcp_1 countdown_high_gate (.GCLK(clk_countdown_high), .CLK(clk),
-                                       .GATE(load_countdown | ((&phase) & (countdown[2:0] == 3'd0))));
+    sg13g2_lgcp_1 countdown_high_gate (.GCLK(clk_countdown_high), .CLK(clk_group),
+                                       .GATE(countdown_high_change));
 
     always_ff @(posedge clk_countdown_high)
         countdown[8:3] <= load_countdown ? countdown_target[11:6] : countdown[8:3] - 6'd1;
@@ -237,7 +256,7 @@ module tg_ctrl (
     assign monitor_change = start | ~measuring | measure_done | full_match
                           | (reached_interval & ~reached_margin & low_match);
 
-    sg13g2_lgcp_1 monitor_gate (.GCLK(clk_monitor), .CLK(clk), .GATE(monitor_change));
+    sg13g2_lgcp_1 monitor_gate (.GCLK(clk_monitor), .CLK(clk_group), .GATE(monitor_change));
 
     always_ff @(posedge clk_monitor) begin
         if (start) begin
@@ -265,14 +284,17 @@ module tg_ctrl (
         if (restart_cycles)
             cycle_phase <= phase_next - {2'b0, ~start};
 
-    sg13g2_lgcp_1 cycles_mid_gate (.GCLK(clk_cycles_mid), .CLK(clk),
-                                   .GATE(restart_cycles | (&cycles[2:0])));
+    assign cycles_mid_change  = restart_cycles | (&cycles[2:0]);
+    assign cycles_high_change = restart_cycles | (&cycles[5:0]);
+
+    sg13g2_lgcp_1 cycles_mid_gate (.GCLK(clk_cycles_mid), .CLK(clk_group),
+                                   .GATE(cycles_mid_change));
 
     always_ff @(posedge clk_cycles_mid)
         cycle_groups[2:0] <= restart_cycles ? 3'd0 : cycle_groups[2:0] + 3'd1;
 
-    sg13g2_lgcp_1 cycles_high_gate (.GCLK(clk_cycles_high), .CLK(clk),
-                                    .GATE(restart_cycles | (&cycles[5:0])));
+    sg13g2_lgcp_1 cycles_high_gate (.GCLK(clk_cycles_high), .CLK(clk_group),
+                                    .GATE(cycles_high_change));
 
     always_ff @(posedge clk_cycles_high)
         cycle_groups[12:3] <= restart_cycles ? 10'd0 : cycle_groups[12:3] + 10'd1;

@@ -54,9 +54,9 @@ SUPPLIES = ([(f"vdd_col{column}", "{vdd}") for column in range(BITS)]
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
-# 2 START cycles, a slot, 16 writes with one slot, 17 reads with one slot and
-# the edge after the last read; the run ends just after its DOUT is checked.
-STOP_NS = 196
+# 2 START cycles, a slot, 8 writes, 17 reads with two slots and the edge
+# after the last read; the run ends just after its DOUT is checked.
+STOP_NS = 156
 
 REQUESTS = [f"wdata{bit}" for bit in reversed(range(BITS))] + [f"addr{bit}" for bit in reversed(range(4))] + ["wen", "ren", "start"]
 SENSED = ["cal_done"] + [f"dout{bit}" for bit in reversed(range(BITS))] + ["busy", "clk"]

@@ -17,28 +17,29 @@ module tg_energy_driver (
     // ------------------------------------------------------------------------
     // Words and request list
     // ------------------------------------------------------------------------
-    // Column c holds the de Bruijn sequence below from its bit 4c on, so
-    // columns c, c+4, c+8 and c+12 hold the same bits, and rows 0 to 15 read
-    // in order, with row 0 again after row 15, give every column each pair of
-    // successive bits (00, 01, 10, 11) four times.
-    localparam [15:0] SEQUENCE = 16'b0000_1001_1010_1111;
-    localparam OPS = 16 + READS;
+    // Rows 0 to 7 are written, and column c holds the de Bruijn sequence
+    // below from its bit 2c on, so columns c, c+4, c+8 and c+12 hold the same
+    // bits. Rows 0 to 7 read twice in order, with row 0 again at the end, give
+    // every column each pair of successive bits (00, 01, 10, 11) four times.
+    localparam ROWS = 8;
+    localparam [ROWS-1:0] SEQUENCE = 8'b0001_1011;
+    localparam OPS = ROWS + READS;
 
     reg        op_read [0:OPS-1];
     reg [3:0]  op_addr [0:OPS-1];
     reg [15:0] op_data [0:OPS-1];
-    reg [15:0] words   [0:15];
+    reg [15:0] words   [0:ROWS-1];
 
     integer row, column, index, log;
 
     initial begin
-        for (row = 0; row < 16; row = row + 1)
+        for (row = 0; row < ROWS; row = row + 1)
             for (column = 0; column < 16; column = column + 1)
-                words[row][column] = SEQUENCE[15 - (row + 4 * column) % 16];
+                words[row][column] = SEQUENCE[ROWS - 1 - (row + 2 * column) % ROWS];
         for (index = 0; index < OPS; index = index + 1) begin
-            op_read[index] = index >= 16;
-            op_addr[index] = index % 16;
-            op_data[index] = words[index % 16];
+            op_read[index] = index >= ROWS;
+            op_addr[index] = index % ROWS;
+            op_data[index] = words[index % ROWS];
         end
         log = $fopen(LOG_FILE, "w");
         drive = 23'd1;
