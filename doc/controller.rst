@@ -29,7 +29,10 @@ clocked at every edge. The refresh countdown and the cycle counter count
 groups of eight cycles, each at a phase of its own, and take the cycle within
 a group from the phase counter, so both stay exact to the cycle. Only the
 phase counter and the trip synchronizer are clocked at every edge, 5 flops in
-all, and seven clock gates see CLK.
+all. The gates of the two counters and of the monitor sequence hang from one
+root gate, which opens only at an edge that one of them passes, so in a run of
+reads three clock gates see CLK at every edge and the other five only at the
+counters' group edges.
 
 2 Ports
 -------
@@ -395,9 +398,9 @@ writes the subcircuit, taking each cell's pin order from the kit's SPICE file,
 and prints the cell and transistor counts. It stops on any output that is not
 driven by a cell, on nets shared by two ports, on constants at cell pins, and
 on undriven or doubly driven nets. One tie cell serves every constant input.
-The netlist written from the RTL of commit d652ace holds 469 cells with
-4632 transistors (``make ctrl``). Of these cells 66 are sg13g2_dfrbpq_1
-flops and 7 are sg13g2_lgcp_1 clock gates. Five of the flops are clocked at
+The netlist written from the RTL of commit 13bbe35 holds 474 cells with
+4680 transistors (``make ctrl``). Of these cells 66 are sg13g2_dfrbpq_1
+flops and 8 are sg13g2_lgcp_1 clock gates. Five of the flops are clocked at
 every edge (section 4).
 
 Every clock-gate enable is a function of registers and synchronous inputs,
@@ -409,7 +412,10 @@ A gated clock arrives later than CLK by the delay of its gate, which is about
 as long as the clock-to-output delay of a flop on CLK. The trip synchronizer
 and the phase counter feed gated registers, so they are clocked
 by the late clock (marked late in section 4), which passes a clock gate that is
-always on. Their outputs then change after every gated clock edge. The logic
+always on. Their outputs then change after every gated clock edge. The
+counters and the monitor registers pass two gates, the root gate and their
+own, so their edge comes one gate delay after the late clock, still ahead of
+the clock-to-output delay of the phase flops and the logic after them. The logic
 testbenches of section 8 run without cell delays and cannot show this margin,
 and static timing of the netlist is left to the flow. The flow constrains
 the D and enable outputs with output delays taken from the setup of the
