@@ -183,11 +183,10 @@ xldc  cal_done 0 cparasitic c=10f
 * over ten times as long per iteration on the whole macro. The storage nodes
 * float at DC once their leakage falls to femtoamperes at ss and 0 C, so rshunt
 * gives every node 1 pA/V; over the run that moves a storage node by 0.1 mV.
-* chgtol=3e-14 lets the step grow on the many small charges of the array:
-* over the first 160 ns it took 10 to 15% less CPU at ss, ff and fs, and moved
-* no DOUT edge by more than 36 ps and pch by at most 77 ps (ss). 1e-13 lost
-* DOUT edges at ss, and 5e-14 stopped there on a time step too small.
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 chgtol=3e-14 klu rshunt=1e12
+* chgtol=3e-14 took 10 to 15% less CPU over the first 160 ns at ss, ff and fs
+* and moved no DOUT edge by more than 36 ps, but the whole run at sf then
+* stopped on a time step too small, so the default stays.
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
 * The operating point diverged to NaN on the clock buffer's nodes at tt and
 * fs without a hint, so they start from the low level that CLK holds at 0.
 .nodeset v(clk)=0 v(clk_mid)=0 v(clk_core)=0

@@ -288,10 +288,9 @@ testbench with V_ret at 0.70 V, run by ``signoff sim`` at 85 C, two fixed-seed m
 The lowest is 167.0 us, so C may be at most 133.6 us (26,718 cycles). C is set
 to 120 us (24,000 cycles), 0.72 of that retention. The monitor ends the
 measurement inside C at ff, 1.32 V, where it trips after about 100 us, and C
-ends it at the other corners. The rows cap_below_retention,
-cap_below_retention_ff_low and cap_below_retention_fs_high of the project's
-configuration recompute the ratio at the four points in every CI run, the
-first from the runs of monitor_trip.
+ends it at the other corners. The row cap_below_retention of the project's
+configuration recomputes the ratio at the four points in every CI run, from
+the runs of monitor_trip_supply.
 C is set by the localparam CAP_CYCLES of the RTL, an integer in cycles on
 one line, and the end-of-count match is derived from it.
 
