@@ -291,3 +291,33 @@ and model_access failed at ff with 11.6% (CI run of commit 2ec966a). The
 attempt was not kept. The same DOUT path must close with shorter nets, in a
 periphery folded under the array, rather than with more load on pch, pchb
 and clk_dout.
+
+20 Longer precharge pulse too late for predict-previous
+-------------------------------------------------------
+
+A sixth attempt kept only the column's own part of note 19: the direct
+preset of q and qb, the 2.0 um preset nmos, the wider latch stacks and the
+mode decode, with the pch drivers, the DOUT clock gate and the DOUT
+flip-flop at their earlier sizes. The first read in predict-constant was
+then met, and the first in predict-previous failed because rblb was not
+precharged when RWL rose (`signoff run signoff/tg_column.toml`, 0 and
+85 C). At ss the new DOUT reaches dq 1.47 ns after the edge and the line
+enables 2.0 to 2.25 ns after it, while the 0.30 ns pulse ends 1.62 ns after
+it. The replica in the timing block toggles 0.89 ns after the edge, so it
+runs about 1.2 ns ahead of the drawn path that it stands for. Of that path,
+clk_dout takes 0.41 ns, the flip-flop's clock inverters 0.75 ns, the slave
+0.30 ns and the enable gates 0.5 to 0.7 ns.
+
+The pulse was then lengthened by four long-channel stages in each delay
+chain, with four copies in the pending path so that RWL still rises as pch
+ends. Five of the six reads were met, with a worst access of 2.63 ns at 0 C
+and 2.22 ns at 85 C, but in the second predict-previous read en_rbl_b fell
+only as the 0.82 ns pulse ended, and rbl was not precharged. Eight stages
+gave a 1.18 ns pulse and RWL 2.49 ns after the edge, which left too little
+of the cycle for the reads of a 1, which need 2.63 ns at 0 C. The enables
+moved out as well, because the later read also delays the next DOUT.
+Doubling the enable gates made them only 0.1 ns faster. The line needs
+about 0.4 ns of pulse after its enable settles, so the pulse must end about
+2.6 ns after the edge, and a read of a 1 then ends after the next edge at
+0 C. A longer pulse cannot close the row. The DOUT path itself must reach
+the enables before pch starts, as the replica assumes.
