@@ -321,3 +321,9 @@ about 0.4 ns of pulse after its enable settles, so the pulse must end about
 2.6 ns after the edge, and a read of a 1 then ends after the next edge at
 0 C. A longer pulse cannot close the row. The DOUT path itself must reach
 the enables before pch starts, as the replica assumes.
+
+The column's own part is not affordable either. It adds 9.0 fF of gate on
+pch and 4.3 fF on pchb in every column, and with the earlier pulse the
+macro drew 1.036 mW against 1.0 mW at tt (0.910 mW before, `signoff sim
+signoff/telltale.toml power --corner tt` on commit c70e850). A preset for
+the drawn column must therefore add almost no gate on pch and pchb.
