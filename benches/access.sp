@@ -106,8 +106,8 @@ xw_wbl    wbl       vss  cparasitic c={line_wire}
 xw_wblb   wblb      vss  cparasitic c={line_wire}
 
 * other fifteen columns and wire, from their gate widths
-xl_pch    pch       vss  cparasitic c=294f                           $ 15 x 18.0 fF of gate, 24 fF of wire
-xl_pchb   pchb      vss  cparasitic c=184f                           $ 15 x 10.7 fF of gate, 24 fF of wire
+xl_pch    pch       vss  cparasitic c=159f                           $ 15 x 9.0 fF of gate, 24 fF of wire
+xl_pchb   pchb      vss  cparasitic c=120f                           $ 15 x 6.4 fF of gate, 24 fF of wire
 xl_cd     clk_dout  vss  cparasitic c=40f                            $ 15 x 1.0 fF of gate, 24 fF of wire
 xl_cw     clk_wb    vss  cparasitic c=35f                            $ 15 x 0.7 fF of gate, 24 fF of wire
 xl_ren    rwl_en    vss  cparasitic c=6f                             $ wire to the decoder

@@ -75,16 +75,8 @@ xd3p  d3      d2      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slo
 xd3n  d3      d2      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
 xd4p  d4      d3      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
 xd4n  d4      d3      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
-xd6p  d6      d4      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, lets late enables precharge their line
-xd6n  d6      d4      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, lets late enables precharge their line
-xd7p  d7      d6      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, lets late enables precharge their line
-xd7n  d7      d6      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, lets late enables precharge their line
-xd8p  d8      d7      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, lets late enables precharge their line
-xd8n  d8      d7      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, lets late enables precharge their line
-xd9p  d9      d8      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, lets late enables precharge their line
-xd9n  d9      d8      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, lets late enables precharge their line
-xd5p  tpd     d9      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives two gates
-xd5n  tpd     d9      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives two gates
+xd5p  tpd     d4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives two gates
+xd5n  tpd     d4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives two gates
 xe1p  e1      tp      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd1p
 xe1n  e1      tp      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd1n
 xe2p  e2      e1      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd2p
@@ -93,16 +85,8 @@ xe3p  e3      e2      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd3p
 xe3n  e3      e2      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd3n
 xe4p  e4      e3      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd4p
 xe4n  e4      e3      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd4n
-xe6p  e6      e4      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd6p
-xe6n  e6      e4      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd6n
-xe7p  e7      e6      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd7p
-xe7n  e7      e6      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd7n
-xe8p  e8      e7      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd8p
-xe8n  e8      e7      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd8n
-xe9p  e9      e8      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd9p
-xe9n  e9      e8      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd9n
-xe5p  tpdb    e9      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of xd5p
-xe5n  tpdb    e9      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of xd5n
+xe5p  tpdb    e4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of xd5p
+xe5n  tpdb    e4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of xd5n
 
 * pulse, pcxb = tp xnor tpd
 xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
@@ -141,20 +125,11 @@ xw2p  wp1     tp      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 xw3p  pendx   rm2     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 xw4p  pendx   tpb     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 
-* six stages, so that RWL reaches 50% as pch ends; the four long ones copy
-* the stages that lengthen the pulse
+* two stages, so that RWL reaches 50% as pch ends
 xpd1p pendy   pendx   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
 xpd1n pendy   pendx   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
-xpd3p pd3     pendy   vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd6p
-xpd3n pd3     pendy   vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd6n
-xpd4p pd4     pd3     vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd7p
-xpd4n pd4     pd3     vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd7n
-xpd5p pd5     pd4     vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd8p
-xpd5n pd5     pd4     vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd8n
-xpd6p pd6     pd5     vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd9p
-xpd6n pd6     pd5     vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd9n
-xpd2p pending pd6     vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the enable gates
-xpd2n pending pd6     vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the enable gates
+xpd2p pending pendy   vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the enable gates
+xpd2n pending pendy   vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the enable gates
 
 * read, rwl_en = !(!rd_en + clk pending)
 xrdp  rd_enb  rd_en   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ rd_en settles long before pch ends

@@ -746,7 +746,6 @@ TWINS = {                # rbl and rblb halves of the line head
     "xsap": "xsbp", "xsa1n": "xsb1n", "xsa2n": "xsb2n", "xsr1n": "xsr3n", "xsr2n": "xsr4n",
     "xqd1n": "xqa1n", "xqd2n": "xqa2n", "xqe1n": "xqb1n", "xqe2n": "xqb2n", "xqfn": "xqcn",
     "xqd1p": "xqa1p", "xqd2p": "xqa2p", "xqe1p": "xqb1p", "xqe2p": "xqb2p", "xqfp": "xqcp",
-    "xqh1p": "xqg1p", "xqh2p": "xqg2p",
 }
 WEIGHTS = {
     "tg_colper_lines":  {"rbl": 8.0, "rblb": 8.0, "xper_srbl": 3.0, "xper_srblb": 3.0, "xper_q": 6.0, "xper_qb": 6.0,
