@@ -300,8 +300,8 @@ preset of q and qb, the 2.0 um preset nmos, the wider latch stacks and the
 mode decode, with the pch drivers, the DOUT clock gate and the DOUT
 flip-flop at their earlier sizes. The first read in predict-constant was
 then met, and the first in predict-previous failed because rblb was not
-precharged when RWL rose (`signoff run signoff/tg_column.toml`, 0 and
-85 C). At ss the new DOUT reaches dq 1.47 ns after the edge and the line
+precharged when RWL rose (`signoff run signoff/tg_column.toml` on commit
+c70e850, 0 and 85 C). At ss the new DOUT reaches dq 1.47 ns after the edge and the line
 enables 2.0 to 2.25 ns after it, while the 0.30 ns pulse ends 1.62 ns after
 it. The replica in the timing block toggles 0.89 ns after the edge, so it
 runs about 1.2 ns ahead of the drawn path that it stands for. Of that path,
@@ -311,7 +311,7 @@ clk_dout takes 0.41 ns, the flip-flop's clock inverters 0.75 ns, the slave
 The pulse was then lengthened by four long-channel stages in each delay
 chain, with four copies in the pending path so that RWL still rises as pch
 ends. Five of the six reads were met, with a worst access of 2.63 ns at 0 C
-and 2.22 ns at 85 C, but in the second predict-previous read en_rbl_b fell
+and 2.22 ns at 85 C (commit 53b092f), but in the second predict-previous read en_rbl_b fell
 only as the 0.82 ns pulse ended, and rbl was not precharged. Eight stages
 gave a 1.18 ns pulse and RWL 2.49 ns after the edge, which left too little
 of the cycle for the reads of a 1, which need 2.63 ns at 0 C. The enables
@@ -326,4 +326,5 @@ The column's own part is not affordable either. It adds 9.0 fF of gate on
 pch and 4.3 fF on pchb in every column, and with the earlier pulse the
 macro drew 1.036 mW against 1.0 mW at tt (0.910 mW before, `signoff sim
 signoff/telltale.toml power --corner tt` on commit c70e850). A preset for
-the drawn column must therefore add almost no gate on pch and pchb.
+the drawn column must therefore add almost no gate on pch and pchb. The
+attempt was not kept.
