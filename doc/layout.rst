@@ -462,3 +462,11 @@ signoff/tg_column.toml` ended in SIGNOFF PASS on commit afa6190. The extra
 load on pch, pchb and clk_dout then failed the macro's power row (1.257 mW)
 and model_access at ff, so that drawing is not the present one.
 
+
+A sixth attempt (note 20) kept only the column's own part of the fifth on
+the present pch drivers and DOUT path. It met the first read in
+predict-constant, but the new DOUT of predict-previous reached the line
+enables 2.0 to 2.25 ns after the edge at ss, after the 0.30 ns pulse had
+ended, and a pulse long enough for them left too little of the cycle for
+the read of a 1 at 0 C. The preset's gate load alone raised the macro's
+power to 1.036 mW, so that drawing is not the present one either.
