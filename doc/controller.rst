@@ -616,7 +616,7 @@ applies START for two cycles and samples every output bit of the controller,
 of the model of tg_ifreg and of the macro model (DOUT, trip) in both clock
 phases for 66 cycles of requests. DOUT is judged from the capture of a read
 of a row written since START, because a row never written holds no word.
-Both testbenches passed on the RTL and on the netlist of commit d652ace (``make logic``: failures = 0,
+Both testbenches passed on the RTL and on the netlist of commit 9575762 (``make logic``: failures = 0,
 unknown_outputs = 0, jitter_failures = 0, start_failures = 0,
 mode_change_failures = 0). The
 controller's testbench runs about 540,000 cycles.

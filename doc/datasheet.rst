@@ -345,14 +345,14 @@ It stays within 0.644 to 0.670 V over process, resistor corner and supply at
 
 Power is taken at tt with back-to-back random reads of random words held in
 every row, every column in precharge-every-read, and refresh at the preset
-interval: 0.910 mW against the limit of 1.0 mW (schematic, power
-testbench, CI run of commit ead4339).
+interval: 0.902 mW against the limit of 1.0 mW (schematic, power
+testbench, CI run of commit 9575762).
 
 Read energy is every joule drawn from both supplies in a read cycle at tt.
 The energy testbench, run inside the model bench at tt, gives the energy of
 one column's read cycle by mode and outcome, and of the whole macro by
 block, below (schematic, model bench at tt in the CI run of commit
-ead4339).
+9575762).
 
 .. list-table::
    :header-rows: 1
@@ -370,8 +370,8 @@ ead4339).
      - 0.036
      - 0.142
    * - predict-previous
-     - 0.016
-     - 0.200
+     - 0.017
+     - 0.199
 
 .. list-table::
    :header-rows: 1
@@ -379,24 +379,24 @@ ead4339).
    * - block
      - pJ a read cycle
    * - timing block with the pch and pchb lines
-     - 0.868
+     - 0.867
    * - controller state logic
-     - 0.544
+     - 0.551
    * - row decoder and interface registers
-     - 0.378
+     - 0.373
    * - clock buffer
-     - 0.222
+     - 0.190
    * - monitor
      - 0.019
    * - sixteen columns, this testbench's mix of reads
-     - 1.637
+     - 1.633
 
 On the specification's trace, with the modes that scripts/tree.py picks
 (predict-previous on the upper eight columns, predict-constant on the lower
-eight), the real-number model gives 2.94 pJ a read cycle against 3.87 pJ with
-every column in precharge-every-read, a saving of 24.03% against the limit of
-20% (model, model bench at tt in the CI run of commit ead4339). The overhead
-other than the bitline swings is 2.43 pJ against the project's 1.1 pJ.
+eight), the real-number model gives 2.92 pJ a read cycle against 3.83 pJ with
+every column in precharge-every-read, a saving of 23.88% against the limit of
+20% (model, model bench at tt in the CI run of commit 9575762). The overhead
+other than the bitline swings is 2.40 pJ against the project's 1.1 pJ.
 
 .. image:: read_energy.png
    :width: 90%
@@ -502,13 +502,17 @@ items are the following.
        with a buffered DOUT clock gate, a direct latch preset and a replica
        loaded as drawn met the row (2.78 ns at 0 C, 2.36 ns at 85 C) but
        raised the macro's power to 1.257 mW, above the 1.0 mW row, so it was
-       not kept (Column layout, section 9)
+       not kept; a sixth with only the column-local preset missed
+       predict-previous and raised the power to 1.036 mW (Column layout,
+       section 9)
    * - extracted column in the macro's runs, V_ret on the extracted column
      - follow from column_access; with the fifth drawing in all sixteen
        places the function run at ss found no operating point
    * - energy_overhead (project row)
-     - 2.43 pJ against 1.1 pJ; the prescaled trip counter, tapered
-       pch drivers and lean periphery are not built
+     - 2.40 pJ against 1.1 pJ after three recorded attempts (interface
+       registers, phase counter, root clock gate); the timing block and its
+       pch and pchb load, tapered pch drivers and a lean periphery hold the
+       rest
    * - architecture budgets
      - controller, timing, clock, row decoder and periphery energy, bitline
        capacitance, RWL rise, sense and latch delay, and CPU time of the CI

@@ -20,8 +20,8 @@ slow and the fast corner in OpenSTA and prints three figures:
 .. code-block:: text
 
    violations = 0
-   slack_slow_ns = 0.1362
-   slack_fast_ns = 0.0734
+   slack_slow_ns = 0.1907
+   slack_fast_ns = 0.0714
 
 The target ends with an error when the flow fails, when a report or the SPEF
 is missing, when a slack line cannot be read, or when check_setup finds an
@@ -170,8 +170,9 @@ corner.
 5 Results
 ---------
 
-The figures below come from ``make flow`` on commit d652ace, and the CI run
-of commit ead4339 printed the same slacks.
+The figures below come from the flow run of the CI run of commit 9575762,
+and the slacks to the outputs from OpenSTA on its routed netlist with the
+same scripts and ``report_checks -to [all_outputs]``.
 
 .. list-table::
    :header-rows: 1
@@ -181,29 +182,30 @@ of commit ead4339 printed the same slacks.
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - worst setup slack
-     - 0.367 ns (start to countdown[7])
-     - 2.447 ns (start to countdown[6])
+     - 0.533 ns (interval[15] to the enable of the root gate)
+     - 2.537 ns (start to countdown[4])
    * - worst hold slack
-     - 0.136 ns (trip to trip_meta)
-     - 0.073 ns (trip_meta to trip_sync)
+     - 0.191 ns (start to fraction[2])
+     - 0.071 ns (trip_meta to trip_sync)
    * - setup slack to the outputs
-     - 1.901 ns (rd_en_d)
-     - 2.908 ns (rd_en_d)
+     - 1.603 ns (rd_en_d)
+     - 2.782 ns (rd_en_d)
    * - hold slack to the outputs
-     - 0.363 ns (rd_en_d)
-     - 0.128 ns (rd_en_d)
+     - 0.358 ns (rd_row_d[2])
+     - 0.126 ns (rd_row_d[2])
    * - row figure
-     - slack_slow_ns = 0.1362
-     - slack_fast_ns = 0.0734
+     - slack_slow_ns = 0.1907
+     - slack_fast_ns = 0.0714
 
-Detailed routing ended with 0 violations after four iterations (209 in the
+Detailed routing ended with 0 violations after four iterations (271 in the
 first). With two threads the router's intermediate counts can differ from run
-to run. The layout holds 774 cells (66 flops, 7 clock gates, 28 clock
-buffers, 5 clock inverters and 98 repair buffers) in 10,322 um^2, on a die of
-183.2 um square. The worst setup path runs from START through the adder that
-loads the countdown (Controller, section 4). The run took 233 s of CPU (220 s
-user, 13 s system) and 3.4 minutes on two cores, measured with
-/usr/bin/time -v. The measurement of the interface
+to run. The layout holds 800 cells (66 flops, 8 clock gates, 35 clock
+buffers, 6 clock inverters and 103 repair buffers) in 10,734 um^2, on a die of
+183.2 um square. The worst setup path at slow now ends at the clock-gating
+check of the root gate, whose enable gathers the counters' and the monitor's
+enables (Controller, section 1). On commit d652ace, before the root gate, the
+flow took 233 s of CPU (220 s user, 13 s system) and 3.4 minutes on two
+cores, measured with /usr/bin/time -v. The measurement of the interface
 registers took 784 s of CPU at ss and 400 s at ff, and is not part of the
 bench.
 

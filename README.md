@@ -88,24 +88,24 @@ configuration.
 
 | row | limit | figure | source and run |
 |---|---|---|---|
-| function_tt, function | 0 bits at every corner | 0 bits at tt, ss, ff, sf and fs (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic, CI run of commit ead4339 |
-| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.39 ns at 0 C, 1.13 ns at 85 C (CI run of commit ead4339); 1.40 ns at 0 C in the sweep | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0` |
+| function_tt, function | 0 bits at every corner | 0 bits at tt, ss, ff, sf and fs (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic, CI run of commit 9575762 |
+| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.39 ns at 0 C, 1.13 ns at 85 C (CI run of commit 9575762); 1.40 ns at 0 C in the sweep | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0` |
 | access_stretch | at most 2.5 ns | 1.40 ns | schematic, same run |
-| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.38 to 1.48 ns | schematic, CI run of commit ead4339 |
-| column_access (drawn column) | at most 3.5 ns at ss | no value on the present drawing: the third read misses the latch preset of predict-constant (CI run of commit ead4339); a fifth drawing met it with 2.78 ns at 0 C and 2.36 ns at 85 C (`signoff run signoff/tg_column.toml` on commit afa6190) but failed the macro's power row, so it was not kept | extracted |
-| retention | at least 2 us, ff, 1.32 V, 85 C | 188.8 us, worst of 4 mismatch samples of 256 cells | schematic, CI run of commit ead4339 |
+| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.38 to 1.48 ns | schematic, CI run of commit 9575762 |
+| column_access (drawn column) | at most 3.5 ns at ss | no value on the present drawing: the third read misses the latch preset of predict-constant (CI run of commit 9575762); a fifth drawing met it with 2.78 ns at 0 C and 2.36 ns at 85 C (`signoff run signoff/tg_column.toml` on commit afa6190) but failed the macro's power row, so it was not kept; a sixth, with only the fifth's column-local preset, missed predict-previous and raised the power to 1.036 mW (design failures, note 20) | extracted |
+| retention | at least 2 us, ff, 1.32 V, 85 C | 188.8 us, worst of 4 mismatch samples of 256 cells | schematic, CI run of commit 9575762 |
 | retention_stretch | at least 10 us | 188.8 us | schematic, same run |
 | monitor_trip | 0.4 to 0.8 at 85 C | 0.584 to 0.627 at tt (1.20 V), 0.621 to 0.674 at ss, 0.553 to 0.590 at ff, 0.637 to 0.688 at sf, 0.638 to 0.684 at fs, each at its corner's supply, 2 mismatch samples | schematic, same run |
 | monitor_trip_supply (project row) | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.544 to 0.692 | schematic, same run |
-| cap_below_retention and its two companions (project rows) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V; 0.64 at ff, 1.32 V; 0.32 at fs, 1.08 V; 0.28 at fs, 1.32 V | schematic, CI run of commit ead4339 |
-| power | at most 1.0 mW, tt | 0.910 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run of commit ead4339 |
-| energy | saving at least 20% | 24.03% | model on the specification's trace in the tree's modes, from the energy deck at tt, CI run of commit ead4339 |
-| energy_saving_estimate (project row) | at least 22% | 30.42% | schematic, same run |
-| energy_overhead (project row) | at most 1.1 pJ | 2.43 pJ, missed | schematic, same run |
-| model_access | at most 10% | 1.05% at tt, 2.5% at ss, 4.72% at ff, 0.65% at sf, 0.86% at fs | model against the transistor access deck, CI run of commit ead4339 |
+| cap_below_retention (project row) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V; 0.64 at ff, 1.32 V; 0.32 at fs, 1.08 V; 0.28 at fs, 1.32 V | schematic, CI run of commit 9575762 |
+| power | at most 1.0 mW, tt | 0.902 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run of commit 9575762 |
+| energy | saving at least 20% | 23.88% | model on the specification's trace in the tree's modes, from the energy deck at tt, CI run of commit 9575762 |
+| energy_saving_estimate (project row) | at least 22% | 30.67% | schematic, same run |
+| energy_overhead (project row) | at most 1.1 pJ | 2.40 pJ, missed (three recorded attempts) | schematic, same run |
+| model_access | at most 10% | 1.05% at tt, 2.5% at ss, 4.72% at ff, 0.65% at sf, 0.86% at fs | model against the transistor access deck, CI run of commit 9575762 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus through the model, on the RTL and the synthesised netlist, `make logic` |
 | jitter_no_burst, start_writeback, mode_change (project rows) | 0 | 0 failures | Icarus, through the model, `make logic` |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.136 ns at slow, 0.073 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, CI run of commit ead4339 |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.191 ns at slow, 0.071 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, CI run of commit 9575762 |
 
 The retention level V_ret is 0.70 V. Read access at ss, 0 C stays within
 3.5 ns down to a stored level of 0.60 V (3.09 ns) on the schematic, as the
