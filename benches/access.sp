@@ -14,7 +14,7 @@ telltale-gain read access of one column at the retention level
 .param vret = 0.70
 
 * estimated wire of each read and write line; 0 where the column is extracted
-.param line_wire = 10f
+.param line_wire = 13f
 
 * ----------------------------------------------------------------------------
 * Supplies and clock
@@ -99,17 +99,17 @@ xcol   rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
 +      pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata wr_sel wr_en dout
 +      rbl rblb wbl wblb vdd vss  tg_column
 
-* estimated wire of the column's own lines, ~65 um at 0.15 fF/um
+* estimated wire of the column's own lines, ~85 um at 0.15 fF/um
 xw_rbl    rbl       vss  cparasitic c={line_wire}
 xw_rblb   rblb      vss  cparasitic c={line_wire}
 xw_wbl    wbl       vss  cparasitic c={line_wire}
 xw_wblb   wblb      vss  cparasitic c={line_wire}
 
 * other fifteen columns and wire, from their gate widths
-xl_pch    pch       vss  cparasitic c=159f                           $ 15 x 9.0 fF of gate, 24 fF of wire
-xl_pchb   pchb      vss  cparasitic c=120f                           $ 15 x 6.4 fF of gate, 24 fF of wire
-xl_cd     clk_dout  vss  cparasitic c=40f                            $ 15 x 1.0 fF of gate, 24 fF of wire
-xl_cw     clk_wb    vss  cparasitic c=35f                            $ 15 x 0.7 fF of gate, 24 fF of wire
+xl_pch    pch       vss  cparasitic c=167f                           $ 15 x 9.0 fF of gate, 32 fF of wire
+xl_pchb   pchb      vss  cparasitic c=128f                           $ 15 x 6.4 fF of gate, 32 fF of wire
+xl_cd     clk_dout  vss  cparasitic c=47f                            $ 15 x 1.0 fF of gate, 32 fF of wire
+xl_cw     clk_wb    vss  cparasitic c=42f                            $ 15 x 0.7 fF of gate, 32 fF of wire
 xl_ren    rwl_en    vss  cparasitic c=6f                             $ wire to the decoder
 xl_wen    wwl_en    vss  cparasitic c=6f                             $ wire to the decoder
 
@@ -118,39 +118,39 @@ xl_dout   dout      vss  cparasitic c=20f
 xnext     dout_next dout  vdd vss  sg13g2_inv_1
 
 * each wordline also carries 30 read (0.9 fF) or write (0.7 fF) gates and
-* ~100 um of wire (15 fF)
-xl_r0   rwl0   vss cparasitic c=42f
-xl_r1   rwl1   vss cparasitic c=42f
-xl_r2   rwl2   vss cparasitic c=42f
-xl_r3   rwl3   vss cparasitic c=42f
-xl_r4   rwl4   vss cparasitic c=42f
-xl_r5   rwl5   vss cparasitic c=42f
-xl_r6   rwl6   vss cparasitic c=42f
-xl_r7   rwl7   vss cparasitic c=42f
-xl_r8   rwl8   vss cparasitic c=42f
-xl_r9   rwl9   vss cparasitic c=42f
-xl_r10  rwl10  vss cparasitic c=42f
-xl_r11  rwl11  vss cparasitic c=42f
-xl_r12  rwl12  vss cparasitic c=42f
-xl_r13  rwl13  vss cparasitic c=42f
-xl_r14  rwl14  vss cparasitic c=42f
-xl_r15  rwl15  vss cparasitic c=42f
-xl_w0   wwl0   vss cparasitic c=37f
-xl_w1   wwl1   vss cparasitic c=37f
-xl_w2   wwl2   vss cparasitic c=37f
-xl_w3   wwl3   vss cparasitic c=37f
-xl_w4   wwl4   vss cparasitic c=37f
-xl_w5   wwl5   vss cparasitic c=37f
-xl_w6   wwl6   vss cparasitic c=37f
-xl_w7   wwl7   vss cparasitic c=37f
-xl_w8   wwl8   vss cparasitic c=37f
-xl_w9   wwl9   vss cparasitic c=37f
-xl_w10  wwl10  vss cparasitic c=37f
-xl_w11  wwl11  vss cparasitic c=37f
-xl_w12  wwl12  vss cparasitic c=37f
-xl_w13  wwl13  vss cparasitic c=37f
-xl_w14  wwl14  vss cparasitic c=37f
-xl_w15  wwl15  vss cparasitic c=37f
+* ~210 um of wire (32 fF)
+xl_r0   rwl0   vss cparasitic c=59f
+xl_r1   rwl1   vss cparasitic c=59f
+xl_r2   rwl2   vss cparasitic c=59f
+xl_r3   rwl3   vss cparasitic c=59f
+xl_r4   rwl4   vss cparasitic c=59f
+xl_r5   rwl5   vss cparasitic c=59f
+xl_r6   rwl6   vss cparasitic c=59f
+xl_r7   rwl7   vss cparasitic c=59f
+xl_r8   rwl8   vss cparasitic c=59f
+xl_r9   rwl9   vss cparasitic c=59f
+xl_r10  rwl10  vss cparasitic c=59f
+xl_r11  rwl11  vss cparasitic c=59f
+xl_r12  rwl12  vss cparasitic c=59f
+xl_r13  rwl13  vss cparasitic c=59f
+xl_r14  rwl14  vss cparasitic c=59f
+xl_r15  rwl15  vss cparasitic c=59f
+xl_w0   wwl0   vss cparasitic c=53f
+xl_w1   wwl1   vss cparasitic c=53f
+xl_w2   wwl2   vss cparasitic c=53f
+xl_w3   wwl3   vss cparasitic c=53f
+xl_w4   wwl4   vss cparasitic c=53f
+xl_w5   wwl5   vss cparasitic c=53f
+xl_w6   wwl6   vss cparasitic c=53f
+xl_w7   wwl7   vss cparasitic c=53f
+xl_w8   wwl8   vss cparasitic c=53f
+xl_w9   wwl9   vss cparasitic c=53f
+xl_w10  wwl10  vss cparasitic c=53f
+xl_w11  wwl11  vss cparasitic c=53f
+xl_w12  wwl12  vss cparasitic c=53f
+xl_w13  wwl13  vss cparasitic c=53f
+xl_w14  wwl14  vss cparasitic c=53f
+xl_w15  wwl15  vss cparasitic c=53f
 
 * ----------------------------------------------------------------------------
 * Initial state

@@ -15,7 +15,7 @@
 
 * clock gate and the load of the real clk_dout
 xgate gclk    clk     vdd vdd  vss  sg13g2_lgcp_1
-xcg   gclk    vss     cparasitic c=40f                               $ fifteen other clk_dout loads and wire
+xcg   gclk    vss     cparasitic c=47f                               $ fifteen other clk_dout loads and 32 fF of wire
 
 * local clock
 xrc1p rckb    gclk    vdd vdd  sg13_lv_pmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop

@@ -25,18 +25,22 @@ WORDS, BITS = 16, 16
 BLOCKS = ["tg_cell", "tg_lvlshift", "tg_rowdec", "tg_timing", "tg_colper", "tg_wdrv", "tg_column", "tg_monitor",
           "tg_ifreg"]
 
-# estimated wire loads across the sixteen columns, about 6 um a column
+# estimated wire at 0.15 fF/um on the floorplan of a bank 192 um wide: each
+# shared bus runs about 210 um, CLK about 150 um from the pin to the clock
+# buffer and the interface registers, and the wordline enables a short way
+# into the row decoder
 WIRE_FF = {
-    "pch": 24, "pchb": 24, "clk_dout": 24, "clk_wb": 24, "wb_sel": 24,
-    "wr_sel": 24, "wr_en": 24, "rwl_en": 6, "wwl_en": 6, "clk_core": 30,
+    "pch": 32, "pchb": 32, "clk_dout": 32, "clk_wb": 32, "wb_sel": 32,
+    "wr_sel": 32, "wr_en": 32, "rwl_en": 6, "wwl_en": 6, "clk_core": 25,
 }
 
-# A wordline crosses sixteen columns, ~100 um at an estimated 0.15 fF/um.
-WORDLINE_FF = 16
+# A wordline crosses 192 um of array and about 20 um from its driver.
+WORDLINE_FF = 32
 
-# Sixteen rows at a 4 um pitch give ~65 um of read and write line, ~10 fF at
-# 0.15 fF/um. The lines are ports of the column, so the estimate sits here.
-LINE_FF = 10
+# Sixteen rows make 74.6 um of read and write line, and about 10 um more run
+# into the line head, ~13 fF. The lines are ports of the column, so the
+# estimate sits here until the extracted column takes its place.
+LINE_FF = 13
 LINES = ["rbl", "rblb", "wbl", "wblb"]
 
 
