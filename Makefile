@@ -86,28 +86,32 @@ setup:
 test: all setup
 	$(PYTHON) -m pytest -q tests
 
-# The CPU time of every configuration's run, its simulations included, and
-# their sum are printed, pass or fail, with the analysis time of each run that
-# reports one. Each run's times go through a file, because times in a
-# subshell would not see the children of this shell.
+# The CPU time of every configuration's run is printed, pass or fail, with
+# the sum over all of them. scripts/cpu_account.py counts every descendant of
+# signoff, the children of the command benches included, and fails when the
+# analysis times that ngspice logs exceed what it counted.
+CPU_BUDGET_S := 10800
+
 check: test
-	@cpu_seconds() { times > build/times.txt; \
-		awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); \
-			total += part[1] * 60 + part[2] } printf "%.2f", total }' build/times.txt; }; \
-	failed=0; sum=0; \
+	@mkdir -p build; failed=0; sum=0; \
 	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		start=$$(date +%s); cpu_seconds > build/cpu_before.txt; \
-		$(SIGNOFF) run $$config; verdict=$$?; \
-		cpu_seconds > build/cpu_after.txt; \
-		cpu=$$(awk '{ value[NR] = $$1 } END { printf "%.0f", value[2] - value[1] }' build/cpu_before.txt build/cpu_after.txt); \
-		sum=$$(( sum + cpu )); \
+		start=$$(date +%s); rm -f build/cpu_$$name.txt; \
+		$(PYTHON) scripts/cpu_account.py --out build/cpu_$$name.txt --logs build/signoff/$$name -- \
+			$(SIGNOFF) run $$config; verdict=$$?; \
+		cpu=$$(cat build/cpu_$$name.txt); \
+		case $$cpu in error|"") echo "== CPU time of $$config could not be counted"; failed=1; cpu=0 ;; esac; \
+		sum=$$(awk -v a=$$sum -v b=$$cpu 'BEGIN { printf "%.0f", a + b }'); \
 		echo "== $$config took $$(( $$(date +%s) - start )) s and $$cpu s of CPU; analysis time of each run:"; \
-		grep -H "Total analysis time" build/signoff/$$(basename $$config .toml)/spec/*/*/run.log 2>/dev/null \
-			| sed -e 's#^build/signoff/[^/]*/spec/##' -e 's#/run.log:Total analysis time (seconds)##'; \
+		grep -rH "Total analysis time" --include=*.log build/signoff/$$name 2>/dev/null \
+			| sed -e 's#^build/signoff/[^/]*/##' -e 's#:Total analysis time (seconds)##'; \
 		[ $$verdict -eq 0 ] || failed=1; \
 	done; \
-	echo "== CPU time of every signoff run: $$sum s"; \
+	echo "== CPU time of every signoff run, every child counted: $$sum s"; \
+	if [ $$sum -gt $(CPU_BUDGET_S) ]; then \
+		echo "== the sum is over the budget of $(CPU_BUDGET_S) s (open item budget_cpu_time in signoff/pending)"; \
+	fi; \
 	exit $$failed
 
 # ----------------------------------------------------------------------------

@@ -64,7 +64,7 @@ fix, and the test or run that covers it, with whether that test exists.
      - Budget of 1 nA for 2 us, C_SN mostly from the MIM capacitor, small
        storage device, monitor built of the cell's own devices.
      - Retention row at ff with mismatch, monitor row at tt with mismatch,
-       and the project row monitor_trip_supply at every process corner at
+       and the locked row monitor_trip_corners at every process corner at
        1.08 and 1.32 V (exist and met, with the trip level held by a
        substrate pnp).
    * - R6
@@ -217,3 +217,147 @@ its read lines and storage nodes saved, and a retention run tried at tt,
      - The macro top carries an estimated 16 fF of wire on every RWL and WWL
        until the row decoder is drawn.
      - Function and power runs (exist).
+
+3 Review of the corners, the drawn column and the model
+--------------------------------------------------------
+
+The landed design was read and run again: a clean-clone CI, the drawn
+column's GDS and extracted netlist, the extracted access testbench at ss with
+its internal nodes saved and with a 0 stored in the read that passed, the
+timing block with sixteen column loads at two wire estimates, the energy chain
+recomputed by hand, an equalizer trace adapted by LMS read through the
+project's own tree and model, and the controller's benches, flow and faults
+with mutants. R28 to R31 were found in the changed plan. None of the fixes
+eases a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R19
+     - The drawn periphery is 75.3 um wide under a 12.00 um cell, as six
+       single-row strips with 26 Metal4 port columns, so a bank would be
+       1.2 mm wide, every wordline and bus would carry 170 to 180 fF, and the
+       read path's own nets carry 9 to 35 fF of drawn wire. The script orders
+       its devices by an annealing run and assigns channel tracks.
+     - fatal
+     - The periphery is pitch-matched under the array in hand-planned rows
+       with horizontal buses, and the schematic runs take their wire from
+       that floorplan (32 fF on each wordline and shared bus).
+     - Floorplan wire in the macro, energy and access runs (exists). A row
+       on the column's width, three abutted columns through DRC and LVS, and
+       the access row on the extracted column (not yet, with the redrawn
+       column).
+   * - R20
+     - On the extracted column at ss, 0 C, en_rbl settled 2.91 ns after the
+       edge while pch ended at 1.68 ns, so rbl, held low by the previous
+       read, was never precharged and a stored 0 read as 1. The access
+       testbench stored a 1 there and passed.
+     - fatal
+     - The line enables settle before pch starts, the timing block's replica
+       carries the loads of the DOUT path, and the access testbench reads a
+       0 and a 1 after a correct and after a wrong prediction in every mode.
+     - Read errors and enable margin printed by the access testbench and
+       held by rows of the project's configuration (see the results table
+       of the README for their state).
+   * - R21
+     - The energy row's saving takes every energy from the schematic energy
+       deck with half-pitch wire, while the row asks for the extracted
+       column's energies.
+     - serious
+     - The energy deck simulates the extracted column with the other runs,
+       and until then the row stands in the open items with that reason.
+     - Open item energy in signoff/pending (exists). The energy deck on the
+       extracted column (not yet).
+   * - R22
+     - The power run gives 0.902 mW with control wires estimated for a 6 um
+       column. The pitch-matched floorplan adds 3 to 16 fF a net, so the
+       extracted macro would draw about 0.93 to 0.95 mW.
+     - serious
+     - The read overhead comes down by about 0.2 pJ a cycle (prescaled state
+       logic, smaller replica and tapered drivers, DOUT clocked only on
+       change, preset through nmos only), so that power at tt stays at most
+       0.9 mW with the extracted column.
+     - Power row and the project's row power_margin on the floorplan wire,
+       and the energy run's breakdown (see the README and the open items).
+   * - R23
+     - The specification's trace repeats the upper bits from one read to the
+       next, while an equalizer reads its taps in turn. On an LMS-adapted
+       trace the saving was 15.8% in two's complement and 21.6% in
+       sign-magnitude, and modes chosen on the specification's trace gave
+       5.9%.
+     - serious
+     - A second trace from an LMS-adapted equalizer on a PAM4 link, modes
+       chosen on one seed and scored on another, both codings printed, and
+       a row on the recommended coding.
+     - Model bench on both traces (not yet).
+   * - R24
+     - The flow times its own synthesis after clock-tree synthesis, while the
+       benches and transistor runs use the project's Yosys netlist, whose
+       hold margin nothing times.
+     - serious
+     - One netlist is both simulated and timed.
+     - Flow slack rows on the simulated netlist (not yet).
+   * - R25
+     - The model's worst cell is a typed factor of 1.41 from a superseded
+       run, while today's runs give 1.32 at ff.
+     - serious
+     - The model bench finds the worst cell in its own run at the same
+       corner.
+     - Model retention rows (not yet).
+   * - R26
+     - The calibration testbench can wait without a limit for slots after
+       CAL_DONE, passes a row that is never restored again, and counts the
+       X-to-0 edge at START as an arm check.
+     - minor
+     - A cycle limit, a closing check of the age of all sixteen rows, and
+       only 1-to-0 edges counted.
+     - Calibration run of the model bench with a planted scheduler that
+       stops (not yet).
+   * - R27
+     - The locked monitor row held only the typical corner, because a row
+       with samples and no corners list samples at tt alone.
+     - minor
+     - The lock gains monitor_trip_corners at every process corner and both
+       supply ends at 85 C.
+     - Locked row monitor_trip_corners (exists).
+   * - R28
+     - Leaving the precharge off in a correctly predicted column leaves the
+       line undriven. With fifteen cells holding the opposite value, a line
+       leaks 4 to 7 nA at fs, 85 C and crosses the sense trip within 600 to
+       1,000 cycles, so a stored 0 reads as 1.
+     - fatal if built
+     - The precharge devices stay on in every read and every mode.
+     - Access testbench read of a hit with the other fifteen cells opposite
+       at ff and fs, 85 C (see the README for its state).
+   * - R29
+     - CI printed 11,265 s of CPU while the runs' own logs add up to about
+       12,900 s, because the children of the command benches were not all
+       counted.
+     - serious
+     - CI counts every descendant of every run and checks the sum against
+       the analysis times of the logs. The energy deck runs the state logic
+       in Icarus with the controller's energy from its own deck.
+     - CPU sum printed by make check, every child counted and checked
+       against the logs (exists). Energy deck with the state logic in
+       Icarus (see the open items).
+   * - R30
+     - A pair of abutted columns proves only one of the bank's two seams.
+     - moderate
+     - Three abutted columns (plain, mirrored, plain) are a cell of the
+       column's configuration, checked by DRC and LVS.
+     - That cell (not yet, with the redrawn column).
+   * - R31
+     - pch at 0.45 ns and RWL at 1.0 ns after the edge leave 0.35 ns for the
+       clock gate, the DOUT flip-flop and two enable stages at ss, and a
+       fixed 0.1 ns margin at ff would pad ss by 0.25 ns.
+     - moderate
+     - RWL may rise up to 1.8 ns after the edge with a 3.2 ns window, the
+       0.1 ns margin is held at ss, and at ff the enables need only settle
+       before pch.
+     - Enable-margin rows at ss and ff (see the README for their state).
