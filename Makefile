@@ -24,9 +24,12 @@ include mk/flow.mk
 # ----------------------------------------------------------------------------
 # Generated netlists
 # ----------------------------------------------------------------------------
-netlists: cells/tg_rowdec.sp cells/tg_macro.sp cells/tg_macro_power.sp
+netlists: cells/tg_rowdec.sp cells/tg_macro.sp cells/tg_macro_power.sp benches/retention.sp
 
 cells/tg_rowdec.sp: scripts/gen_rowdec.py
+	$(PYTHON) $< $@
+
+benches/retention.sp: scripts/gen_retention_bench.py
 	$(PYTHON) $< $@
 
 cells/tg_macro.sp cells/tg_macro_power.sp &: scripts/gen_macro.py

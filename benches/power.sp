@@ -193,6 +193,7 @@ meas tran idd  avg i(vdd)  from=112.5n to=212.5n
 meas tran iwwl avg i(vwwl) from=112.5n to=212.5n
 let total_mw = -(idd * supply_core + iwwl * supply_wwl) * 1e3
 print total_mw
+rusage time
 wrdata power_lines.dat v(clk) v(rbl0) v(rblb0) v(rbl1) v(rblb1) v(rbl2) v(rblb2) v(rbl3) v(rblb3) v(rbl4) v(rblb4) v(rbl5) v(rblb5) v(rbl6) v(rblb6) v(rbl7) v(rblb7) v(rbl8) v(rblb8) v(rbl9) v(rblb9) v(rbl10) v(rblb10) v(rbl11) v(rblb11) v(rbl12) v(rblb12) v(rbl13) v(rblb13) v(rbl14) v(rblb14) v(rbl15) v(rblb15)
 .endc
 

@@ -60,29 +60,29 @@ def deck():
 
     # wordlines
     add("* " + "-" * 76)
-    add("* Wordlines, one level shifter a row")
+    add("* Wordlines, one level shifter a row, with the wire of a bank 192 um wide")
     add("* " + "-" * 76)
     for row in range(ROWS):
         add(f"rwin{row:<3d} win_s  win{row:<3d} 500")
         add(f"xls{row:<4d} win{row:<3d} wwl{row:<3d} vdd vwwl 0 tg_lvlshift")
-        add(f"xcw{row:<4d} wwl{row:<3d} 0 cparasitic c=10f")
+        add(f"xcw{row:<4d} wwl{row:<3d} 0 cparasitic c=32f")
         add(f"rrwl{row:<3d} rwl{row:<3d} 0 1k")
-        add(f"xcr{row:<4d} rwl{row:<3d} 0 cparasitic c=10f")
+        add(f"xcr{row:<4d} rwl{row:<3d} 0 cparasitic c=32f")
     add("")
 
     # bitlines
     add("* " + "-" * 76)
-    add("* Bitlines: even columns store 1, odd columns store 0")
+    add("* Bitlines: even columns store 1, odd columns store 0; ~85 um of wire each")
     add("* " + "-" * 76)
     for column in range(COLUMNS):
         high, low = ("wbl", "wblb") if stored_one(column) else ("wblb", "wbl")
         add(f"r{high}{column:<3d} data_s {high}{column:<3d} 200")
         add(f"r{low}{column:<3d} 0      {low}{column:<3d} 200")
         for line in ("wbl", "wblb"):
-            add(f"xc{line}{column:<3d} {line}{column:<3d} 0 cparasitic c=8f")
+            add(f"xc{line}{column:<3d} {line}{column:<3d} 0 cparasitic c=13f")
         for line in ("rbl", "rblb"):
             add(f"r{line}{column:<3d} vdd    {line}{column:<3d} 1k")
-            add(f"xc{line}{column:<3d} {line}{column:<3d} 0 cparasitic c=15f")
+            add(f"xc{line}{column:<3d} {line}{column:<3d} 0 cparasitic c=13f")
     add("")
 
     # cells
@@ -139,6 +139,7 @@ def deck():
     add("set wr_vecnames")
     add("option numdgt=8")
     add(f"wrdata {DATA_FILE} all")
+    add("rusage time")
     add(".endc")
     add("")
     add(".end")
