@@ -3,10 +3,13 @@
 # energy.py : read energy by block and column mode
 # ----------------------------------------------------------------------------
 """Reads energy.dat, energy_cycles.txt and energy_modes.txt of the energy run
-from $SIGNOFF_DIR (or a folder given) and prints the energy of a read cycle
-by block, of one column by mode, and the estimate on the specification's
-trace, in pJ."""
+from $SIGNOFF_DIR (or a folder given), and ctrl_energy.dat and
+energy_cycles.txt of the controller's own run from a second folder, and
+prints the energy of a read cycle by block, of one column by mode, and the
+estimate on the specification's trace, in pJ. With --controller it prints
+the controller's figures alone."""
 
+import argparse
 import os
 import re
 import sys
@@ -28,12 +31,26 @@ SHARED = [
     ("timing",        "vdd_timing"),
     ("clock",         "vdd_clock"),
     ("rowdec",        "vdd_rowdec"),
-    ("controller",    "vdd_ctrl"),
     ("monitor",       "vdd_monitor"),
     ("rowdec_vwwl",   "vwwl_rowdec"),
     ("monitor_vwwl",  "vwwl_monitor"),
 ]
-CORE_SUPPLY = "vdd_ctrl"
+CORE_SUPPLY = "vdd_timing"
+
+# The controller's supply, in the energy run when it holds the controller at
+# transistor level and otherwise in the controller's own run, whose clock
+# pins sit behind an ammeter on a copy of the clock buffer.
+CONTROLLER = "vdd_ctrl"
+CLOCK_SUPPLY = "vdd_clock"
+CLOCK_PINS = "vclk_ctrl"
+
+# kit buffers that stand in for the controller's output stage when its state
+# logic runs in Icarus; printed, and left out of the read cycle
+STAND_IN = "vdd_ctrl_out"
+
+# blocks of a read cycle in the order printed, and figures printed beside them
+BLOCKS = ["timing", "clock", "rowdec", "controller", "monitor", "rowdec_vwwl", "monitor_vwwl"]
+EXTRAS = ["clock_pins", "ctrl_buffers"]
 
 # a logged edge must lie this close to a CLK crossing at 50%
 EDGE_MATCH = 0.25e-9
@@ -156,6 +173,28 @@ def drawn_energy(waves, source):
     return np.concatenate([[0.0], np.cumsum(steps)])
 
 
+def pin_energy(waves, ammeter, supply):
+    """Energy that a supply spends on the charge flowing into pins through an
+    ammeter, since the start of the run: the supply's voltage times the
+    charge of the current's positive part. The charge that returns at the
+    falling edge goes to ground and costs nothing."""
+    for name in (f"i({ammeter})", f"v({supply})"):
+        if name not in waves:
+            raise EnergyError(f"waveform {name} is missing")
+    current = np.clip(waves[f"i({ammeter})"], 0.0, None) * waves[f"v({supply})"]
+    steps = 0.5 * (current[1:] + current[:-1]) * np.diff(waves["time"])
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def core_supply(waves):
+    if f"v({CORE_SUPPLY})" not in waves:
+        raise EnergyError(f"waveform v({CORE_SUPPLY}) is missing")
+    vdd = float(np.mean(waves[f"v({CORE_SUPPLY})"]))
+    if not 0.5 < vdd < 2.0:
+        raise EnergyError(f"supply of {vdd:.3f} V is not a core supply")
+    return vdd
+
+
 def window_ends(waves, edges, vdd):
     """End of the precharge pulse after each logged edge."""
     for name in (CLOCK, PRECHARGE):
@@ -201,28 +240,70 @@ def classify(mode, pconst, data, previous):
     return "previous", "hit" if data == previous else "miss"
 
 
-def measure(waves, edges, checked, modes):
-    """Mean energy of a read cycle of each block, and of one column in each case."""
-    if f"v({CORE_SUPPLY})" not in waves:
-        raise EnergyError(f"waveform v({CORE_SUPPLY}) is missing")
-    vdd = float(np.mean(waves[f"v({CORE_SUPPLY})"]))
-    if not 0.5 < vdd < 2.0:
-        raise EnergyError(f"supply of {vdd:.3f} V is not a core supply")
-
-    ends = window_ends(waves, edges, vdd)
+def read_windows(waves, edges, checked):
+    """Read cycles of the run and the end of the precharge pulse after each edge."""
+    ends = window_ends(waves, edges, core_supply(waves))
     cycles = [k for k in read_cycles_of(edges, checked) if k in ends and k + 1 in ends]
     if len(cycles) < MIN_READ_CYCLES:
         raise EnergyError(f"{len(cycles)} read cycles between refresh slots, fewer than {MIN_READ_CYCLES}")
+    return cycles, ends
+
+
+def spent_between(time, energy, start, stop):
+    return float(np.interp(stop, time, energy) - np.interp(start, time, energy))
+
+
+def controller_energy(waves, edges, reference, cycles, ends):
+    """Energy of the controller and of its clock pins in each read cycle of the
+    energy run, from the controller's own run. That run must log the same
+    edges at the same times, so that both integrate the same cycles."""
+    last = max(cycles) + 2
+    own = {edge.number: edge for edge in edges}
+    for edge in reference:
+        if edge.number > last:
+            break
+        mine = own.get(edge.number)
+        if mine is None or (mine.kind, mine.row) != (edge.kind, edge.row):
+            raise EnergyError(f"the controller's run differs from the energy run at edge {edge.number}")
+        if abs(mine.time - edge.time) > EDGE_MATCH:
+            raise EnergyError(f"edge {edge.number} of the controller's run is off the energy run's clock")
+    time = waves["time"]
+    if time[-1] < ends[max(cycles) + 1]:
+        raise EnergyError("the controller's run ends before the last read cycle")
+    supply = drawn_energy(waves, CONTROLLER)
+    pins = pin_energy(waves, CLOCK_PINS, CLOCK_SUPPLY)
+    return {k: (spent_between(time, supply, ends[k], ends[k + 1]), spent_between(time, pins, ends[k], ends[k + 1]))
+            for k in cycles}
+
+
+def measure(waves, edges, checked, modes, controller=None):
+    """Mean energy of a read cycle of each block, and of one column in each case.
+    The controller's energy and its clock pins' share of the clock buffer
+    come from its own run, given by cycle, or else from the energy run's own
+    controller supply."""
+    cycles, ends = read_windows(waves, edges, checked)
+    own_controller = f"i({CONTROLLER})" in waves
+    if controller is None and not own_controller:
+        raise EnergyError(f"waveform i({CONTROLLER}) is missing and no run of the controller is given")
+    if controller is not None and own_controller:
+        raise EnergyError("the energy run holds the controller, and a run of the controller is given too")
+    if controller is not None and set(cycles) - set(controller):
+        raise EnergyError("the controller's run lacks read cycles of the energy run")
 
     time = waves["time"]
-    energies = {source: drawn_energy(waves, source) for source in COLUMNS + [source for _, source in SHARED]}
+    sources = COLUMNS + [source for _, source in SHARED] + ([CONTROLLER] if own_controller else [])
+    energies = {source: drawn_energy(waves, source) for source in sources}
+    if not own_controller:
+        energies[STAND_IN] = drawn_energy(waves, STAND_IN)
 
     def spent(source, k):
-        return float(np.interp(ends[k + 1], time, energies[source]) - np.interp(ends[k], time, energies[source]))
+        return spent_between(time, energies[source], ends[k], ends[k + 1])
 
     by_edge = {edge.number: edge for edge in edges}
     blocks = {name: [] for name, _ in SHARED}
+    blocks["controller"] = []
     blocks["columns"] = []
+    extras = {"clock_pins": [], "ctrl_buffers": []}
     cases = {}
     for k in cycles:
         data, previous = by_edge[k].data, by_edge[k - 1].data
@@ -230,11 +311,19 @@ def measure(waves, edges, checked, modes):
         blocks["columns"].append(sum(column_energy))
         for name, source in SHARED:
             blocks[name].append(spent(source, k))
+        if own_controller:
+            blocks["controller"].append(spent(CONTROLLER, k))
+        else:
+            blocks["controller"].append(controller[k][0])
+            blocks["clock"][-1] += controller[k][1]
+            extras["clock_pins"].append(controller[k][1])
+            extras["ctrl_buffers"].append(spent(STAND_IN, k))
         for column, energy in enumerate(column_energy):
             mode1, mode0, pconst = modes[column]
             bit, last = data >> column & 1, previous >> column & 1
             group, case = classify((mode1, mode0), pconst, bit, last)
             cases.setdefault((group, case, bit != last), []).append(energy)
+    blocks.update({name: values for name, values in extras.items() if values})
     return len(cycles), blocks, cases
 
 
@@ -272,7 +361,7 @@ def estimate(blocks, samples):
     swing = float(np.mean([miss - hit for pair_hit, pair_miss in zip(hits, misses)
                            for hit, miss in zip(pair_hit, pair_miss)]))
 
-    shared = sum(float(np.mean(blocks[name])) for name, _ in SHARED)
+    shared = sum(float(np.mean(blocks[name])) for name in BLOCKS)
     dout_changes = UPPER_COLUMNS * UPPER_CHANGE + LOWER_COLUMNS * LOWER_CHANGE
     tree_swings = UPPER_COLUMNS * UPPER_CHANGE + LOWER_COLUMNS * LOWER_MISS
     overhead = shared + BITS * no_swing + dout_changes * dout_change
@@ -314,9 +403,10 @@ def estimate_by_mode(samples, constant, shared):
 
 def report(count, blocks, samples, figures):
     mean = {name: float(np.mean(values)) for name, values in blocks.items()}
-    lines = [f"read_cycles = {count}", f"read_pj = {sum(mean.values()) * 1e12:.4f}"]
-    lines += [f"{name}_pj = {mean[name] * 1e12:.5f}" for name in ["columns"] + [name for name, _ in SHARED]]
+    lines = [f"read_cycles = {count}", f"read_pj = {sum(mean[name] for name in ['columns'] + BLOCKS) * 1e12:.4f}"]
+    lines += [f"{name}_pj = {mean[name] * 1e12:.5f}" for name in ["columns"] + BLOCKS]
     lines.append(f"vwwl_pj = {(mean['rowdec_vwwl'] + mean['monitor_vwwl']) * 1e12:.5f}")
+    lines += [f"{name}_pj = {mean[name] * 1e12:.5f}" for name in EXTRAS if name in mean]
 
     pooled = {}
     for (group, case, _), values in samples.items():
@@ -344,15 +434,55 @@ def report(count, blocks, samples, figures):
     return lines
 
 
+def controller_run(folder, reference, cycles, ends):
+    """Energy of the controller and of its clock pins by read cycle, from the
+    controller's own run in a folder."""
+    waves = read_waveforms(folder / "ctrl_energy.dat")
+    edges, checked = read_cycles(folder / "energy_cycles.txt")
+    if checked:
+        raise EnergyError(f"{folder}: the controller's run checks DOUT, so it is not the controller's own run")
+    return controller_energy(waves, edges, reference, cycles, ends)
+
+
+def controller_report(waves, cycles, ends, controller):
+    """The controller's figures alone, and its energy in the energy run when
+    that run holds it at transistor level."""
+    lines = [f"read_cycles = {len(cycles)}",
+             f"controller_pj = {np.mean([controller[k][0] for k in cycles]) * 1e12:.5f}",
+             f"clock_pins_pj = {np.mean([controller[k][1] for k in cycles]) * 1e12:.5f}"]
+    if f"i({CONTROLLER})" in waves:
+        energy = drawn_energy(waves, CONTROLLER)
+        macro = [spent_between(waves["time"], energy, ends[k], ends[k + 1]) for k in cycles]
+        lines.append(f"controller_macro_pj = {np.mean(macro) * 1e12:.5f}")
+    return lines
+
+
 def main(argv):
-    name = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    if not name or not Path(name).is_dir():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("energy_run", nargs="?", default=os.environ.get("SIGNOFF_DIR", ""))
+    parser.add_argument("controller_run", nargs="?", default="")
+    parser.add_argument("--controller", action="store_true", help="print the controller's figures alone")
+    options = parser.parse_args(argv[1:])
+    if not options.energy_run or not Path(options.energy_run).is_dir():
         raise EnergyError("no run folder given and SIGNOFF_DIR is not set")
-    folder = Path(name)
+    if options.controller_run and not Path(options.controller_run).is_dir():
+        raise EnergyError(f"{options.controller_run} is not a folder")
+    if options.controller and not options.controller_run:
+        raise EnergyError("--controller needs the controller's run")
+
+    folder = Path(options.energy_run)
     waves = read_waveforms(folder / "energy.dat")
     edges, checked = read_cycles(folder / "energy_cycles.txt")
+    controller = None
+    if options.controller_run:
+        cycles, ends = read_windows(waves, edges, checked)
+        controller = controller_run(Path(options.controller_run), edges, cycles, ends)
+        if options.controller:
+            for line in controller_report(waves, cycles, ends, controller):
+                print(line)
+            return
     modes = read_modes(folder / "energy_modes.txt")
-    count, blocks, cases = measure(waves, edges, checked, modes)
+    count, blocks, cases = measure(waves, edges, checked, modes, controller)
     for line in report(count, blocks, cases, estimate(blocks, cases)):
         print(line)
 

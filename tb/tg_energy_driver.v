@@ -9,6 +9,8 @@ module tg_energy_driver (
 );
     parameter LOG_FILE = "energy_cycles.txt";
     parameter READS    = 17;
+    // The controller's own energy run has no array, so it logs no DOUT.
+    parameter CHECK_DOUT = 1;
 
     wire        clk  = sense[0];
     wire        busy = sense[1];
@@ -84,8 +86,10 @@ module tg_energy_driver (
 
         // DOUT of the read accepted two edges ago
         if (checking) begin
-            $fdisplay(log, "dout edge %0d expect %04h got %04h", checking_edge, checking_data, dout);
-            $fflush(log);
+            if (CHECK_DOUT) begin
+                $fdisplay(log, "dout edge %0d expect %04h got %04h", checking_edge, checking_data, dout);
+                $fflush(log);
+            end
             checking = 0;
         end
         if (next == OPS && !pending && !checking && !done) begin

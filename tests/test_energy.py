@@ -347,6 +347,151 @@ def test_no_predict_constant_column(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Controller from its own run
+# ----------------------------------------------------------------------------
+
+# buffers that stand in for the controller's outputs, and the clock pins' charge
+STAND_IN = 0.3e-12
+PIN_CHARGE = 12e-15
+
+
+def split_run(controller=None, pins=PIN_CHARGE):
+    """An energy run with the state logic in Icarus, and the controller's own
+    run, which draws the controller's energy of each cycle and charges its
+    clock pins at each rising edge (returned at each falling edge)."""
+    waves, edges = run(controller)
+    ctrl = {"time": waves["time"], "v(clk)": waves["v(clk)"]}
+    ctrl["v(vdd_ctrl)"], ctrl["i(vdd_ctrl)"] = waves.pop("v(vdd_ctrl)"), waves.pop("i(vdd_ctrl)")
+    waves["v(vdd_ctrl_out)"] = np.full_like(waves["time"], VDD)
+    waves["i(vdd_ctrl_out)"] = np.zeros_like(waves["time"])
+    for n, *_ in edges:
+        add_charge(waves["i(vdd_ctrl_out)"], waves["time"], edge_time(n) + 2.0e-9, STAND_IN, VDD)
+    ctrl["v(vdd_clock)"] = np.full_like(waves["time"], VDD)
+    ctrl["i(vdd_clock)"] = np.zeros_like(waves["time"])
+    ctrl["i(vclk_ctrl)"] = np.zeros_like(waves["time"])
+    for n, *_ in edges:
+        ctrl["i(vclk_ctrl)"] -= pulse(waves["time"], edge_time(n), edge_time(n) + 0.1e-9, pins / 0.1e-9)
+        ctrl["i(vclk_ctrl)"] += pulse(waves["time"], edge_time(n) + 2.5e-9, edge_time(n) + 2.6e-9, pins / 0.1e-9)
+    # an ammeter's current is positive into the pins
+    ctrl["i(vclk_ctrl)"] *= -1
+    return waves, ctrl, edges
+
+
+def write_controller_run(folder, ctrl, edges, done=True):
+    folder.mkdir()
+    names = list(ctrl)
+    table = np.column_stack([ctrl[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.7e}" for value in row) for row in table]
+    (folder / "ctrl_energy.dat").write_text("\n".join(lines) + "\n")
+    log = []
+    for number, kind, row, data in edges:
+        at = f"edge {number} at {(edge_time(number) + 35e-12) * 1e9:.3f}"
+        log.append(f"{at} {kind} row {row} data {data:04x}" if row >= 0 else f"{at} {kind}")
+    if done:
+        log.append("done")
+    (folder / "energy_cycles.txt").write_text("\n".join(log) + "\n")
+
+
+def split_figures(tmp_path, *options, controller=None, edit=None):
+    waves, ctrl, edges = split_run(controller)
+    (tmp_path / "macro").mkdir()
+    write_run(tmp_path / "macro", waves, edges)
+    write_controller_run(tmp_path / "ctrl", ctrl, edges)
+    if edit:
+        edit(tmp_path / "ctrl")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "macro"), str(tmp_path / "ctrl"), *options],
+                            capture_output=True, text=True)
+    return result
+
+
+def parsed(result):
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_controller_from_its_own_run(tmp_path):
+    values = parsed(split_figures(tmp_path))
+    assert values["controller_pj"] == pytest.approx(1.2, rel=0.01)
+    assert values["clock_pins_pj"] == pytest.approx(PIN_CHARGE * VDD * 1e12, rel=0.01)
+    assert values["clock_pj"] == pytest.approx(0.26 + PIN_CHARGE * VDD * 1e12, rel=0.01)
+    assert values["ctrl_buffers_pj"] == pytest.approx(STAND_IN * 1e12, rel=0.01)
+    shared = sum(SHARED.values()) + PIN_CHARGE * VDD
+    assert values["read_pj"] == pytest.approx((shared + expected_columns()) * 1e12, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-12, 0.7e-12), (0.7e-12, 0.4e-12)])
+def test_controller_of_unequal_cycles_in_either_order(tmp_path, first, second):
+    controller = {k: first if k < 12 else second for k in range(1, len(KINDS) + 1)}
+    values = parsed(split_figures(tmp_path, "--controller", controller=controller))
+    assert values["read_cycles"] == len(READ_CYCLES)
+    assert values["controller_pj"] == pytest.approx((3 * first + 2 * second) / 5 * 1e12, rel=0.01)
+    assert values["clock_pins_pj"] == pytest.approx(PIN_CHARGE * VDD * 1e12, rel=0.01)
+    assert "controller_macro_pj" not in values
+
+
+def test_controller_of_a_transistor_macro_run(tmp_path):
+    waves, edges = run()
+    ctrl = split_run()[1]
+    write_run(tmp_path, waves, edges)
+    write_controller_run(tmp_path / "ctrl", ctrl, edges)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), str(tmp_path / "ctrl"), "--controller"],
+                            capture_output=True, text=True)
+    values = parsed(result)
+    assert values["controller_macro_pj"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_energy_run_without_a_controller_fails(tmp_path):
+    waves, _, edges = split_run()
+    write_run(tmp_path, waves, edges)
+    assert "no run of the controller" in fails(tmp_path)
+
+
+def test_controller_run_of_other_requests_fails(tmp_path):
+    def swap(folder):
+        path = folder / "energy_cycles.txt"
+        path.write_text(path.read_text().replace("edge 9 at 42.535 read", "edge 9 at 42.535 write"))
+    result = split_figures(tmp_path, edit=swap)
+    assert result.returncode != 0 and "differs" in result.stderr
+
+
+def test_controller_run_off_the_clock_fails(tmp_path):
+    def shift(folder):
+        path = folder / "energy_cycles.txt"
+        path.write_text(path.read_text().replace("edge 8 at 37.535", "edge 8 at 38.535"))
+    result = split_figures(tmp_path, edit=shift)
+    assert result.returncode != 0 and "off the energy run's clock" in result.stderr
+
+
+def test_controller_run_that_checks_dout_fails(tmp_path):
+    def check(folder):
+        path = folder / "energy_cycles.txt"
+        path.write_text(path.read_text().replace("done", "dout edge 8 expect 0000 got 0000\ndone"))
+    result = split_figures(tmp_path, edit=check)
+    assert result.returncode != 0
+
+
+def test_short_controller_run_fails(tmp_path):
+    def cut(folder):
+        path = folder / "ctrl_energy.dat"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    result = split_figures(tmp_path, edit=cut)
+    assert result.returncode != 0 and "ends before" in result.stderr
+
+
+def test_controller_run_without_the_ammeter_fails(tmp_path):
+    def drop(folder):
+        path = folder / "ctrl_energy.dat"
+        lines = path.read_text().splitlines()
+        names = lines[0].split()
+        index = names.index("i(vclk_ctrl)")
+        rows = [" ".join(word for position, word in enumerate(line.split()) if position != index) for line in lines]
+        path.write_text("\n".join(rows) + "\n")
+    result = split_figures(tmp_path, edit=drop)
+    assert result.returncode != 0 and "i(vclk_ctrl)" in result.stderr
+
+
+# ----------------------------------------------------------------------------
 # Deck generator
 # ----------------------------------------------------------------------------
 
@@ -363,3 +508,23 @@ def test_every_instance_of_the_deck_has_a_supply_of_its_own():
     assert any(words[0] == "xifreg" for words in instances)
     shared = [words[0] for words in instances if {"vdd", "vwwl"} & set(words[1:])]
     assert shared == []
+
+
+def test_controller_deck_measures_the_controller_and_its_clock_pins():
+    import gen_ctrl_energy_bench
+
+    joined = []
+    for line in gen_ctrl_energy_bench.deck().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    words = {line.split()[0]: line.split("$")[0].split() for line in joined if line and line[0] in "xv"}
+    assert words["xctrl"][1] == "clk_ctrl" and words["xctrl"][-3:] == ["vdd_ctrl", "vss", "tg_ctrl"]
+    assert words["vclk_ctrl"][1:] == ["clk_core", "clk_ctrl", "0"]
+    assert words["xckp2"][1] == "clk_core" and words["xckp2"][3] == "vdd_clock"
+    users = [name for name, line in words.items() if "clk_ctrl" in line[1:]]
+    assert sorted(users) == ["vclk_ctrl", "xctrl"]
+    for load in ("xifreg", "xtiming", "xmonitor"):
+        assert "vdd_load" in words[load] and "vdd_ctrl" not in words[load] and "vdd_clock" not in words[load]
+    assert words["xifreg"][1] == "clk_core" and words["xtiming"][1] == "clk_core"
