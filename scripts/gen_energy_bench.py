@@ -2,9 +2,11 @@
 # ----------------------------------------------------------------------------
 # gen_energy_bench.py : writes the energy run of the whole macro
 # ----------------------------------------------------------------------------
-"""Writes benches/energy.sp: the macro of scripts/gen_macro.py with every block
-on its own supply source, writes and reads from tb/tg_energy_driver.v, and the
-supply currents written for scripts/energy.py."""
+"""Writes benches/energy.sp: the macro of scripts/gen_macro.py as the function
+runs use it, with the controller's state logic in Icarus, every block on its
+own supply source, writes and reads from tb/tg_energy_driver.v, and the supply
+currents written for scripts/energy.py. The controller's energy comes from its
+own run (scripts/gen_ctrl_energy_bench.py)."""
 
 import os
 import re
@@ -13,6 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gen_macro  # noqa: E402
+from netlist_to_spice import wrapped  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BITS = gen_macro.BITS
@@ -33,10 +36,12 @@ COLUMN_MODES = [GROUPS[column // 4] for column in range(BITS)]
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
-# supply node of each instance, by the instance's name or prefix
+# supply node of each instance, by the instance's name or prefix; the kit
+# buffers that stand in for the controller's output stage get a supply of
+# their own, which the energy of a read cycle leaves out
 INSTANCE_SUPPLIES = {
     "xck":      {"vdd": "vdd_clock"},
-    "xctrl":    {"vdd": "vdd_ctrl"},
+    "xcb_":     {"vdd": "vdd_ctrl_out"},
     "xtiming":  {"vdd": "vdd_timing"},
     "xrowdec":  {"vdd": "vdd_rowdec", "vwwl": "vwwl_rowdec"},
     "xifreg":   {"vdd": "vdd_rowdec"},
@@ -48,7 +53,7 @@ for _column in range(BITS):
 # (source and node, value) of each supply
 SUPPLIES = ([(f"vdd_col{column}", "{vdd}") for column in range(BITS)]
             + [("vdd_timing", "{vdd}"), ("vdd_clock", "{vdd}"), ("vdd_rowdec", "{vdd}"),
-               ("vwwl_rowdec", "{vwwl}"), ("vdd_ctrl", "{vdd}"), ("vdd_monitor", "{vdd}"),
+               ("vwwl_rowdec", "{vwwl}"), ("vdd_ctrl_out", "{vdd}"), ("vdd_monitor", "{vdd}"),
                ("vwwl_monitor", "{vwwl}")])
 
 # ----------------------------------------------------------------------------
@@ -61,6 +66,11 @@ STOP_NS = 156
 REQUESTS = [f"wdata{bit}" for bit in reversed(range(BITS))] + [f"addr{bit}" for bit in reversed(range(4))] + ["wen", "ren", "start"]
 SENSED = ["cal_done"] + [f"dout{bit}" for bit in reversed(range(BITS))] + ["busy", "clk"]
 
+# One Icarus image holds the driver and the state logic, whose outputs follow
+# an input or a clock edge by this delay, as in the function runs.
+COSIM_IMAGE = "build/tb/tg_energy_cosim.vvp"
+COSIM_DELAY = "0.3n"
+
 
 class GenerationError(Exception):
     pass
@@ -68,7 +78,7 @@ class GenerationError(Exception):
 
 def instance_supplies(name):
     for prefix, supplies in INSTANCE_SUPPLIES.items():
-        if name == prefix or (prefix == "xck" and name.startswith(prefix)):
+        if name == prefix or (prefix in ("xck", "xcb_") and name.startswith(prefix)):
             return supplies
     return {}
 
@@ -88,7 +98,7 @@ def split_supplies(line):
 def macro_lines():
     """The macro as gen_macro types it, from its includes on, for a deck in benches/."""
     lines = []
-    for line in gen_macro.netlist(power=True).splitlines():
+    for line in gen_macro.netlist(power=False).splitlines():
         # continuation lines join their instance, whose supplies may stand there
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:].strip()
@@ -138,12 +148,18 @@ def deck():
     lines.append("")
 
     lines += ["* writes and reads, 100 ps edges through 500 ohm",
+              "* The same d_cosim instance runs the controller's state logic on the digital",
+              "* nets of the macro top, because ngspice runs one Icarus simulation per process.",
               ".model sense_bridge adc_bridge(in_low=0.4 in_high=0.7 rise_delay=1p fall_delay=1p)",
               ".model drive_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)",
-              '.model driver d_cosim simulation="ivlng" sim_args=["$ROOT/build/tb/tg_energy_driver.vvp"]',
-              "asense [" + " ".join(SENSED) + "] [" + " ".join(f"{net}_d" for net in SENSED) + "] sense_bridge",
-              "adriver [" + " ".join(f"{net}_d" for net in SENSED) + "] [" + " ".join(f"{net}_q" for net in REQUESTS) + "] driver",
-              "adrive [" + " ".join(f"{net}_q" for net in REQUESTS) + "] [" + " ".join(f"{net}_src" for net in REQUESTS) + "] drive_bridge"]
+              f'.model driver d_cosim simulation="ivlng" delay={COSIM_DELAY} sim_args=["$ROOT/{COSIM_IMAGE}"]']
+    lines += wrapped(["asense", "[" + " ".join(SENSED) + "]", "[" + " ".join(f"{net}_d" for net in SENSED) + "]",
+                      "sense_bridge"])
+    inputs = [f"{net}_ds" for net in gen_macro.CONTROL_INPUTS] + [f"{net}_d" for net in SENSED]
+    outputs = [f"{net}_dq" for net in gen_macro.CONTROL_OUTPUTS] + [f"{net}_q" for net in REQUESTS]
+    lines += wrapped(["adriver", "[" + " ".join(inputs) + "]", "[" + " ".join(outputs) + "]", "driver"])
+    lines += wrapped(["adrive", "[" + " ".join(f"{net}_q" for net in REQUESTS) + "]",
+                      "[" + " ".join(f"{net}_src" for net in REQUESTS) + "]", "drive_bridge"])
     for net in REQUESTS:
         lines.append(f"{'r' + net:<9} {net + '_src':<12} {net} 500")
     lines.append("")
@@ -161,7 +177,10 @@ def deck():
               "* The driver logs every edge to energy_cycles.txt, and the modes of the",
               "* columns go to energy_modes.txt. Solver and tolerances as in the macro",
               "* function run.",
-              ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12"]
+              ".option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12",
+              "* The operating point diverged to NaN on the clock buffer's nodes in the",
+              "* function runs, so they start from the low level that CLK holds at 0.",
+              ".nodeset v(clk)=0 v(clk_mid)=0 v(clk_core)=0"]
     lines += continued(".save", saved)
     lines += ["", ".control", "set wr_vecnames", "set wr_singlescale", "option numdgt=7",
               f"tran 0.5n {STOP_NS}n"]

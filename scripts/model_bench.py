@@ -443,21 +443,29 @@ def transistor_access(folder, deck_text):
     return {name: float(value) for name, value in (line.split(" = ") for line in report)}
 
 
-def energy_run(folder, deck_text):
-    """The whole-macro energy deck at this corner, and energy.py's lines on
-    its waveforms. The deck's own copies of the listed cells are dropped, and
-    the parents, the controller's netlist and the kit's standard cells are
-    included whole."""
-    energy_folder = folder / "energy"
-    energy_folder.mkdir(exist_ok=True)
+def energy_run(folder, deck_text, controller_text, cpu):
+    """The macro's energy deck, with the state logic in Icarus, and the
+    controller's own deck at this corner, and energy.py's lines on their
+    waveforms. The decks' own copies of the listed cells are dropped, and the
+    parents, the controller's netlist and the kit's standard cells are
+    included whole. The CPU time of each run goes into cpu."""
     includes = [ROOT / path for path in PARENT_CELLS + [CONTROLLER_NETLIST]]
     includes.append(Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_NETLIST))
+    energy_folder, controller_folder = folder / "energy", folder / "ctrl_energy"
+    start = child_cpu_seconds()
+    energy_folder.mkdir(exist_ok=True)
     run_spice(energy_folder, "energy", deck_body(deck_text, includes, r"\.\./(cells|build)/"))
+    cpu["energy_macro"] = child_cpu_seconds() - start
+    controller_folder.mkdir(exist_ok=True)
+    run_spice(controller_folder, "ctrl_energy", deck_body(controller_text, includes, r"\.\./(cells|build)/"))
+    cpu["energy_controller"] = child_cpu_seconds() - start - cpu["energy_macro"]
     try:
         waves = energy.read_waveforms(energy_folder / "energy.dat")
         edges, checked = energy.read_cycles(energy_folder / "energy_cycles.txt")
         modes = energy.read_modes(energy_folder / "energy_modes.txt")
-        count, blocks, cases = energy.measure(waves, edges, checked, modes)
+        cycles, ends = energy.read_windows(waves, edges, checked)
+        controller = energy.controller_run(controller_folder, edges, cycles, ends)
+        count, blocks, cases = energy.measure(waves, edges, checked, modes, controller)
         lines = energy.report(count, blocks, cases, energy.estimate(blocks, cases))
     except energy.EnergyError as error:
         raise ModelError(f"energy run: {error}") from None
@@ -656,13 +664,15 @@ def main(argv):
     transistor = transistor_access(folder, (ROOT / "benches/access.sp").read_text())
     cpu["access"] = child_cpu_seconds()
 
-    # The read energies are judged at tt only, where the whole-macro energy
-    # deck runs here, so that the model takes them from the same corner.
+    # The read energies are judged at tt only, where the macro's energy deck
+    # and the controller's own deck run here, so that the model takes them
+    # from the same corner.
     energy_lines = []
     if options.energy:
         energies = energy_json.load(options.energy)
     elif corner == "tt":
-        energy_lines = energy_run(folder, (ROOT / "benches/energy.sp").read_text())
+        energy_lines = energy_run(folder, (ROOT / "benches/energy.sp").read_text(),
+                                  (ROOT / "benches/ctrl_energy.sp").read_text(), cpu)
         energies = energy_json.load(folder / "energy_lines.txt")
     else:
         energies = None
@@ -691,6 +701,9 @@ def main(argv):
     print(f"cpu_blocks_s = {cpu['blocks'] - cpu['start']:.1f}")
     print(f"cpu_access_s = {cpu['access'] - cpu['blocks']:.1f}")
     print(f"cpu_energy_s = {cpu['energy'] - cpu['access']:.1f}")
+    if "energy_macro" in cpu:
+        print(f"cpu_energy_macro_s = {cpu['energy_macro']:.1f}")
+        print(f"cpu_energy_controller_s = {cpu['energy_controller']:.1f}")
     print(f"cpu_model_s = {cpu['model'] - cpu['energy']:.1f}")
     for line in energy_lines:
         print(f"energy_{line}")
