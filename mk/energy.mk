@@ -9,7 +9,7 @@ energy: benches/energy.sp benches/ctrl_energy.sp build/tb/tg_energy_cosim.vvp bu
 benches/energy.sp: scripts/gen_energy_bench.py scripts/gen_macro.py
 	$(PYTHON) $< $@
 
-benches/ctrl_energy.sp: scripts/gen_ctrl_energy_bench.py scripts/gen_energy_bench.py scripts/gen_macro.py
+benches/ctrl_energy.sp: scripts/gen_ctrl_energy_bench.py scripts/gen_energy_bench.py scripts/gen_macro.py cells/tg_timing.sp
 	$(PYTHON) $< $@
 
 # The energy run of the macro holds the driver and the state logic in one

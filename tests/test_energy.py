@@ -525,6 +525,19 @@ def test_controller_deck_measures_the_controller_and_its_clock_pins():
     assert words["xckp2"][1] == "clk_core" and words["xckp2"][3] == "vdd_clock"
     users = [name for name, line in words.items() if "clk_ctrl" in line[1:]]
     assert sorted(users) == ["vclk_ctrl", "xctrl"]
-    for load in ("xifreg", "xtiming", "xmonitor"):
-        assert "vdd_load" in words[load] and "vdd_ctrl" not in words[load] and "vdd_clock" not in words[load]
-    assert words["xifreg"][1] == "clk_core" and words["xtiming"][1] == "clk_core"
+    loads = ["xifreg", "xmonitor"] + [name for name in words if name.startswith("xtiming_")]
+    for load in loads:
+        assert "vdd_ctrl" not in words[load] and "vdd_clock" not in words[load]
+    assert words["xifreg"][1] == "clk_core" and "vdd_load" in words["xifreg"]
+    assert sorted(name for name in loads if "clk_core" in words[name]) == \
+        sorted(["xifreg", "xtiming_gate", "xtiming_r1p", "xtiming_r1n", "xtiming_v2p", "xtiming_v3n"])
+
+
+def test_controller_deck_fails_on_a_clock_pin_that_it_cannot_copy(tmp_path, monkeypatch):
+    import gen_ctrl_energy_bench
+
+    timing = tmp_path / "tg_timing.sp"
+    timing.write_text(".subckt tg_timing clk rd_en vdd vss\nxbad clk rd_en vdd vss sg13g2_inv_1\n.ends\n")
+    monkeypatch.setattr(gen_ctrl_energy_bench, "TIMING", timing)
+    with pytest.raises(gen_ctrl_energy_bench.GenerationError):
+        gen_ctrl_energy_bench.deck()

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_model_bench.py : tests of the model bench's equations and inputs
 # ----------------------------------------------------------------------------
+import re
 import sys
 from pathlib import Path
 
@@ -178,3 +179,43 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
         model_bench.run_spice(tmp_path, "broken", "x1 a b no_such_cell\n.op\n")
     output = model_bench.run_spice(tmp_path, "divider", "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n")
     assert "5.000000e-01" in output
+
+
+def synthetic_runs(monkeypatch, edit=None):
+    """run_spice stubbed by the energy tests' synthetic macro and controller runs."""
+    import test_energy
+
+    waves, ctrl, edges = test_energy.split_run()
+
+    def fake(folder, name, body):
+        if name == "energy":
+            test_energy.write_run(folder, waves, edges)
+        else:
+            folder.rmdir()
+            test_energy.write_controller_run(folder, ctrl, edges)
+            if edit:
+                edit(folder)
+        return ""
+
+    monkeypatch.setattr(model_bench, "run_spice", fake)
+
+
+def test_energy_takes_the_controller_from_its_own_run(tmp_path, monkeypatch):
+    synthetic_runs(monkeypatch)
+    cpu = {}
+    lines = model_bench.energy_run(tmp_path, "energy\n.end\n", "controller\n.end\n", cpu)
+    figures = dict(line.split(" = ") for line in lines)
+    assert float(figures["controller_pj"]) == pytest.approx(1.2, rel=0.01)
+    assert float(figures["clock_pins_pj"]) == pytest.approx(0.0144, rel=0.01)
+    assert set(cpu) == {"energy_macro", "energy_controller"}
+    assert (tmp_path / "energy_lines.txt").read_text().splitlines() == lines
+
+
+def test_energy_with_a_controller_run_of_other_requests_fails(tmp_path, monkeypatch):
+    def swap(folder):
+        path = folder / "energy_cycles.txt"
+        path.write_text(re.sub(r"edge 9 at 42.535 read .*", "edge 9 at 42.535 idle", path.read_text()))
+
+    synthetic_runs(monkeypatch, swap)
+    with pytest.raises(model_bench.ModelError, match="differs from the energy run at edge 9"):
+        model_bench.energy_run(tmp_path, "energy\n.end\n", "controller\n.end\n", {})
