@@ -57,10 +57,8 @@ module tg_ctrl (
     logic [3:0]  pending_row;
     logic        wb_valid;
 
+    logic [2:0]  phase_gray;
     logic [2:0]  phase;
-    logic [2:0]  phase_n;
-    logic        phase0_d;
-    logic        start_n;
     logic [2:0]  phase_next;
 
     logic [8:0]  countdown;
@@ -118,30 +116,23 @@ module tg_ctrl (
     logic        clk_cycles_high;
 
     // ------------------------------------------------------------------------
-    // Prescaler
+    // Late clock and phase counter
     // ------------------------------------------------------------------------
 
-    // The trip synchronizer and the prescaler feed gated registers. Their
+    // The trip synchronizer and the phase counter feed gated registers. Their
     // clock passes a gate that is always on, so it is delayed like the gated
     // clocks, and the gated registers keep their hold margin.
     sg13g2_lgcp_1 late_gate (.GCLK(clk_late), .CLK(clk), .GATE(1'b1));
 
-    // The prescaler is a ripple counter of kit flops, so only its first
-    // stage sees the late clock, the second every second edge and the third
-    // every fourth. Its count is the phase within a group of eight cycles,
-    // from which the countdown and the cycle counter take the cycle within
-    // their group, so both stay exact to the cycle. START clears the first
-    // stage at an edge and holds the others, whose clocks are quiet then.
-    sg13g2_inv_1    start_inv   (.Y(start_n), .A(start));
-    sg13g2_nor2_1   phase0_gate (.Y(phase0_d), .A(phase[0]), .B(start));
-    sg13g2_dfrbp_1  phase0_reg  (.Q(phase[0]), .Q_N(phase_n[0]), .CLK(clk_late),   .D(phase0_d),
-                                 .RESET_B(1'b1));
-    sg13g2_dfrbp_1  phase1_reg  (.Q(phase[1]), .Q_N(phase_n[1]), .CLK(phase_n[0]), .D(phase_n[1]),
-                                 .RESET_B(start_n));
-    sg13g2_dfrbp_1  phase2_reg  (.Q(phase[2]), .Q_N(phase_n[2]), .CLK(phase_n[1]), .D(phase_n[2]),
-                                 .RESET_B(start_n));
-
+    // The phase counter is the only counter clocked at every edge. The
+    // countdown and the cycle counter step in groups of eight cycles at a
+    // phase of their own, so both stay exact to the cycle. The phase is held
+    // in Gray code, so one of its flops toggles at each edge.
+    assign phase      = {phase_gray[2], ^phase_gray[2:1], ^phase_gray};
     assign phase_next = start ? 3'd0 : phase + 3'd1;
+
+    always_ff @(posedge clk_late)
+        phase_gray <= phase_next ^ (phase_next >> 1);
 
     // The counters' gates and the monitor's gate hang from one root gate,
     // which opens only at an edge that one of them passes. In a run of reads
@@ -246,9 +237,10 @@ module tg_ctrl (
     // Monitor sequence
     // ------------------------------------------------------------------------
 
-    // The synchronizer belongs with the prescaler on the late clock.
-    sg13g2_dfrbpq_1 trip_meta_reg (.Q(trip_meta), .CLK(clk_late), .D(trip),      .RESET_B(1'b1));
-    sg13g2_dfrbpq_1 trip_sync_reg (.Q(trip_sync), .CLK(clk_late), .D(trip_meta), .RESET_B(1'b1));
+    always_ff @(posedge clk_late) begin
+        trip_meta <= trip;
+        trip_sync <= trip_meta;
+    end
 
     // The count rises by one from 1 and restarts at the cap, so the bits that
     // are set in the cap are all set first at the cap itself.
