@@ -471,16 +471,24 @@ reaches sixteen write drivers and the timing block. None of the registers is
 reset. The request bits load their D inputs at every edge, and the two gated
 groups load during START, so every output is known after the START cycles.
 
-7 Function and power runs
--------------------------
+7 Function, power and energy runs
+---------------------------------
 
 The macro top exists in two forms, both written by scripts/gen_macro.py. The
-function runs (benches/macro.sp) include cells/tg_macro.sp, in which the
-controller's synthesized netlist runs in Icarus with the kit's Verilog models,
-the same image as the gate-level logic benches. The power and energy runs
-include cells/tg_macro_power.sp, which holds the controller as the transistor
-subcircuit of section 5. Everything else, tg_ifreg, the 16 fF wordline loads
-and the other wire loads included, is the same in both.
+function runs (benches/macro.sp) and the energy run (benches/energy.sp)
+include cells/tg_macro.sp, in which the controller's synthesized netlist runs
+in Icarus with the kit's Verilog models, the same image as the gate-level
+logic benches. The power run includes cells/tg_macro_power.sp, which holds
+the controller as the transistor subcircuit of section 5. Everything else,
+tg_ifreg, the wordline loads and the other wire loads included, is the same
+in both.
+
+The controller's read energy comes from its own testbench
+(benches/ctrl_energy.sp), which holds the transistor subcircuit with a copy of
+the macro's clock buffer on its clock pin and tg_ifreg and the monitor on its
+outputs, and runs the requests of the energy run (Read energy, section 1.2).
+The model bench runs it at tt after the energy run and integrates it over the
+same read cycles.
 
 ngspice runs one Icarus simulation per process, so the function run has a
 single d_cosim instance that holds the bench driver and the controller side by

@@ -328,3 +328,52 @@ macro drew 1.036 mW against 1.0 mW at tt (0.910 mW before, `signoff sim
 signoff/telltale.toml power --corner tt` on commit c70e850). A preset for
 the drawn column must therefore add almost no gate on pch and pchb. The
 attempt was not kept.
+
+21 Controller energy deck as slow as the macro's share
+------------------------------------------------------
+
+The first deck of the controller alone held the whole timing block as the
+load of clk_core, beside tg_ifreg and the monitor. It took 654 s of analysis
+at tt, about as long as the macro's energy deck with the state logic in
+Icarus (700 s), so the model bench's energy part took 1355 s of CPU against
+1373 s for the single deck with the controller at transistor level
+(``signoff sim signoff/telltale.toml model --corner tt -j 1`` on commit
+c826568, and the same command on commit 074ca63). Trial runs of the first
+40 ns took 178 s of analysis with the whole timing block and the monitor,
+186 s with the monitor replaced by a latch of two kit gates, and 137 s with
+neither, so the timing block held the time. Looser tolerances (reltol=5e-3,
+abstol=1e-9, vntol=1e-3) stopped on a time step too small at 34 ns. The fix
+copies only the timing block's clock gate and the four transistors whose
+gates take CLK, with their other terminals at the rails. The deck then took
+519 s of analysis and gave 0.5419 pJ for the controller, against 0.5456 pJ
+with the whole timing block and 0.5518 pJ in the macro, and the energy part
+took 1208 s of CPU (the same command on commit 9a8d982).
+
+22 Ripple prescaler saves almost nothing
+----------------------------------------
+
+The prescaler of the architecture's energy levers was tried as a ripple
+counter of three kit flops (sg13g2_dfrbp_1) in place of the Gray phase
+counter. Its first stage stays on the late clock, the second and third are
+clocked by the inverted output of the stage before, START clears the first
+stage at an edge and holds the others, and the trip synchronizer became two
+kit flops on the late clock, so that every synthesized register is clocked at
+a slot or at a group edge. The logic testbenches passed on the RTL and on the
+netlist (failures, unknown_outputs, jitter_failures, start_failures and
+mode_change_failures all 0), but the controller drew 0.5412 pJ a read cycle
+against 0.5456 pJ with the Gray counter, 0.8% less, on the controller's own
+deck of commit f9dfd90 over the nine read cycles of the macro's energy run
+(RTL of commit f4480b1, hand runs as in note 21). That is less than the 1.1%
+by which the deck and the whole macro differ on the same netlist.
+
+A run with every kit cell on its own 0 V source showed why. The prescaler's
+flops drew 127 fJ a read cycle against 92 fJ for the Gray counter's, because
+the first stage changes its output at every edge, and a change costs more
+than a clock pin: the Gray counter changes one flop a cycle and the ripple
+counter 1.75 on average. The late gate fell from 55 to 44 fJ with two clock
+pins fewer, and the combinational cells from 251 to 221 fJ without the Gray
+decode. The trip synchronizer (38 fJ), the root and control gates (43 fJ) and
+the cells that follow the phase and the address stay, so a prescaler of this
+kind cannot reach the 0.2 pJ that the lever was estimated at. The Gray
+counter was kept, and the flow and the function run were not repeated on
+the trial.

@@ -508,6 +508,9 @@ def test_every_instance_of_the_deck_has_a_supply_of_its_own():
     assert any(words[0] == "xifreg" for words in instances)
     shared = [words[0] for words in instances if {"vdd", "vwwl"} & set(words[1:])]
     assert shared == []
+    stand_ins = [words for words in instances if words[0].startswith("xcb_")]
+    assert len(stand_ins) == 34 and all(words[-3] == "vdd_ctrl_out" for words in stand_ins)
+    assert not any(words[0] == "xctrl" for words in instances)
 
 
 def test_controller_deck_measures_the_controller_and_its_clock_pins():
