@@ -363,8 +363,10 @@ netlist (failures, unknown_outputs, jitter_failures, start_failures and
 mode_change_failures all 0), but the controller drew 0.5412 pJ a read cycle
 against 0.5456 pJ with the Gray counter, 0.8% less, on the controller's own
 deck of commit f9dfd90 over the nine read cycles of the macro's energy run
-(RTL of commit f4480b1, hand runs as in note 21). That is less than the 1.1%
-by which the deck and the whole macro differ on the same netlist.
+(RTL of commit f4480b1, hand runs of ngspice with the kit's tt models as
+the model bench includes them, integrated by ``energy.py ENERGY_RUN
+CONTROLLER_RUN --controller``). That is less than the 1.1% by which that
+deck and the whole macro differ on the same netlist.
 
 A run with every kit cell on its own 0 V source showed why. The prescaler's
 flops drew 127 fJ a read cycle against 92 fJ for the Gray counter's, because
