@@ -440,6 +440,15 @@ def test_controller_of_a_transistor_macro_run(tmp_path):
     assert values["controller_macro_pj"] == pytest.approx(1.2, rel=0.01)
 
 
+def test_controller_given_twice_fails(tmp_path):
+    waves, edges = run()
+    write_run(tmp_path, waves, edges)
+    write_controller_run(tmp_path / "ctrl", split_run()[1], edges)
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path), str(tmp_path / "ctrl")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "given too" in result.stderr
+
+
 def test_energy_run_without_a_controller_fails(tmp_path):
     waves, _, edges = split_run()
     write_run(tmp_path, waves, edges)
