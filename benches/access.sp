@@ -20,8 +20,10 @@ telltale-gain read access of one column at the retention level
 * Supplies and clock
 * ----------------------------------------------------------------------------
 
-vdd    vdd    0  {vdd}
-vwwl   vwwl   0  {vwwl}
+vdd    vdd      0  {vdd}
+vtim   vdd_tim  0  {vdd}
+vcol   vdd_col  0  {vdd}
+vwwl   vwwl     0  {vwwl}
 
 * 200 MHz, rising edge k starts at 2.5 ns + 5 ns k
 vclk   clk_src  0  pulse(0 {vdd} 2.5n 80p 80p 2.42n 5n)
@@ -29,7 +31,7 @@ rclk   clk_src  clk_pin  100
 xckb   clk      clk_pin  vdd vss  sg13g2_buf_8
 xw_ck  clk      vss      cparasitic c=130f                          $ controller clock pins and wire
 
-xtim   clk rd_en wr_en pch pchb rwl_en wwl_en vdd vss  tg_timing
+xtim   clk rd_en wr_en pch pchb rwl_en wwl_en vdd_tim vss  tg_timing
 
 * gated clocks as the controller makes them
 xgd    clk_dout  clk  gate_dout  vdd vss  sg13g2_lgcp_1
@@ -38,39 +40,42 @@ xgw    clk_wb    clk  gate_wb    vdd vss  sg13g2_lgcp_1
 * ----------------------------------------------------------------------------
 * Controller outputs
 * ----------------------------------------------------------------------------
-* Registered signals change 0.3 ns after an edge with 80 ps edges. Reads are
-* accepted at edges 1, 2, 4, 6, 8 and 9. Mode and pconst change in the idle
-* cycles 3, 5 and 7, before the read that uses them.
+* Registered signals change 0.3 ns after an edge with 80 ps edges. Row 3
+* holds a 1 and row 12 a 0, so every address bit toggles between a read of
+* each. Mode and pconst change only in the idle cycles 6, 12, 18 and 24.
+*
+*   cycles 1 to 5    precharge-every-read   0 0 1 1 0
+*   cycles 7 to 11   predict-constant, 1    0 1 1 0 0
+*   cycles 13 to 17  predict-constant, 0    1 0 0 1 1
+*   cycles 19 to 23  predict-previous       0 0 1 1 0
+*   cycles 25 to 30  predict-constant, 0    0 0 0 0 0 0
 
-vrd    rd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  17.8n {vdd}  17.88n 0  22.8n 0  22.88n {vdd}
-+                         27.8n {vdd}  27.88n 0  32.8n 0  32.88n {vdd}  37.8n {vdd}  37.88n 0
-+                         42.8n 0  42.88n {vdd}  52.8n {vdd}  52.88n 0)
+vrd    rd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  32.8n {vdd}  32.88n 0  37.8n 0  37.88n {vdd}  62.8n {vdd}
++                         62.88n 0  67.8n 0  67.88n {vdd}  92.8n {vdd}  92.88n 0  97.8n 0  97.88n {vdd}
++                         122.8n {vdd}  122.88n 0  127.8n 0  127.88n {vdd}  157.8n {vdd}  157.88n 0)
 rrd    rd_src   rd_en      1k
-vgd    gd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  17.8n {vdd}  17.88n 0  22.8n 0  22.88n {vdd}
-+                         27.8n {vdd}  27.88n 0  32.8n 0  32.88n {vdd}  37.8n {vdd}  37.88n 0
-+                         42.8n 0  42.88n {vdd}  52.8n {vdd}  52.88n 0)
+vgd    gd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  32.8n {vdd}  32.88n 0  37.8n 0  37.88n {vdd}  62.8n {vdd}
++                         62.88n 0  67.8n 0  67.88n {vdd}  92.8n {vdd}  92.88n 0  97.8n 0  97.88n {vdd}
++                         122.8n {vdd}  122.88n 0  127.8n 0  127.88n {vdd}  157.8n {vdd}  157.88n 0)
 rgd    gd_src   gate_dout  1k
 
-* rows 3, 12, 5, 10, 6, 9, so every bit toggles between back-to-back reads
-va0    a0_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  12.8n {vdd}  12.88n 0  22.8n 0  22.88n {vdd}
-+                         32.8n {vdd}  32.88n 0  47.8n 0  47.88n {vdd})
-ra0    a0_src   ra0  1k
-va1    a1_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  12.8n {vdd}  12.88n 0  32.8n 0  32.88n {vdd}
-+                         47.8n {vdd}  47.88n 0)
-ra1    a1_src   ra1  1k
-va2    a2_src   0  pwl(0 0  12.8n 0  12.88n {vdd}  32.8n {vdd}  32.88n 0  42.8n 0  42.88n {vdd}
-+                         47.8n {vdd}  47.88n 0)
-ra2    a2_src   ra2  1k
-va3    a3_src   0  pwl(0 0  12.8n 0  12.88n {vdd}  22.8n {vdd}  22.88n 0  32.8n 0  32.88n {vdd}
-+                         42.8n {vdd}  42.88n 0  47.8n 0  47.88n {vdd})
-ra3    a3_src   ra3  1k
+* a0 and a1 high for row 3, a2 and a3 high for row 12
+vrow3  r3_src   0  pwl(0 0  17.8n 0  17.88n {vdd}  27.8n {vdd}  27.88n 0  42.8n 0  42.88n {vdd}  52.8n {vdd}
++                         52.88n 0  67.8n 0  67.88n {vdd}  72.8n {vdd}  72.88n 0  82.8n 0  82.88n {vdd}
++                         97.8n {vdd}  97.88n 0  107.8n 0  107.88n {vdd}  117.8n {vdd}  117.88n 0)
+vrow12 r12_src  0  pwl(0 {vdd}  17.8n {vdd}  17.88n 0  27.8n 0  27.88n {vdd}  42.8n {vdd}  42.88n 0  52.8n 0
++                         52.88n {vdd}  67.8n {vdd}  67.88n 0  72.8n 0  72.88n {vdd}  82.8n {vdd}  82.88n 0
++                         97.8n 0  97.88n {vdd}  107.8n {vdd}  107.88n 0  117.8n 0  117.88n {vdd})
+ra0    r3_src   ra0  1k
+ra1    r3_src   ra1  1k
+ra2    r12_src  ra2  1k
+ra3    r12_src  ra3  1k
 
-* mode 00 for reads 1 and 2, 01 for reads 4 and 6, 10 for reads 8 and 9
-vm0    m0_src   0  pwl(0 0  17.8n 0  17.88n {vdd}  37.8n {vdd}  37.88n 0)
+vm0    m0_src   0  pwl(0 0  32.8n 0  32.88n {vdd}  92.8n {vdd}  92.88n 0  122.8n 0  122.88n {vdd})
 rm0    m0_src   mode0   1k
-vm1    m1_src   0  pwl(0 0  37.8n 0  37.88n {vdd})
+vm1    m1_src   0  pwl(0 0  92.8n 0  92.88n {vdd}  122.8n {vdd}  122.88n 0)
 rm1    m1_src   mode1   1k
-vpc    pc_src   0  pwl(0 0  17.8n 0  17.88n {vdd}  27.8n {vdd}  27.88n 0)
+vpc    pc_src   0  pwl(0 0  32.8n 0  32.88n {vdd}  62.8n {vdd}  62.88n 0)
 rpc    pc_src   pconst  1k
 
 * write port and write-back idle
@@ -97,7 +102,7 @@ xdec   ra0 ra1 ra2 ra3 rwl_en wa0 wa1 wa2 wa3 wwl_en
 xcol   rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +      wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 +      pch pchb mode0 mode1 pconst clk_dout clk_wb wb_sel wdata wr_sel wr_en dout
-+      rbl rblb wbl wblb vdd vss  tg_column
++      rbl rblb wbl wblb vdd_col vss  tg_column
 
 * estimated wire of the column's own lines, ~85 um at 0.15 fF/um
 xw_rbl    rbl       vss  cparasitic c={line_wire}
@@ -155,26 +160,26 @@ xl_w15  wwl15  vss cparasitic c=53f
 * ----------------------------------------------------------------------------
 * Initial state
 * ----------------------------------------------------------------------------
-* Rows that are read hold their stored-high node at vret. The other rows hold
-* a full level in alternating data. The latch and flip-flops start at 0 so
-* that no loop begins metastable.
+* Row 3 holds a 1 and row 12 a 0, each with its stored-high node at vret.
+* The other rows hold a full 1, so that fifteen cells lean on rbl in the hit
+* run. The latch and flip-flops start at 0 so that no loop begins metastable.
 
 .ic v(xcol.xc3.sn)={vret}   v(xcol.xc3.snb)=0
 .ic v(xcol.xc12.sn)=0       v(xcol.xc12.snb)={vret}
-.ic v(xcol.xc5.sn)=0        v(xcol.xc5.snb)={vret}
-.ic v(xcol.xc10.sn)={vret}  v(xcol.xc10.snb)=0
-.ic v(xcol.xc6.sn)=0        v(xcol.xc6.snb)={vret}
-.ic v(xcol.xc9.sn)={vret}   v(xcol.xc9.snb)=0
 .ic v(xcol.xc0.sn)={vdd}    v(xcol.xc0.snb)=0
-.ic v(xcol.xc1.sn)=0        v(xcol.xc1.snb)={vdd}
+.ic v(xcol.xc1.sn)={vdd}    v(xcol.xc1.snb)=0
 .ic v(xcol.xc2.sn)={vdd}    v(xcol.xc2.snb)=0
-.ic v(xcol.xc4.sn)=0        v(xcol.xc4.snb)={vdd}
+.ic v(xcol.xc4.sn)={vdd}    v(xcol.xc4.snb)=0
+.ic v(xcol.xc5.sn)={vdd}    v(xcol.xc5.snb)=0
+.ic v(xcol.xc6.sn)={vdd}    v(xcol.xc6.snb)=0
 .ic v(xcol.xc7.sn)={vdd}    v(xcol.xc7.snb)=0
-.ic v(xcol.xc8.sn)=0        v(xcol.xc8.snb)={vdd}
+.ic v(xcol.xc8.sn)={vdd}    v(xcol.xc8.snb)=0
+.ic v(xcol.xc9.sn)={vdd}    v(xcol.xc9.snb)=0
+.ic v(xcol.xc10.sn)={vdd}   v(xcol.xc10.snb)=0
 .ic v(xcol.xc11.sn)={vdd}   v(xcol.xc11.snb)=0
-.ic v(xcol.xc13.sn)=0       v(xcol.xc13.snb)={vdd}
+.ic v(xcol.xc13.sn)={vdd}   v(xcol.xc13.snb)=0
 .ic v(xcol.xc14.sn)={vdd}   v(xcol.xc14.snb)=0
-.ic v(xcol.xc15.sn)=0       v(xcol.xc15.snb)={vdd}
+.ic v(xcol.xc15.sn)={vdd}   v(xcol.xc15.snb)=0
 .ic v(xcol.xper.q)=0        v(xcol.xper.qb)={vdd}
 .ic v(xcol.xper.dqb)={vdd}  v(xcol.xper.dq)=0
 .ic v(xcol.xper.ws1)={vdd}  v(xcol.xper.ws2)=0
@@ -183,28 +188,59 @@ xl_w15  wwl15  vss cparasitic c=53f
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* The post script takes t_acc for each read from the waveforms, from RWL at
+* The post script takes t_acc for each read that flips the latch, from RWL at
 * 50% to q at 50%. A precharge-every-read column is preset to 0, so its data 0
-* read is timed to the rising reset input srblb instead.
+* reads are timed to the rising reset input srblb instead. Reads marked none
+* are correct predictions, which leave the latch at its preset.
 
 * reltol=1e-3 moved every t_acc at ss, 0 C by under 1 ps against 1e-4 in 2.7
 * times less CPU; the 20 ps step stays, since 100 ps moved t_acc by 15 ps.
 .option method=gear reltol=1e-3
-.save v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb)
-+     v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
+.save v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb) v(rwl3) v(rwl12)
++     v(xcol.xper.en_rbl_b) v(xcol.xper.en_rblb_b) v(xcol.xper.en_rbl) v(xcol.xper.en_rblb)
++     i(vdd) i(vtim) i(vcol)
 
 .control
 set wr_vecnames
 set wr_singlescale
-tran 20p 56n
-wrdata access.dat v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb) v(rwl3) v(rwl12) v(rwl5) v(rwl10) v(rwl6) v(rwl9)
-echo "name    cycle  rwl    line       node               edge  data" > access_reads.txt
-echo "per_1   1      rwl3   rbl        xcol.xper.q        rise  1" >> access_reads.txt
-echo "per_0   2      rwl12  rblb       xcol.xper.srblb    rise  0" >> access_reads.txt
-echo "pc1_0   4      rwl5   rblb       xcol.xper.q        fall  0" >> access_reads.txt
-echo "pc0_1   6      rwl10  rbl        xcol.xper.q        rise  1" >> access_reads.txt
-echo "pp1_0   8      rwl6   rblb       xcol.xper.q        fall  0" >> access_reads.txt
-echo "pp0_1   9      rwl9   rbl        xcol.xper.q        rise  1" >> access_reads.txt
+tran 20p 161n
+wrdata access.dat v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb) v(rwl3) v(rwl12) v(xcol.xper.en_rbl_b) v(xcol.xper.en_rblb_b) v(xcol.xper.en_rbl) v(xcol.xper.en_rblb)
+
+* charge of four precharge-every-read cycles and of five hit cycles, by supply
+meas tran q_per_all integ i(vdd)  from=12.5n  to=32.5n
+meas tran q_per_tim integ i(vtim) from=12.5n  to=32.5n
+meas tran q_per_col integ i(vcol) from=12.5n  to=32.5n
+meas tran q_hit_all integ i(vdd)  from=132.5n to=157.5n
+meas tran q_hit_tim integ i(vtim) from=132.5n to=157.5n
+meas tran q_hit_col integ i(vcol) from=132.5n to=157.5n
+
+echo "name         cycle  rwl    line   node              edge  data" > access_reads.txt
+echo "per_0_init   1      rwl12  rblb   xcol.xper.srblb   rise  0" >> access_reads.txt
+echo "per_0_after0 2      rwl12  rblb   xcol.xper.srblb   rise  0" >> access_reads.txt
+echo "per_1_after0 3      rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "per_1_after1 4      rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "per_0_after1 5      rwl12  rblb   xcol.xper.srblb   rise  0" >> access_reads.txt
+echo "pc1_0_miss   7      rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pc1_1_amiss  8      rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
+echo "pc1_1_ahit   9      rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
+echo "pc1_0_ahit   10     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pc1_0_amiss  11     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pc0_1_miss   13     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pc0_0_amiss  14     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "pc0_0_ahit   15     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "pc0_1_ahit   16     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pc0_1_amiss  17     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pp_0_miss    19     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pp_0_amiss   20     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "pp_1_ahit    21     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pp_1_amiss   22     rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
+echo "pp_0_ahit    23     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "run_hit_1    25     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_2    26     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_3    27     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_4    28     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_5    29     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_6    30     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
 .endc
 
 .end

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# access.py : read access times from the access bench
+# access.py : read access, read errors and enable margin
 # ----------------------------------------------------------------------------
 """Reads access.dat and access_reads.txt from $SIGNOFF_DIR (or a folder given)
-and prints t_acc_ns, the worst read, with the timing of each read."""
+and prints t_acc_ns, the worst read, read_errors and enable_margin_ns, with
+the timing of each read."""
 
 import os
 import sys
@@ -20,6 +21,7 @@ PRECHARGE = "pch"
 SUPPLY = "vdd"
 LATCH = "xcol.xper.q"
 OUTPUT = "dout"
+ENABLES = ["xcol.xper.en_rbl_b", "xcol.xper.en_rblb_b", "xcol.xper.en_rbl", "xcol.xper.en_rblb"]
 
 # DOUT is sampled at the falling clock edge after the capturing edge, where
 # the macro's own checker samples it
@@ -27,7 +29,11 @@ OUTPUT = "dout"
 # the line that a read discharges must be precharged to this share of VDD
 PRECHARGED = 0.9
 
+# an enable has settled once it stays within this share of VDD of its rail
+SETTLED = 0.1
+
 SCHEDULE_HEADER = ["name", "cycle", "rwl", "line", "node", "edge", "data"]
+EDGES = ("rise", "fall", "none")
 
 
 class AccessError(Exception):
@@ -48,11 +54,13 @@ class Read:
 @dataclass
 class Timing:
     name: str
-    access: float
+    access: float | None
     pch_start: float
     rwl_rise: float
     window: float
     dout_cq: float | None = None
+    error: str | None = None
+    enable_margin: float | None = None
 
 
 # ----------------------------------------------------------------------------
@@ -74,7 +82,8 @@ def read_waveforms(path):
 
 
 def read_schedule(path):
-    """Reads of the bench, one a line under a header."""
+    """Reads of the bench, one a line under a header. Edge none marks a
+    correct prediction, which leaves the latch at its preset."""
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if not lines or lines[0].split() != SCHEDULE_HEADER:
         raise AccessError(f"{path}: header must be {' '.join(SCHEDULE_HEADER)}")
@@ -84,10 +93,10 @@ def read_schedule(path):
         if len(fields) != len(SCHEDULE_HEADER):
             raise AccessError(f"{path} line {number}: expected {len(SCHEDULE_HEADER)} fields")
         name, cycle, rwl, line, node, edge, data = fields
-        if not cycle.isdigit() or data not in ("0", "1") or edge not in ("rise", "fall"):
+        if not cycle.isdigit() or data not in ("0", "1") or edge not in EDGES:
             raise AccessError(f"{path} line {number}: cycle, edge or data is garbled")
         read = Read(name, int(cycle), vector_name(rwl), vector_name(line), vector_name(node), edge, int(data))
-        if read.node == LATCH and (edge == "rise") != (read.data == 1):
+        if read.node == LATCH and edge != "none" and (edge == "rise") != (read.data == 1):
             raise AccessError(f"{path} line {number}: a {edge} of the latch cannot give data {data}")
         reads.append(read)
     if not reads:
@@ -104,6 +113,11 @@ def read_schedule(path):
 def first_between(times, start, stop):
     inside = times[(times >= start) & (times < stop)]
     return inside[0] if inside.size else None
+
+
+def last_between(times, start, stop):
+    inside = times[(times >= start) & (times < stop)]
+    return inside[-1] if inside.size else None
 
 
 def flattened(name):
@@ -130,11 +144,61 @@ def value_at(waves, name, when):
     return float(np.interp(when, waves["time"], waves[name]))
 
 
+def settling(waves, name, start, stop, vdd):
+    """Last time in [start, stop) at which an enable enters the band within
+    SETTLED of the rail that it holds at stop, or None if it stays inside
+    the band over the whole cycle."""
+    final = value_at(waves, name, stop)
+    high = final > vdd / 2
+    rail = vdd if high else 0.0
+    if abs(final - rail) > SETTLED * vdd:
+        raise AccessError(f"{name} stands at {final:.3f} V, off its rail, at the edge that ends the read")
+    level = (1 - SETTLED) * vdd if high else SETTLED * vdd
+    entry = last_between(crossings(waves["time"], waves[name], level, "rise" if high else "fall"), start, stop)
+    return entry
+
+
+def enable_margin(waves, start, stop, pch, vdd):
+    """pch start less the last enable settling, or None if no enable moved."""
+    settled = [time for time in (settling(waves, name, start, stop, vdd) for name in ENABLES) if time is not None]
+    return pch - max(settled) if settled else None
+
+
+def flip_of(waves, read, rwl, stop, half):
+    """Time at which the read's node flips once after RWL and holds until the
+    capturing edge, or the reason that it does not."""
+    time, node = waves["time"], waves[read.node]
+    old_high = read.edge == "fall"
+    if (value_at(waves, read.node, rwl) > half) != old_high:
+        return None, f"{read.node} already held the new value when RWL rose"
+    flip = first_between(crossings(time, node, half, read.edge), rwl, stop)
+    if flip is None:
+        return None, f"{read.node} never flipped"
+    back = "fall" if read.edge == "rise" else "rise"
+    if first_between(crossings(time, node, half, back), flip, stop) is not None:
+        return None, f"{read.node} flipped back before the capturing edge"
+    return flip, None
+
+
+def held(waves, read, rwl, stop, half):
+    """None if the node of a correct prediction holds the data from RWL to the
+    capturing edge, or the reason that it does not."""
+    time, node = waves["time"], waves[read.node]
+    if (value_at(waves, read.node, rwl) > half) != bool(read.data):
+        return f"{read.node} was not preset to the data when RWL rose"
+    for edge in ("rise", "fall"):
+        if first_between(crossings(time, node, half, edge), rwl, stop) is not None:
+            return f"{read.node} moved between RWL and the capturing edge"
+    return None
+
+
 def measure(waves, read, vdd):
-    """Timing of one read. A read whose line was not precharged when RWL rose,
-    that does not flip its node once, after RWL and before the capturing edge,
-    or that ends on the wrong data, fails."""
-    for name in (CLOCK, PRECHARGE, LATCH, OUTPUT, read.rwl, read.line, read.node):
+    """Timing of one read. A read is wrong when its precharged line stood
+    below PRECHARGED of VDD when RWL rose, when its node does not behave as
+    its edge says, or when the latch at the capturing edge or DOUT at its
+    sample holds other data than the stored word. A run that cannot be
+    measured (no RWL, no pch before RWL, a missing waveform) fails."""
+    for name in (CLOCK, PRECHARGE, LATCH, OUTPUT, read.rwl, read.line, read.node, *ENABLES):
         if name not in waves:
             raise AccessError(f"{read.name}: waveform {name} is missing")
     time = waves["time"]
@@ -151,52 +215,66 @@ def measure(waves, read, vdd):
     pch = first_between(crossings(time, waves[PRECHARGE], half, "rise"), start, stop)
     if pch is None or pch > rwl:
         raise AccessError(f"{read.name}: no precharge pulse before RWL")
-
-    if value_at(waves, read.line, rwl) < PRECHARGED * vdd:
-        raise AccessError(f"{read.name}: {read.line} was not precharged when RWL rose")
-
-    node = waves[read.node]
-    old_high = read.edge == "fall"
-    if (value_at(waves, read.node, rwl) > half) != old_high:
-        raise AccessError(f"{read.name}: {read.node} already held the new value when RWL rose")
-    flip = first_between(crossings(time, node, half, read.edge), rwl, stop)
-    if flip is None:
-        raise AccessError(f"{read.name}: {read.node} never flipped")
-    back = "fall" if read.edge == "rise" else "rise"
-    if first_between(crossings(time, node, half, back), flip, stop) is not None:
-        raise AccessError(f"{read.name}: {read.node} flipped back before the capturing edge")
-
-    if (value_at(waves, LATCH, stop) > half) != bool(read.data):
-        raise AccessError(f"{read.name}: the latch holds the wrong data at the capturing edge")
     sample = first_between(crossings(time, waves[CLOCK], half, "fall"), stop, time[-1])
     if sample is None:
         raise AccessError(f"{read.name}: the run ends before DOUT is sampled")
+
+    timing = Timing(read.name, None, pch - start, rwl - start, stop - rwl,
+                    enable_margin=enable_margin(waves, start, stop, pch, vdd))
+
+    errors = []
+    if value_at(waves, read.line, rwl) < PRECHARGED * vdd:
+        errors.append(f"{read.line} was not precharged when RWL rose")
+    if read.edge == "none":
+        reason = held(waves, read, rwl, stop, half)
+        flip = None
+    else:
+        flip, reason = flip_of(waves, read, rwl, stop, half)
+    if reason:
+        errors.append(reason)
+    if (value_at(waves, LATCH, stop) > half) != bool(read.data):
+        errors.append("the latch holds the wrong data at the capturing edge")
     if (value_at(waves, OUTPUT, sample) > half) != bool(read.data):
-        raise AccessError(f"{read.name}: DOUT captured the wrong data")
+        errors.append("DOUT captured the wrong data")
+    if errors:
+        timing.error = "; ".join(errors)
+        return timing
+
+    if flip is not None:
+        timing.access = flip - rwl
 
     # clock-to-output of DOUT, where the read changes it
-    dout_cq = None
     if (value_at(waves, OUTPUT, stop) > half) != bool(read.data):
         change = first_between(crossings(time, waves[OUTPUT], half, "rise" if read.data else "fall"), stop, sample)
-        dout_cq = change - stop
-
-    return Timing(read.name, flip - rwl, pch - start, rwl - start, stop - rwl, dout_cq)
+        timing.dout_cq = change - stop
+    return timing
 
 
 def measure_all(waves, reads):
     if SUPPLY not in waves:
         raise AccessError(f"waveform {SUPPLY} is missing")
     vdd = float(np.mean(waves[SUPPLY]))
-    alias_flattened(waves, [LATCH] + [name for read in reads for name in (read.line, read.node)])
+    alias_flattened(waves, [LATCH, *ENABLES] + [name for read in reads for name in (read.line, read.node)])
     if not 0.5 < vdd < 2.0:
         raise AccessError(f"supply of {vdd:.3f} V is not a core supply")
     return [measure(waves, read, vdd) for read in reads]
 
 
 def report(timings):
-    worst = max(timings, key=lambda timing: timing.access)
+    """Figures of the run. t_acc, the DOUT clock-to-output and the enable
+    margin are taken over the reads that were right, so read_errors must be
+    judged beside them."""
+    timed = [timing for timing in timings if timing.access is not None]
+    if not timed:
+        raise AccessError("no read flipped the latch correctly, so t_acc is not measured")
+    worst = max(timed, key=lambda timing: timing.access)
     lines = [f"t_acc_ns = {worst.access * 1e9:.4f}"]
-    lines += [f"t_acc_{timing.name}_ns = {timing.access * 1e9:.4f}" for timing in timings]
+    lines += [f"t_acc_{timing.name}_ns = {timing.access * 1e9:.4f}" for timing in timed]
+    lines.append(f"read_errors = {sum(timing.error is not None for timing in timings)}")
+    margins = [timing.enable_margin for timing in timings if timing.enable_margin is not None]
+    if not margins:
+        raise AccessError("no line enable moved in any read, so the enable margin is not measured")
+    lines.append(f"enable_margin_ns = {min(margins) * 1e9:.4f}")
     lines.append(f"pch_start_ns = {max(timing.pch_start for timing in timings) * 1e9:.4f}")
     lines.append(f"rwl_rise_ns = {max(timing.rwl_rise for timing in timings) * 1e9:.4f}")
     lines.append(f"eval_window_ns = {min(timing.window for timing in timings) * 1e9:.4f}")
@@ -213,8 +291,12 @@ def main(argv):
         raise AccessError("no run folder given and SIGNOFF_DIR is not set")
     waves = read_waveforms(folder / "access.dat")
     reads = read_schedule(folder / "access_reads.txt")
-    for line in report(measure_all(waves, reads)):
+    timings = measure_all(waves, reads)
+    for line in report(timings):
         print(line)
+    for timing in timings:
+        if timing.error:
+            print(f"access.py: {timing.name} is wrong: {timing.error}", file=sys.stderr)
 
 
 if __name__ == "__main__":
