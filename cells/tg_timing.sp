@@ -7,15 +7,21 @@
 * ----------------------------------------------------------------------------
 * Replica of the DOUT path
 * ----------------------------------------------------------------------------
-* The DOUT flip-flops are clocked through the DOUT gate of tg_ifreg, so the
-* replica is one ungated sg13g2_lgcp_1 and a toggling copy of the DOUT
-* flip-flop. A buffer on each slave rail stands in for a column's line-enable
-* gate, and the pulse gate and driver follow it, so pch reaches the columns
-* after their enables have settled.
+* The DOUT flip-flops are clocked through the DOUT gate of tg_ifreg, whose
+* output stage drives sixteen columns and 32 fF of wire. The replica copies
+* that stage at a quarter of its width into a quarter of its load, then a
+* toggling copy of the DOUT flip-flop. A two-high stack on each slave rail
+* stands in for a column's line-enable gate, and the pulse gate and its
+* drivers follow it, so pch reaches the columns after their enables have
+* settled.
 
-* clock gate and the load of the real clk_dout
-xgate gclk    clk     vdd vdd  vss  sg13g2_lgcp_1
-xcg   gclk    vss     cparasitic c=47f                               $ fifteen other clk_dout loads and 32 fF of wire
+* clock gate at quarter scale, enable held high
+xgcp  gclkb   clk     vdd vdd  sg13_lv_pmos w=0.21u l=0.13u  $ sg13g2_lgcp_1 nand at a quarter
+xgen  gclkb   vdd     gn1 vss  sg13_lv_nmos w=0.16u l=0.13u  $ sg13g2_lgcp_1 nand at a quarter, enable on
+xgcn  gn1     clk     vss vss  sg13_lv_nmos w=0.16u l=0.13u  $ sg13g2_lgcp_1 nand at a quarter
+xgop  gclk    gclkb   vdd vdd  sg13_lv_pmos w=0.28u l=0.13u  $ sg13g2_lgcp_1 output at a quarter
+xgon  gclk    gclkb   vss vss  sg13_lv_nmos w=0.19u l=0.13u  $ sg13g2_lgcp_1 output at a quarter
+xcg   gclk    vss     cparasitic c=11.5f                             $ a quarter of the clk_dout bus, less this flip-flop
 
 * local clock
 xrc1p rckb    gclk    vdd vdd  sg13_lv_pmos w=0.40u l=0.13u  $ copy of the DOUT flip-flop
@@ -45,20 +51,25 @@ xrk1n rqb     rq      vss vss  sg13_lv_nmos w=0.15u l=0.30u  $ copy of the DOUT 
 xrk2p rq      rqb     vdd vdd  sg13_lv_pmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
 xrk2n rq      rqb     vss vss  sg13_lv_nmos w=0.15u l=0.30u  $ copy of the DOUT flip-flop
 
-* output and DOUT pin load
+* output, the load of the DOUT driver on rqb without the pin
 xrop  rout    rqb     vdd vdd  sg13_lv_pmos w=2.40u l=0.13u  $ copy of the DOUT flip-flop
 xron  rout    rqb     vss vss  sg13_lv_nmos w=1.20u l=0.13u  $ copy of the DOUT flip-flop
-xcro  rout    vss     cparasitic c=20f                               $ DOUT pin and wire
 
 * toggle feedback
 xrtp  rd      rout    vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, rd is needed only at the next edge
 xrtn  rd      rout    vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, rd is needed only at the next edge
 
-* buffers, one gate like the column's line-enable gate on each rail
-xtap  tp      rqb     vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
-xtan  tp      rqb     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ loads its rail like a column's enable gate
-xtbp  tpb     rq      vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ loads its rail like a column's enable gate
-xtbn  tpb     rq      vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ loads its rail like a column's enable gate
+* line-enable gate copies, the input next to the output as in the column
+xta1p ta1     vss     vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ column's enable stack, held on
+xta2p tp      rqb     ta1 vdd  sg13_lv_pmos w=1.20u l=0.13u  $ column's enable stack
+xta1n tp      rqb     ta2 vss  sg13_lv_nmos w=0.60u l=0.13u  $ column's enable stack
+xta2n ta2     vdd     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ column's enable stack, held on
+xtb1p tb1     vss     vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ mirror of xta1p
+xtb2p tpb     rq      tb1 vdd  sg13_lv_pmos w=1.20u l=0.13u  $ mirror of xta2p
+xtb1n tpb     rq      tb2 vss  sg13_lv_nmos w=0.60u l=0.13u  $ mirror of xta1n
+xtb2n tb2     vdd     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ mirror of xta2n
+xcta  tp      vss     cparasitic c=4f                                $ precharge and pull-down gates of a column
+xctb  tpb     vss     cparasitic c=4f                                $ mirror of xcta
 
 * ----------------------------------------------------------------------------
 * Precharge pulse
@@ -89,22 +100,26 @@ xe5p  tpdb    e4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of xd5p
 xe5n  tpdb    e4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of xd5n
 
 * pulse, pcxb = tp xnor tpd
-xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx2n  xx1     tpdb    vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx3n  pcxb    tpb     xx3 vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx4n  xx3     tpd     vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ two in series, drives the pch driver
-xx1p  xp1     tp      vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
-xx2p  xp1     tpdb    vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
-xx3p  pcxb    tpb     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
-xx4p  pcxb    tpd     xp1 vdd  sg13_lv_pmos w=3.00u l=0.13u  $ two in series, drives the pch driver
+xx1n  pcxb    tp      xx1 vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, first stage of the taper
+xx2n  xx1     tpdb    vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, first stage of the taper
+xx3n  pcxb    tpb     xx3 vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, first stage of the taper
+xx4n  xx3     tpd     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, first stage of the taper
+xx1p  xp1     tp      vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series, first stage of the taper
+xx2p  xp1     tpdb    vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series, first stage of the taper
+xx3p  pcxb    tpb     xp1 vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series, first stage of the taper
+xx4p  pcxb    tpd     xp1 vdd  sg13_lv_pmos w=1.20u l=0.13u  $ two in series, first stage of the taper
 
-* drivers to sixteen columns, ~100 fF on each line with wire
-xb1p  pch     pcxb    vdd vdd  sg13_lv_pmos w=8.00u l=0.13u  $ ~80 ps edge into ~100 fF at ss
-xb1n  pch     pcxb    vss vss  sg13_lv_nmos w=4.00u l=0.13u  $ ~80 ps edge into ~100 fF at ss
-xb2p  pcm     pcxb    vdd vdd  sg13_lv_pmos w=3.00u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
-xb2n  pcm     pcxb    vss vss  sg13_lv_nmos w=1.50u l=0.13u  $ fan-out ~3, keeps pchb close behind pch
-xb3p  pchb    pcm     vdd vdd  sg13_lv_pmos w=8.00u l=0.13u  $ ~80 ps edge into ~90 fF at ss, one stage behind pch
-xb3n  pchb    pcm     vss vss  sg13_lv_nmos w=4.00u l=0.13u  $ ~80 ps edge into ~90 fF at ss, one stage behind pch
+* tapered drivers, pch ~180 fF and pchb ~140 fF with sixteen columns and wire
+xb1p  pcx     pcxb    vdd vdd  sg13_lv_pmos w=1.20u l=0.13u  $ fan-out ~3
+xb1n  pcx     pcxb    vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ fan-out ~3
+xb2p  pcm     pcx     vdd vdd  sg13_lv_pmos w=3.20u l=0.13u  $ fan-out ~3
+xb2n  pcm     pcx     vss vss  sg13_lv_nmos w=1.60u l=0.13u  $ fan-out ~3
+xb3p  pch     pcm     vdd vdd  sg13_lv_pmos w=8.00u l=0.13u  $ ~80 ps edge into the pch bus at ss
+xb3n  pch     pcm     vss vss  sg13_lv_nmos w=4.00u l=0.13u  $ ~80 ps edge into the pch bus at ss
+xb4p  pcn     pcm     vdd vdd  sg13_lv_pmos w=2.40u l=0.13u  $ fan-out ~3, keeps pchb one stage behind pch
+xb4n  pcn     pcm     vss vss  sg13_lv_nmos w=1.20u l=0.13u  $ fan-out ~3, keeps pchb one stage behind pch
+xb5p  pchb    pcn     vdd vdd  sg13_lv_pmos w=6.00u l=0.13u  $ ~80 ps edge into the pchb bus at ss
+xb5n  pchb    pcn     vss vss  sg13_lv_nmos w=3.00u l=0.13u  $ ~80 ps edge into the pchb bus at ss
 
 * ----------------------------------------------------------------------------
 * Wordline enables
@@ -125,11 +140,15 @@ xw2p  wp1     tp      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 xw3p  pendx   rm2     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 xw4p  pendx   tpb     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 
-* two stages, so that RWL reaches 50% as pch ends
+* four stages, so that RWL reaches 50% as pch ends
 xpd1p pendy   pendx   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
 xpd1n pendy   pendx   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
-xpd2p pending pendy   vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the enable gates
-xpd2n pending pendy   vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the enable gates
+xpd2p pendz   pendy   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
+xpd2n pendz   pendy   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
+xpd3p pendw   pendz   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
+xpd3n pendw   pendz   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
+xpd4p pending pendw   vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the enable gates
+xpd4n pending pendw   vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the enable gates
 
 * read, rwl_en = !(!rd_en + clk pending)
 xrdp  rd_enb  rd_en   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ rd_en settles long before pch ends
