@@ -182,7 +182,7 @@ xl_w15  wwl15  vss cparasitic c=53f
 .ic v(xcol.xc15.sn)={vdd}   v(xcol.xc15.snb)=0
 .ic v(xcol.xper.q)=0        v(xcol.xper.qb)={vdd}
 .ic v(xcol.xper.dqb)={vdd}  v(xcol.xper.dq)=0
-.ic v(xcol.xper.ws1)={vdd}  v(xcol.xper.ws2)=0
+.ic v(xcol.xper.ws1)={vdd}  v(xcol.wb)=0      
 .ic v(xtim.rqb)={vdd}       v(xtim.rq)=0
 
 * ----------------------------------------------------------------------------

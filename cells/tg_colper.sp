@@ -8,27 +8,23 @@
 * Prediction select
 * ----------------------------------------------------------------------------
 
-* mode decode
+* mode decode, static pins, so every device is minimum
 xmd0p mode0b    mode0     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static pin, minimum
 xmd0n mode0b    mode0     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static pin, minimum
 xmd1p mode1b    mode1     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static pin, minimum
 xmd1n mode1b    mode1     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static pin, minimum
-xpp1p pp1       mode1b    vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spp = mode1 & !mode0, static
-xpp2p spp       mode0     pp1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spp = mode1 & !mode0, static
-xpp1n spp       mode1b    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spp = mode1 & !mode0, static
-xpp2n spp       mode0     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spp = mode1 & !mode0, static
-xpc1p pc1       mode1     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spc = !mode1 & mode0, static
-xpc2p spc       mode0b    pc1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spc = !mode1 & mode0, static
-xpc1n spc       mode1     vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spc = !mode1 & mode0, static
-xpc2n spc       mode0b    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spc = !mode1 & mode0, static
-xppbp sppb      spp       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static, minimum
-xppbn sppb      spp       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static, minimum
-xpcbp spcb      spc       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static, minimum
-xpcbn spcb      spc       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static, minimum
+xpp1p sppb      mode1     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ sppb = !(mode1 & !mode0), static
+xpp2p sppb      mode0b    vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ sppb = !(mode1 & !mode0), static
+xpp1n sppb      mode1     pp1  vss  sg13_lv_nmos w=0.15u l=0.13u  $ sppb = !(mode1 & !mode0), static
+xpp2n pp1       mode0b    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ sppb = !(mode1 & !mode0), static
+xpc1p spcb      mode0     vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spcb = !(mode0 & !mode1), static
+xpc2p spcb      mode1b    vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ spcb = !(mode0 & !mode1), static
+xpc1n spcb      mode0     pc1  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spcb = !(mode0 & !mode1), static
+xpc2n pc1       mode1b    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ spcb = !(mode0 & !mode1), static
 xke1p perb      sppb      vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper enable, spp | spc
 xke2p perb      spcb      vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper enable, spp | spc
-xke1n perb      sppb      ke1  vss  sg13_lv_nmos w=0.30u l=0.13u  $ keeper enable, spp | spc
-xke2n ke1       spcb      vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ keeper enable, spp | spc
+xke1n perb      sppb      ke1  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper enable, spp | spc
+xke2n ke1       spcb      vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper enable, spp | spc
 xpkp  pconstb   pconst    vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ static pin, minimum
 xpkn  pconstb   pconst    vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ static pin, minimum
 
@@ -195,18 +191,14 @@ xwf2p wm1       wckb      wf1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper, mini
 xwf2n wm1       wck       wf2  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper, minimum
 xwf1n wf2       wm2       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper, minimum
 
-* slave
+* slave, whose loop inverter drives the write driver's data select
 xws1n wm2       wck       ws1  vss  sg13_lv_nmos w=0.30u l=0.13u  $ pass gate into the slave
 xws1p wm2       wckb      ws1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ pass gate into the slave
-xws2p ws2       ws1       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper loop, minimum
-xws2n ws2       ws1       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper loop, minimum
-xwg1p wg1       ws2       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper, minimum
+xws2p wb        ws1       vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper loop and output, one pass-gate input
+xws2n wb        ws1       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper loop and output, one pass-gate input
+xwg1p wg1       wb        vdd  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper, minimum
 xwg2p ws1       wck       wg1  vdd  sg13_lv_pmos w=0.30u l=0.13u  $ keeper, minimum
 xwg2n ws1       wckb      wg2  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper, minimum
-xwg1n wg2       ws2       vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper, minimum
-
-* output, drives the write driver's data select
-xwop  wb        ws1       vdd  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ local load only
-xwon  wb        ws1       vss  vss  sg13_lv_nmos w=0.30u l=0.13u  $ local load only
+xwg1n wg2       wb        vss  vss  sg13_lv_nmos w=0.15u l=0.13u  $ keeper, minimum
 
 .ends tg_colper
