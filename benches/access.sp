@@ -71,11 +71,14 @@ ra1    r3_src   ra1  1k
 ra2    r12_src  ra2  1k
 ra3    r12_src  ra3  1k
 
-vm0    m0_src   0  pwl(0 0  32.8n 0  32.88n {vdd}  92.8n {vdd}  92.88n 0  122.8n 0  122.88n {vdd})
+* The pins change 2.8 ns into an idle cycle, after DOUT has captured the
+* read before it. A change at its start would set the latch through the line
+* that read left low, in a race with that capture.
+vm0    m0_src   0  pwl(0 0  35.3n 0  35.38n {vdd}  95.3n {vdd}  95.38n 0  125.3n 0  125.38n {vdd})
 rm0    m0_src   mode0   1k
-vm1    m1_src   0  pwl(0 0  92.8n 0  92.88n {vdd}  122.8n {vdd}  122.88n 0)
+vm1    m1_src   0  pwl(0 0  95.3n 0  95.38n {vdd}  125.3n {vdd}  125.38n 0)
 rm1    m1_src   mode1   1k
-vpc    pc_src   0  pwl(0 0  32.8n 0  32.88n {vdd}  62.8n {vdd}  62.88n 0)
+vpc    pc_src   0  pwl(0 0  35.3n 0  35.38n {vdd}  65.3n {vdd}  65.38n 0)
 rpc    pc_src   pconst  1k
 
 * write port and write-back idle
