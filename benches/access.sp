@@ -42,43 +42,41 @@ xgw    clk_wb    clk  gate_wb    vdd vss  sg13g2_lgcp_1
 * ----------------------------------------------------------------------------
 * Registered signals change 0.3 ns after an edge with 80 ps edges. Row 3
 * holds a 1 and row 12 a 0, so every address bit toggles between a read of
-* each. Mode and pconst change only in the idle cycles 6, 12, 18 and 24.
+* each. Mode and pconst change at the second of two idle cycles, after DOUT
+* has captured the read before them and before a pch of their own.
 *
 *   cycles 1 to 5    precharge-every-read   0 0 1 1 0
-*   cycles 7 to 11   predict-constant, 1    0 1 1 0 0
-*   cycles 13 to 17  predict-constant, 0    1 0 0 1 1
-*   cycles 19 to 23  predict-previous       0 0 1 1 0
-*   cycles 25 to 30  predict-constant, 0    0 0 0 0 0 0
+*   cycles 8 to 12   predict-constant, 1    0 1 1 0 0
+*   cycles 15 to 19  predict-constant, 0    1 0 0 1 1
+*   cycles 22 to 26  predict-previous       0 0 1 1 0
+*   cycles 29 to 34  predict-constant, 0    0 0 0 0 0 0
 
-vrd    rd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  32.8n {vdd}  32.88n 0  37.8n 0  37.88n {vdd}  62.8n {vdd}
-+                         62.88n 0  67.8n 0  67.88n {vdd}  92.8n {vdd}  92.88n 0  97.8n 0  97.88n {vdd}
-+                         122.8n {vdd}  122.88n 0  127.8n 0  127.88n {vdd}  157.8n {vdd}  157.88n 0)
+vrd    rd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  32.8n {vdd}  32.88n 0  42.8n 0  42.88n {vdd}  67.8n {vdd}
++                         67.88n 0  77.8n 0  77.88n {vdd}  102.8n {vdd}  102.88n 0  112.8n 0  112.88n {vdd}
++                         137.8n {vdd}  137.88n 0  147.8n 0  147.88n {vdd}  177.8n {vdd}  177.88n 0)
 rrd    rd_src   rd_en      1k
-vgd    gd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  32.8n {vdd}  32.88n 0  37.8n 0  37.88n {vdd}  62.8n {vdd}
-+                         62.88n 0  67.8n 0  67.88n {vdd}  92.8n {vdd}  92.88n 0  97.8n 0  97.88n {vdd}
-+                         122.8n {vdd}  122.88n 0  127.8n 0  127.88n {vdd}  157.8n {vdd}  157.88n 0)
+vgd    gd_src   0  pwl(0 0  7.8n 0  7.88n {vdd}  32.8n {vdd}  32.88n 0  42.8n 0  42.88n {vdd}  67.8n {vdd}
++                         67.88n 0  77.8n 0  77.88n {vdd}  102.8n {vdd}  102.88n 0  112.8n 0  112.88n {vdd}
++                         137.8n {vdd}  137.88n 0  147.8n 0  147.88n {vdd}  177.8n {vdd}  177.88n 0)
 rgd    gd_src   gate_dout  1k
 
 * a0 and a1 high for row 3, a2 and a3 high for row 12
-vrow3  r3_src   0  pwl(0 0  17.8n 0  17.88n {vdd}  27.8n {vdd}  27.88n 0  42.8n 0  42.88n {vdd}  52.8n {vdd}
-+                         52.88n 0  67.8n 0  67.88n {vdd}  72.8n {vdd}  72.88n 0  82.8n 0  82.88n {vdd}
-+                         97.8n {vdd}  97.88n 0  107.8n 0  107.88n {vdd}  117.8n {vdd}  117.88n 0)
-vrow12 r12_src  0  pwl(0 {vdd}  17.8n {vdd}  17.88n 0  27.8n 0  27.88n {vdd}  42.8n {vdd}  42.88n 0  52.8n 0
-+                         52.88n {vdd}  67.8n {vdd}  67.88n 0  72.8n 0  72.88n {vdd}  82.8n {vdd}  82.88n 0
-+                         97.8n 0  97.88n {vdd}  107.8n {vdd}  107.88n 0  117.8n 0  117.88n {vdd})
+vrow3  r3_src   0  pwl(0 0  17.8n 0  17.88n {vdd}  27.8n {vdd}  27.88n 0  47.8n 0  47.88n {vdd}  57.8n {vdd}
++                         57.88n 0  77.8n 0  77.88n {vdd}  82.8n {vdd}  82.88n 0  92.8n 0  92.88n {vdd}
++                         112.8n {vdd}  112.88n 0  122.8n 0  122.88n {vdd}  132.8n {vdd}  132.88n 0)
+vrow12 r12_src  0  pwl(0 {vdd}  17.8n {vdd}  17.88n 0  27.8n 0  27.88n {vdd}  47.8n {vdd}  47.88n 0  57.8n 0
++                         57.88n {vdd}  77.8n {vdd}  77.88n 0  82.8n 0  82.88n {vdd}  92.8n {vdd}  92.88n 0
++                         112.8n 0  112.88n {vdd}  122.8n {vdd}  122.88n 0  132.8n 0  132.88n {vdd})
 ra0    r3_src   ra0  1k
 ra1    r3_src   ra1  1k
 ra2    r12_src  ra2  1k
 ra3    r12_src  ra3  1k
 
-* The pins change 2.8 ns into an idle cycle, after DOUT has captured the
-* read before it. A change at its start would set the latch through the line
-* that read left low, in a race with that capture.
-vm0    m0_src   0  pwl(0 0  35.3n 0  35.38n {vdd}  95.3n {vdd}  95.38n 0  125.3n 0  125.38n {vdd})
+vm0    m0_src   0  pwl(0 0  37.8n 0  37.88n {vdd}  107.8n {vdd}  107.88n 0  142.8n 0  142.88n {vdd})
 rm0    m0_src   mode0   1k
-vm1    m1_src   0  pwl(0 0  95.3n 0  95.38n {vdd}  125.3n {vdd}  125.38n 0)
+vm1    m1_src   0  pwl(0 0  107.8n 0  107.88n {vdd}  142.8n {vdd}  142.88n 0)
 rm1    m1_src   mode1   1k
-vpc    pc_src   0  pwl(0 0  35.3n 0  35.38n {vdd}  65.3n {vdd}  65.38n 0)
+vpc    pc_src   0  pwl(0 0  37.8n 0  37.88n {vdd}  72.8n {vdd}  72.88n 0)
 rpc    pc_src   pconst  1k
 
 * write port and write-back idle
@@ -206,16 +204,16 @@ xl_w15  wwl15  vss cparasitic c=53f
 .control
 set wr_vecnames
 set wr_singlescale
-tran 20p 161n
+tran 20p 181n
 wrdata access.dat v(clk) v(pch) v(vdd) v(dout) v(xcol.xper.q) v(xcol.xper.srblb) v(rbl) v(rblb) v(rwl3) v(rwl12) v(xcol.xper.en_rbl_b) v(xcol.xper.en_rblb_b) v(xcol.xper.en_rbl) v(xcol.xper.en_rblb)
 
 * charge of four precharge-every-read cycles and of five hit cycles, by supply
 meas tran q_per_all integ i(vdd)  from=12.5n  to=32.5n
 meas tran q_per_tim integ i(vtim) from=12.5n  to=32.5n
 meas tran q_per_col integ i(vcol) from=12.5n  to=32.5n
-meas tran q_hit_all integ i(vdd)  from=132.5n to=157.5n
-meas tran q_hit_tim integ i(vtim) from=132.5n to=157.5n
-meas tran q_hit_col integ i(vcol) from=132.5n to=157.5n
+meas tran q_hit_all integ i(vdd)  from=152.5n to=177.5n
+meas tran q_hit_tim integ i(vtim) from=152.5n to=177.5n
+meas tran q_hit_col integ i(vcol) from=152.5n to=177.5n
 
 echo "name         cycle  rwl    line   node              edge  data" > access_reads.txt
 echo "per_0_init   1      rwl12  rblb   xcol.xper.srblb   rise  0" >> access_reads.txt
@@ -223,27 +221,27 @@ echo "per_0_after0 2      rwl12  rblb   xcol.xper.srblb   rise  0" >> access_rea
 echo "per_1_after0 3      rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
 echo "per_1_after1 4      rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
 echo "per_0_after1 5      rwl12  rblb   xcol.xper.srblb   rise  0" >> access_reads.txt
-echo "pc1_0_miss   7      rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
-echo "pc1_1_amiss  8      rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
-echo "pc1_1_ahit   9      rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
-echo "pc1_0_ahit   10     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
-echo "pc1_0_amiss  11     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
-echo "pc0_1_miss   13     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
-echo "pc0_0_amiss  14     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "pc0_0_ahit   15     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "pc0_1_ahit   16     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
-echo "pc0_1_amiss  17     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
-echo "pp_0_miss    19     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
-echo "pp_0_amiss   20     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "pp_1_ahit    21     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
-echo "pp_1_amiss   22     rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
-echo "pp_0_ahit    23     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
-echo "run_hit_1    25     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "run_hit_2    26     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "run_hit_3    27     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "run_hit_4    28     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "run_hit_5    29     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
-echo "run_hit_6    30     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "pc1_0_miss   8      rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pc1_1_amiss  9      rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
+echo "pc1_1_ahit   10     rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
+echo "pc1_0_ahit   11     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pc1_0_amiss  12     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pc0_1_miss   15     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pc0_0_amiss  16     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "pc0_0_ahit   17     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "pc0_1_ahit   18     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pc0_1_amiss  19     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pp_0_miss    22     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "pp_0_amiss   23     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "pp_1_ahit    24     rwl3   rbl    xcol.xper.q       rise  1" >> access_reads.txt
+echo "pp_1_amiss   25     rwl3   rblb   xcol.xper.q       none  1" >> access_reads.txt
+echo "pp_0_ahit    26     rwl12  rblb   xcol.xper.q       fall  0" >> access_reads.txt
+echo "run_hit_1    29     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_2    30     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_3    31     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_4    32     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_5    33     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+echo "run_hit_6    34     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
 .endc
 
 .end

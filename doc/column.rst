@@ -41,13 +41,19 @@ rails, so the line enables follow the new prediction one pass gate and one
 gate after the clock. The write-back flip-flop captures qbuf, or wdata when
 wb_sel is high, at the rising edge of clk_wb.
 
-The timing block derives pch from a replica of the DOUT path. The replica is
-an ungated sg13g2_lgcp_1 loaded like clk_dout, followed by a toggling copy of
-the DOUT flip-flop. Two matched delay chains set the pulse width. RWL is
-enabled from the end of the replica toggle, with two added stages, so that RWL
-reaches 50% as pch ends. It closes at the next rising edge of CLK. WWL is
-enabled from the same point without the added stages until the falling edge of
-CLK.
+The timing block derives pch from a replica of the DOUT path. The replica
+copies the NAND and output stage of the DOUT clock gate (sg13g2_lgcp_1) at a
+quarter of their width into a quarter of the clk_dout load (11.5 fF), so its
+clock edge matches that of the bus at a quarter of the charge. A toggling copy
+of the DOUT flip-flop follows, with the DOUT driver's gates on its !Q rail,
+and each slave rail drives a two-high stack loaded like a column's
+line-enable gate. The pulse gate then drives pch and pchb through a taper of
+three stages, so pch starts about three gate delays after the replica's
+enables, and the line enables of the columns settle before it. Two matched
+delay chains set the pulse width. RWL is enabled from the end of the replica
+toggle, with four added stages, so that RWL reaches 50% as pch ends. It
+closes at the next rising edge of CLK. WWL is enabled from the same point
+without the added stages until the falling edge of CLK.
 
 2 Modes
 -------
@@ -115,17 +121,59 @@ sg13g2_lgcp_1 clock gates. The controller outputs change 0.3 ns after each
 edge through 1 kOhm with 80 ps edges. The cells that are read hold their
 stored-high node at vret.
 
-Six reads are made, each in its own cycle and at a new address, and each is a
-misprediction. Precharge-every-read reads data 1 and data 0. Predict-constant
-reads 0 with pconst = 1 and 1 with pconst = 0. Predict-previous reads 0 after a
-1 and 1 after a 0. The mode and pconst pins change in idle cycles before the
-reads that use them.
+Row 3 holds a 1 and row 12 a 0, each at vret, and the other fourteen rows
+hold a full 1, so that every address bit toggles between a read of each row.
+Twenty-six reads are made in the cycles below. Two idle cycles separate the
+groups, and the mode and pconst pins change at the start of the second, after
+DOUT has captured the last read and before a pch in the new mode. Every read
+of a group follows the one before it at the next edge, so that a read in
+predict-previous meets the DOUT change of the read before it.
 
-t_acc is taken from RWL at 50% to q at 50%. A precharge-every-read column is
-preset to 0, so its data 0 read is timed to the reset input srblb instead. A
-read fails unless its line was above 90% of VDD when RWL rose, its node
-flipped once and held before the next edge of CLK, the latch held the data at
-that edge, and DOUT captured it. The worst read is printed as t_acc_ns.
+.. list-table::
+   :header-rows: 1
+
+   * - cycles
+     - mode
+     - data read
+     - cases
+   * - 1 to 5
+     - precharge-every-read
+     - 0 0 1 1 0
+     - a 0 and a 1 after a read of the same and of the other value
+   * - 8 to 12
+     - predict-constant, pconst = 1
+     - 0 1 1 0 0
+     - a 0 and a 1 after a correct and after a wrong prediction
+   * - 15 to 19
+     - predict-constant, pconst = 0
+     - 1 0 0 1 1
+     - a 0 and a 1 after a correct and after a wrong prediction
+   * - 22 to 26
+     - predict-previous
+     - 0 0 1 1 0
+     - a 0 and a 1 after a correct and after a wrong prediction
+   * - 29 to 34
+     - predict-constant, pconst = 0
+     - 0 0 0 0 0 0
+     - a run of correct predictions, with the other fifteen cells on rbl
+       holding a 1
+
+t_acc is taken from RWL at 50% to q at 50% for every read that flips the
+latch. A precharge-every-read column is preset to 0, so its data 0 reads are
+timed to the reset input srblb instead. A correctly predicted read must leave
+q at its preset from RWL to the next edge of CLK. A read is counted in
+read_errors when its precharged line was below 90% of VDD when RWL rose, when
+its node does not behave as stated, when the latch holds other data than the
+stored word at the next edge of CLK, or when DOUT does at the falling edge
+after it, where the macro's checker samples it. The worst timed read that is
+right is printed as t_acc_ns.
+
+The enable margin of a read is the time from the last of en_rbl_b, en_rblb_b,
+en_rbl and en_rblb to settle until pch reaches 50%. An enable has settled
+when it enters, for the last time in the cycle, the band within 10% of VDD of
+the rail that it holds at the next edge. Reads in which no enable moves give
+no margin, and enable_margin_ns is the smallest over the others. An enable
+that is off its rail at the next edge fails the run.
 
 4.2 Retention level
 ~~~~~~~~~~~~~~~~~~~
@@ -238,7 +286,71 @@ The cell read current at 0.66 V with the line at VDD is 5.9 uA at ss
 and 0 C, 9.1 uA at ss and 85 C, and 13.7 uA at tt, from a DC run of the cell's
 storage and read devices. Neither run is a signoff bench.
 
-5 Open items
+5 Read overhead
+---------------
+
+The access testbench feeds the timing block, the column and the rest (clock
+buffer, clock gates, decoder and wordlines) from three supplies, and
+integrates each over four precharge-every-read cycles (cycles 2 to 5, two
+swings) and five correctly predicted cycles (30 to 34, no swing). The loads
+of the other fifteen columns on pch, pchb and clk_dout are capacitors, so the
+timing block's figure covers all sixteen columns' gate load, while the
+column's figure is that of one column. The following table gives the energy
+per read cycle at tt for each lever of the read overhead, from the access
+deck run by hand at tt with signoff's corner lines (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - timing block
+     - column
+     - rest
+     - total, precharge-every-read
+     - total, correct predictions
+     - kept
+   * - commit 123ae67
+     - 0.891 pJ
+     - 0.124 pJ
+     - 0.533 pJ
+     - 1.548 pJ
+     - 1.410 pJ
+     - 
+   * - commit 123ae67 with the pch and pchb drivers tapered
+     - 0.893 pJ
+     - 0.126 pJ
+     - 0.533 pJ
+     - 1.552 pJ
+     - 
+     - yes, for the enable margin
+   * - commit 4b2e71f, tapered drivers and a quarter-scale replica
+     - 0.804 pJ
+     - 0.126 pJ
+     - 0.525 pJ
+     - 1.455 pJ
+     - 1.315 pJ
+     - yes
+   * - commit 4b2e71f with the preset through nmos only
+     - 0.751 pJ
+     - 0.133 pJ
+     - 0.525 pJ
+     - 1.409 pJ
+     - 
+     - no, design failures note 22
+   * - commit da5ba66 with DOUT clocked only on change
+     - 0.815 pJ
+     - 0.122 pJ
+     - 0.564 pJ
+     - 1.501 pJ
+     - 
+     - no, design failures note 23
+
+The lean mode decode and write-back output of commit da5ba66 draw no
+measurable energy, since their inputs are static within a read. The
+precharge devices stay on in every read and mode and keep their size, and
+the sense reset is unchanged.
+
+6 Open items
 ------------
 
 The following figures miss their budgets or are not yet measured.

@@ -328,3 +328,74 @@ macro drew 1.036 mW against 1.0 mW at tt (0.910 mW before, `signoff sim
 signoff/telltale.toml power --corner tt` on commit c70e850). A preset for
 the drawn column must therefore add almost no gate on pch and pchb. The
 attempt was not kept.
+
+21 Line enables settled only 0.06 ns before pch
+-----------------------------------------------
+
+The access testbench now reads a 0 and a 1 after a correct and after a wrong
+prediction in every mode, and prints the time from the last line enable
+settling to the start of pch. On the schematic of commit 074ca63 every read
+was right, but the enables settled only 0.058 ns before pch at ss, 0 C,
+0.062 ns at ss, 85 C and 0.024 ns at tt, against 0.1 ns at ss (commit
+123ae67, the access deck run by hand with signoff's corner lines). The
+replica's DOUT flip-flop toggled within 0.02 ns of the column's, but its
+stand-in for a line-enable gate was an inverter, while the column's gate is
+a two-high stack that drives the 3 um precharge pmos, and it settled about
+0.1 ns later. The replica now drives a two-high stack with the gate load of
+a precharge device on each rail, and pch follows the pulse gate through
+three tapered stages instead of one. The RWL enable takes two more stages to
+stay behind the end of pch.
+
+22 Preset through nmos alone loses to the latch's own pull-up
+-------------------------------------------------------------
+
+With the pmos of the preset stacks removed, the pch gate of a column fell
+from 9.3 to 6.6 fC at tt. The nmos preset must then overpower the pull-up of
+the old state, which stays on until the other latch node follows, and in
+precharge-every-read that node waits for the sense reset of a line that is
+still being precharged. At ss, 0 C sixteen of the access testbench's
+twenty-six reads were wrong, most because q was not preset when RWL rose, and
+DOUT was wrong in seven of them (commit da5ba66 with the change applied and
+not committed, the access deck run by hand at ss). At tt, where the preset still won, the
+column drew 0.007 pJ more a precharge-every-read cycle while the timing
+block drew 0.053 pJ less for all sixteen columns, so sixteen columns would
+spend about 0.06 pJ more than the lever saves. The preset pmos were kept.
+
+23 DOUT clock gate in every column costs more than half its saving
+------------------------------------------------------------------
+
+Each column's DOUT flip-flop was clocked through a NAND of clk_dout and an
+enable latched while clk_dout is low, the enable being the latch's value
+compared with DOUT by two pass gates on the master's outputs, and the
+replica's clock inverter became a copy of the NAND. A DOUT clock pulse with
+unchanged data costs 10.1 fC of a column's own supply at tt, and the gate
+saved about 7 fC of it. It added 14 devices to each column and raised a
+column's load on clk_dout from 1.2 to 2.8 fF, so the bus and the replica's
+dummy drew 0.05 pJ more a cycle. Over sixteen columns the lever would save
+about 0.05 pJ a cycle at the 4.4 DOUT changes of the specification's trace
+and 0.02 pJ in precharge-every-read with random data. The slower clk_dout
+and the NAND delayed DOUT by 0.2 ns at ss, 0 C, and RWL with it (2.24 ns
+after the edge, a window of 2.76 ns), which would raise V_ret on the
+extracted column. The access testbench at ss, 0 C also read one word wrong,
+the capture of the last predict-previous read, because the mode pins changed
+early in the idle cycle after it (note 24). The gate was not kept (commit
+da5ba66 with the change applied and not committed, the access deck run by
+hand at tt and ss).
+
+24 Mode change in the cycle of a DOUT capture
+---------------------------------------------
+
+The access testbench first changed MODE and PCONST 0.3 ns after the edge of
+each idle cycle. At that edge DOUT captures the read before it, and the new
+mode raises the enable of a line that the read left low, whose sense output
+then sets the latch. On commit da5ba66 the DOUT master closed about 0.2 ns
+before the latch flipped at ss, 0 C, and with the later clock of note 23 it
+closed after it. Moved to 2.8 ns into the idle cycle, the change left no
+pch in the new mode before the next read, and at ss, 0 C the first
+predict-previous read found rblb below 0.9 VDD when RWL rose (``signoff sim signoff/telltale.toml access
+--corner ss --samples 0`` on commit ca390b5). The likely cause, not checked
+in the waveforms, is the keeper of rblb, held on by the rbl that the idle
+cycle had precharged until the pull-down clears it. In the macro MODE and
+PCONST are configuration pins, and a change of prediction after a correct
+prediction comes only with them. The testbench now leaves two idle cycles between the
+groups and changes the pins at the start of the second.
