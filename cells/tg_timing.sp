@@ -75,27 +75,27 @@ xctb  tpb     vss     cparasitic c=4f                                $ mirror of
 * Precharge pulse
 * ----------------------------------------------------------------------------
 
-* delay chains, set the pch width. tpd is tpb delayed and inverted, tpdb is
+* delay chains, set the pch width to about 0.47 ns at ss. tpd is tpb delayed and inverted, tpdb is
 * tp delayed and inverted, so each end of the pulse comes from the same rail
 * as its start and both pulse polarities are equally wide.
-xd1p  d1      tpb     vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
-xd1n  d1      tpb     vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
-xd2p  d2      d1      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
-xd2n  d2      d1      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
-xd3p  d3      d2      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
-xd3n  d3      d2      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
-xd4p  d4      d3      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ long channel, slow stage
-xd4n  d4      d3      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ long channel, slow stage
+xd1p  d1      tpb     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, slow stage
+xd1n  d1      tpb     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, slow stage
+xd2p  d2      d1      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, slow stage
+xd2n  d2      d1      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, slow stage
+xd3p  d3      d2      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, slow stage
+xd3n  d3      d2      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, slow stage
+xd4p  d4      d3      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, slow stage
+xd4n  d4      d3      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, slow stage
 xd5p  tpd     d4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives two gates
 xd5n  tpd     d4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives two gates
-xe1p  e1      tp      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd1p
-xe1n  e1      tp      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd1n
-xe2p  e2      e1      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd2p
-xe2n  e2      e1      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd2n
-xe3p  e3      e2      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd3p
-xe3n  e3      e2      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd3n
-xe4p  e4      e3      vdd vdd  sg13_lv_pmos w=0.30u l=0.28u  $ copy of xd4p
-xe4n  e4      e3      vss vss  sg13_lv_nmos w=0.15u l=0.28u  $ copy of xd4n
+xe1p  e1      tp      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ copy of xd1p
+xe1n  e1      tp      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ copy of xd1n
+xe2p  e2      e1      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ copy of xd2p
+xe2n  e2      e1      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ copy of xd2n
+xe3p  e3      e2      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ copy of xd3p
+xe3n  e3      e2      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ copy of xd3n
+xe4p  e4      e3      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ copy of xd4p
+xe4n  e4      e3      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ copy of xd4n
 xe5p  tpdb    e4      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ copy of xd5p
 xe5n  tpdb    e4      vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ copy of xd5n
 
