@@ -17,7 +17,11 @@ holds only what is drawn. The extracted wire of the drawn column is given in
 Column layout, section 6. The read periphery applies
 prediction-based conditional precharge as described in "Energy Efficient
 Reconfigurable SRAM Using Data-Dependency" (C. Duan, MIT, 2015), chapter 3,
-sections 3.2 and 3.4.2, here on a differential gain cell.
+sections 3.2 and 3.4.2, here on a differential gain cell. The column holds
+247 transistors: 96 in the cells, 131 in the read periphery and 20 in the
+write driver. The mode decode is built from NAND gates of minimum devices,
+since its pins are static, and the write-back slave's loop inverter drives
+wb directly.
 
 During the precharge pulse pch each line is driven to its enable. A
 precharged line is pulled to VDD through two series PMOS devices, and the
@@ -225,57 +229,69 @@ and 0.70 V were not run with mismatch.
 4.3 Access time per corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table gives the worst t_acc on the schematic. The ss row was
-run at V_ret = 0.70 V with the same command as above. The other rows were run
-at 0.66 V before the final pch and pchb loads were placed in the testbench,
-and a higher stored level only shortens a read. Only the ss row is a limit of
-the specification, and the other corners show that the column reads
-correctly there.
+The following table gives the figures of the access testbench on the
+schematic of commit 39499d8, at V_ret = 0.70 V, from ``signoff sim
+signoff/telltale.toml access --corner ss --samples 0`` (ss at 0 and 85 C),
+the same with ``--corner ff,fs`` and with ``--corner tt``. Only the ss rows
+hold limits of the specification. The enable margin must be at least 0.1 ns
+at ss and positive at ff, and every corner must read without error.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - t_acc at 0 C
-     - t_acc at 85 C
+     - t_acc
+     - read errors
+     - enable margin
      - pch start
      - RWL rise
      - window
-   * - ss, 1.08 V
-     - 2.28 ns
-     - 1.74 ns
-     - 1.29 ns
-     - 1.79 ns
-     - 3.21 ns
-   * - tt, 1.20 V
-     - 1.53 ns
-     - 1.20 ns
-     - 0.78 ns
-     - 1.08 ns
-     - 3.92 ns
-   * - ff, 1.32 V
-     - 0.87 ns
-     - 0.75 ns
-     - 0.50 ns
-     - 0.71 ns
-     - 4.29 ns
-   * - sf, 1.08 V
-     - 1.99 ns
-     - 1.47 ns
-     - 0.93 ns
-     - 1.33 ns
-     - 3.67 ns
-   * - fs, 1.08 V
-     - 1.43 ns
-     - 1.17 ns
-     - 0.94 ns
-     - 1.39 ns
-     - 3.61 ns
+     - DOUT t_cq
+   * - ss, 1.08 V, 0 C
+     - 1.502 ns
+     - 0
+     - 0.141 ns
+     - 1.538 ns
+     - 2.055 ns
+     - 2.945 ns
+     - 1.024 ns
+   * - ss, 1.08 V, 85 C
+     - 1.226 ns
+     - 0
+     - 0.128 ns
+     - 1.524 ns
+     - 2.036 ns
+     - 2.965 ns
+     - 1.008 ns
+   * - ff, 1.32 V, 85 C
+     - 0.526 ns
+     - 0
+     - 0.019 ns
+     - 0.602 ns
+     - 0.809 ns
+     - 4.191 ns
+     - 0.384 ns
+   * - fs, 1.08 V, 85 C
+     - 0.775 ns
+     - 0
+     - 0.075 ns
+     - 1.161 ns
+     - 1.569 ns
+     - 3.431 ns
+     - 0.754 ns
+   * - tt, 1.20 V, 27 C
+     - 0.813 ns
+     - 0
+     - 0.050 ns
+     - 0.895 ns
+     - 1.205 ns
+     - 3.795 ns
+     - 0.589 ns
 
 pch start and RWL rise are the latest over the reads, measured from CLK at
-50%, and the window is the shortest from RWL at 50% to the next edge. DOUT is
-checked at the falling edge of CLK after the capturing edge, where the macro's
-checker samples it.
+50%, and the window is the shortest from RWL at 50% to the next edge. At ff
+and fs the rows were also run at 0 C, with no error and margins of 0.020 and
+0.084 ns.
 
 4.4 Line and cell
 ~~~~~~~~~~~~~~~~~
@@ -297,7 +313,11 @@ of the other fifteen columns on pch, pchb and clk_dout are capacitors, so the
 timing block's figure covers all sixteen columns' gate load, while the
 column's figure is that of one column. The following table gives the energy
 per read cycle at tt for each lever of the read overhead, from the access
-deck run by hand at tt with signoff's corner lines (schematic).
+deck run by hand at tt with signoff's corner lines, and for commit 39499d8
+from ``signoff sim signoff/telltale.toml access --corner tt --samples 0``
+(schematic). The hand runs used the testbench of commit 123ae67, whose
+correctly predicted cycles were 26 to 30, and the figure for them on the
+third row was taken on commit da5ba66.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +350,13 @@ deck run by hand at tt with signoff's corner lines (schematic).
      - 1.455 pJ
      - 1.315 pJ
      - yes
+   * - commit 39499d8, with the 0.5 ns pulse of design failures note 25
+     - 0.814 pJ
+     - 0.129 pJ
+     - 0.525 pJ
+     - 1.468 pJ
+     - 1.324 pJ
+     - yes
    * - commit 4b2e71f with the preset through nmos only
      - 0.751 pJ
      - 0.133 pJ
@@ -353,13 +380,20 @@ the sense reset is unchanged.
 6 Open items
 ------------
 
-The following figures miss their budgets or are not yet measured.
+The following figures miss their budgets or stand close to them.
 
 - C_BL is 23.4 fF against a budget of 20 fF. The wire estimate of 10 fF and
   the sixteen cell drains of 6.7 fF take most of it.
-- At ss and 0 C, RWL rises 1.79 ns after the edge against a budget of about
-  1.0 ns, and the evaluation window is 3.2 ns against 3.9 ns. The clock gate
-  driving clk_dout takes 0.37 ns of it.
+- At ss and 0 C, RWL rises 2.05 ns after the edge against a budget of
+  1.8 ns, and the evaluation window is 2.95 ns against 3.2 ns. pch waits for
+  a replica of the column's line-enable gates and starts 1.54 ns after the
+  edge, and the DOUT clock gate driving clk_dout takes about 0.4 ns of it.
+- At ff, 85 C the enables settle only 0.019 ns before pch, and RWL rises
+  about 0.09 ns before pch ends, because the long-channel delay chains scale
+  less with the corner than the rest of the path.
+- One run of the access testbench (36 cycles) takes 170 to 250 s on one
+  thread, the wall time of the ``signoff sim`` runs of commit 39499d8 on a
+  shared machine, against 2 minutes of CPU for one access point.
 - The latch flips about 0.8 ns after its line reaches 50% at ss and 0 C,
   against a budget of 0.5 ns for inverter and latch.
 - The pch and pchb gates of one column load 9.0 fF and 6.4 fF. At tt the

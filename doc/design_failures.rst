@@ -390,12 +390,28 @@ each idle cycle. At that edge DOUT captures the read before it, and the new
 mode raises the enable of a line that the read left low, whose sense output
 then sets the latch. On commit da5ba66 the DOUT master closed about 0.2 ns
 before the latch flipped at ss, 0 C, and with the later clock of note 23 it
-closed after it. Moved to 2.8 ns into the idle cycle, the change left no
-pch in the new mode before the next read, and at ss, 0 C the first
-predict-previous read found rblb below 0.9 VDD when RWL rose (``signoff sim signoff/telltale.toml access
---corner ss --samples 0`` on commit ca390b5). The likely cause, not checked
-in the waveforms, is the keeper of rblb, held on by the rbl that the idle
-cycle had precharged until the pull-down clears it. In the macro MODE and
-PCONST are configuration pins, and a change of prediction after a correct
-prediction comes only with them. The testbench now leaves two idle cycles between the
-groups and changes the pins at the start of the second.
+closed after it. Moved to 2.8 ns into the idle cycle, the change left no pch
+in the new mode before the next read, and at ss, 0 C the first
+predict-previous read found rblb below 0.9 VDD when RWL rose (``signoff sim
+signoff/telltale.toml access --corner ss --samples 0`` on commit ca390b5).
+The likely cause, not checked in the waveforms, is the keeper of rblb, held
+on by the rbl that the idle cycle had precharged until the pull-down clears
+it. In the macro MODE and PCONST are configuration pins, and a change of
+prediction after a correct prediction comes only with them. The testbench
+now leaves two idle cycles between the groups and changes the pins at the
+start of the second.
+
+25 Tapered drivers shortened the precharge pulse
+------------------------------------------------
+
+With the three-stage taper of note 21 the pulse at ss, 0 C became 0.39 to
+0.40 ns wide instead of 0.47 ns, while RWL, timed from the replica, still
+rose 0.53 ns after pch started. In the cycles where the replica's toggle gives the earlier
+pulse, the predict-previous read after a miss found rblb at 0.89 VDD when
+RWL rose (``signoff sim signoff/telltale.toml access --corner ss --samples
+0`` on commit 2d0fc73). The long-channel stages of both delay chains are now
+0.34 um long instead of 0.28 um, so the pulse is 0.49 to 0.50 ns wide at
+ss, 0 C and the line stands at 0.98 VDD when RWL rises. These stages scale
+less with the corner than the RWL path, and at ff, 85 C RWL now rises about
+0.09 ns before pch ends, where the lines reach 0.90 to 0.95 VDD at RWL (the
+access deck of commit 39499d8 run by hand at ss and ff).
