@@ -293,6 +293,11 @@ pch start and RWL rise are the latest over the reads, measured from CLK at
 and fs the rows were also run at 0 C, with no error and margins of 0.020 and
 0.084 ns.
 
+The whole macro with this timing block and periphery wrote and read its
+pattern at ss with no error, seven refresh slots and two held refresh writes
+included (schematic, ``signoff sim signoff/telltale.toml macro --corner ss``
+on commit 39499d8, 1,766 s).
+
 4.4 Line and cell
 ~~~~~~~~~~~~~~~~~
 

@@ -261,16 +261,19 @@ def measure_all(waves, reads):
 
 
 def report(timings):
-    """Figures of the run. t_acc, the DOUT clock-to-output and the enable
-    margin are taken over the reads that were right, so read_errors must be
-    judged beside them."""
+    """Figures of the run. The access of a wrong read is not defined, so
+    t_acc_ns, the worst read, is left out while any read is wrong, and only
+    the reads that were right are timed one by one. The DOUT clock-to-output
+    and the enable margin are taken over the reads that were right."""
     timed = [timing for timing in timings if timing.access is not None]
     if not timed:
         raise AccessError("no read flipped the latch correctly, so t_acc is not measured")
-    worst = max(timed, key=lambda timing: timing.access)
-    lines = [f"t_acc_ns = {worst.access * 1e9:.4f}"]
+    errors = sum(timing.error is not None for timing in timings)
+    lines = []
+    if not errors:
+        lines.append(f"t_acc_ns = {max(timing.access for timing in timed) * 1e9:.4f}")
     lines += [f"t_acc_{timing.name}_ns = {timing.access * 1e9:.4f}" for timing in timed]
-    lines.append(f"read_errors = {sum(timing.error is not None for timing in timings)}")
+    lines.append(f"read_errors = {errors}")
     margins = [timing.enable_margin for timing in timings if timing.enable_margin is not None]
     if not margins:
         raise AccessError("no line enable moved in any read, so the enable margin is not measured")
@@ -297,6 +300,8 @@ def main(argv):
     for timing in timings:
         if timing.error:
             print(f"access.py: {timing.name} is wrong: {timing.error}", file=sys.stderr)
+    if any(timing.error for timing in timings):
+        print("access.py: t_acc_ns is not printed while a read is wrong", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -152,8 +152,11 @@ def test_read_that_never_flips_is_wrong(tmp_path):
     assert "never flipped" in timings[0].error
     values = figures(tmp_path)
     assert values["read_errors"] == "1"
-    assert float(values["t_acc_ns"]) == pytest.approx(1.5, abs=0.01)
+    assert float(values["t_acc_zero_ns"]) == pytest.approx(1.5, abs=0.01)
     assert "t_acc_one_ns" not in values
+
+    # the worst access is not defined while a read is wrong
+    assert "t_acc_ns" not in values
 
 
 def test_flip_after_the_capturing_edge_is_wrong(tmp_path):
