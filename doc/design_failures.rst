@@ -415,3 +415,19 @@ ss, 0 C and the line stands at 0.98 VDD when RWL rises. These stages scale
 less with the corner than the RWL path, and at ff, 85 C RWL now rises about
 0.09 ns before pch ends, where the lines reach 0.90 to 0.95 VDD at RWL (the
 access deck of commit 39499d8 run by hand at ss and ff).
+
+26 Extracted column reads most words wrong with the new testbench
+-----------------------------------------------------------------
+
+On the extracted column of the fourth attempt (six strips), the access
+testbench of commit 2d0fc73 read 21 of its 26 reads wrong at ss, 0 and 85 C.
+The line enables settled 2.4 to 3.5 ns after the edge, up to 2.07 ns after pch
+started, so lines were left unprecharged and the latch was set through them,
+as in the review's case of the predict-previous read (``signoff run
+signoff/tg_column.toml`` on commit 39499d8). The testbench then still printed
+a t_acc of 2.48 ns over the five reads that were right, and signoff took the
+row column_access as met. t_acc_ns is now printed only when every read is
+right, and rows on the read errors and the enable margin of the extracted
+column stand open in the pending list. The schematic reads every word with
+the same timing block, so the fix is the pitch-matched periphery of the
+floorplan, whose enable nets carry a few femtofarads instead of 32 to 35 fF.
