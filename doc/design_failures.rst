@@ -430,4 +430,5 @@ row column_access as met. t_acc_ns is now printed only when every read is
 right, and rows on the read errors and the enable margin of the extracted
 column stand open in the pending list. The schematic reads every word with
 the same timing block, so the fix is the pitch-matched periphery of the
-floorplan, whose enable nets carry a few femtofarads instead of 32 to 35 fF.
+floorplan, which keeps every net of the read path under about 15 um of wire,
+where the six strips give en_rbl and en_rblb 32 to 35 fF.
