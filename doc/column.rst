@@ -169,8 +169,9 @@ q at its preset from RWL to the next edge of CLK. A read is counted in
 read_errors when its precharged line was below 90% of VDD when RWL rose, when
 its node does not behave as stated, when the latch holds other data than the
 stored word at the next edge of CLK, or when DOUT does at the falling edge
-after it, where the macro's checker samples it. The worst timed read that is
-right is printed as t_acc_ns.
+after it, where the macro's checker samples it. The worst timed read is
+printed as t_acc_ns only when every read is right, since the access of a
+wrong read is not defined.
 
 The enable margin of a read is the time from the last of en_rbl_b, en_rblb_b,
 en_rbl and en_rblb to settle until pch reaches 50%. An enable has settled
