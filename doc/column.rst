@@ -294,6 +294,11 @@ pch start and RWL rise are the latest over the reads, measured from CLK at
 and fs the rows were also run at 0 C, with no error and margins of 0.020 and
 0.084 ns.
 
+In four fixed-seed mismatch samples at ss, 0 C every read was right, with
+t_acc of 1.45 to 1.59 ns and enable margins of 0.137 to 0.161 ns (schematic,
+``signoff sim signoff/telltale.toml access --corner ss --at temp=0 --samples
+4`` on commit c7f2747, whose circuit is that of commit 39499d8).
+
 The whole macro with this timing block and periphery wrote and read its
 pattern at ss with no error, seven refresh slots and two held refresh writes
 included (schematic, ``signoff sim signoff/telltale.toml macro --corner ss``
