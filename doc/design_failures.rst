@@ -424,7 +424,7 @@ testbench of commit 2d0fc73 read 21 of its 26 reads wrong at ss, 0 and 85 C.
 The line enables settled 2.4 to 3.5 ns after the edge, up to 2.07 ns after pch
 started, so lines were left unprecharged and the latch was set through them,
 as in the review's case of the predict-previous read (``signoff run
-signoff/tg_column.toml`` on commit 022e7e5). The testbench then still printed
+signoff/tg_column.toml`` on commit c7f2747). The testbench then still printed
 a t_acc of 2.48 ns over the five reads that were right, and signoff took the
 row column_access as met. t_acc_ns is now printed only when every read is
 right, and rows on the read errors and the enable margin of the extracted
