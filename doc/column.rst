@@ -17,7 +17,11 @@ holds only what is drawn. The extracted wire of the drawn column is given in
 Column layout, section 6. The read periphery applies
 prediction-based conditional precharge as described in "Energy Efficient
 Reconfigurable SRAM Using Data-Dependency" (C. Duan, MIT, 2015), chapter 3,
-sections 3.2 and 3.4.2, here on a differential gain cell.
+sections 3.2 and 3.4.2, here on a differential gain cell. The column holds
+247 transistors: 96 in the cells, 131 in the read periphery and 20 in the
+write driver. The mode decode is built from NAND gates of minimum devices,
+since its pins are static, and the write-back slave's loop inverter drives
+wb directly.
 
 During the precharge pulse pch each line is driven to its enable. A
 precharged line is pulled to VDD through two series PMOS devices, and the
@@ -41,13 +45,19 @@ rails, so the line enables follow the new prediction one pass gate and one
 gate after the clock. The write-back flip-flop captures qbuf, or wdata when
 wb_sel is high, at the rising edge of clk_wb.
 
-The timing block derives pch from a replica of the DOUT path. The replica is
-an ungated sg13g2_lgcp_1 loaded like clk_dout, followed by a toggling copy of
-the DOUT flip-flop. Two matched delay chains set the pulse width. RWL is
-enabled from the end of the replica toggle, with two added stages, so that RWL
-reaches 50% as pch ends. It closes at the next rising edge of CLK. WWL is
-enabled from the same point without the added stages until the falling edge of
-CLK.
+The timing block derives pch from a replica of the DOUT path. The replica
+copies the NAND and output stage of the DOUT clock gate (sg13g2_lgcp_1) at a
+quarter of their width into a quarter of the clk_dout load (11.5 fF), so its
+clock edge matches that of the bus at a quarter of the charge. A toggling copy
+of the DOUT flip-flop follows, with the DOUT driver's gates on its !Q rail,
+and each slave rail drives a two-high stack loaded like a column's
+line-enable gate. The pulse gate then drives pch and pchb through a taper of
+three stages, so pch starts about three gate delays after the replica's
+enables, and the line enables of the columns settle before it. Two matched
+delay chains set the pulse width. RWL is enabled from the end of the replica
+toggle, with four added stages, so that RWL reaches 50% as pch ends. It
+closes at the next rising edge of CLK. WWL is enabled from the same point
+without the added stages until the falling edge of CLK.
 
 2 Modes
 -------
@@ -115,17 +125,60 @@ sg13g2_lgcp_1 clock gates. The controller outputs change 0.3 ns after each
 edge through 1 kOhm with 80 ps edges. The cells that are read hold their
 stored-high node at vret.
 
-Six reads are made, each in its own cycle and at a new address, and each is a
-misprediction. Precharge-every-read reads data 1 and data 0. Predict-constant
-reads 0 with pconst = 1 and 1 with pconst = 0. Predict-previous reads 0 after a
-1 and 1 after a 0. The mode and pconst pins change in idle cycles before the
-reads that use them.
+Row 3 holds a 1 and row 12 a 0, each at vret, and the other fourteen rows
+hold a full 1, so that every address bit toggles between a read of each row.
+Twenty-six reads are made in the cycles below. Two idle cycles separate the
+groups, and the mode and pconst pins change at the start of the second, after
+DOUT has captured the last read and before a pch in the new mode. Every read
+of a group follows the one before it at the next edge, so that a read in
+predict-previous meets the DOUT change of the read before it.
 
-t_acc is taken from RWL at 50% to q at 50%. A precharge-every-read column is
-preset to 0, so its data 0 read is timed to the reset input srblb instead. A
-read fails unless its line was above 90% of VDD when RWL rose, its node
-flipped once and held before the next edge of CLK, the latch held the data at
-that edge, and DOUT captured it. The worst read is printed as t_acc_ns.
+.. list-table::
+   :header-rows: 1
+
+   * - cycles
+     - mode
+     - data read
+     - cases
+   * - 1 to 5
+     - precharge-every-read
+     - 0 0 1 1 0
+     - a 0 and a 1 after a read of the same and of the other value
+   * - 8 to 12
+     - predict-constant, pconst = 1
+     - 0 1 1 0 0
+     - a 0 and a 1 after a correct and after a wrong prediction
+   * - 15 to 19
+     - predict-constant, pconst = 0
+     - 1 0 0 1 1
+     - a 0 and a 1 after a correct and after a wrong prediction
+   * - 22 to 26
+     - predict-previous
+     - 0 0 1 1 0
+     - a 0 and a 1 after a correct and after a wrong prediction
+   * - 29 to 34
+     - predict-constant, pconst = 0
+     - 0 0 0 0 0 0
+     - a run of correct predictions, with the other fifteen cells on rbl
+       holding a 1
+
+t_acc is taken from RWL at 50% to q at 50% for every read that flips the
+latch. A precharge-every-read column is preset to 0, so its data 0 reads are
+timed to the reset input srblb instead. A correctly predicted read must leave
+q at its preset from RWL to the next edge of CLK. A read is counted in
+read_errors when its precharged line was below 90% of VDD when RWL rose, when
+its node does not behave as stated, when the latch holds other data than the
+stored word at the next edge of CLK, or when DOUT does at the falling edge
+after it, where the macro's checker samples it. The worst timed read is
+printed as t_acc_ns only when every read is right, since the access of a
+wrong read is not defined.
+
+The enable margin of a read is the time from the last of en_rbl_b, en_rblb_b,
+en_rbl and en_rblb to settle until pch reaches 50%. An enable has settled
+when it enters, for the last time in the cycle, the band within 10% of VDD of
+the rail that it holds at the next edge. Reads in which no enable moves give
+no margin, and enable_margin_ns is the smallest over the others. An enable
+that is off its rail at the next edge fails the run.
 
 4.2 Retention level
 ~~~~~~~~~~~~~~~~~~~
@@ -177,57 +230,79 @@ and 0.70 V were not run with mismatch.
 4.3 Access time per corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table gives the worst t_acc on the schematic. The ss row was
-run at V_ret = 0.70 V with the same command as above. The other rows were run
-at 0.66 V before the final pch and pchb loads were placed in the testbench,
-and a higher stored level only shortens a read. Only the ss row is a limit of
-the specification, and the other corners show that the column reads
-correctly there.
+The following table gives the figures of the access testbench on the
+schematic of commit 39499d8, at V_ret = 0.70 V, from ``signoff sim
+signoff/telltale.toml access --corner ss --samples 0`` (ss at 0 and 85 C),
+the same with ``--corner ff,fs`` and with ``--corner tt``. Only the ss rows
+hold limits of the specification. The enable margin must be at least 0.1 ns
+at ss and positive at ff, and every corner must read without error.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - t_acc at 0 C
-     - t_acc at 85 C
+     - t_acc
+     - read errors
+     - enable margin
      - pch start
      - RWL rise
      - window
-   * - ss, 1.08 V
-     - 2.28 ns
-     - 1.74 ns
-     - 1.29 ns
-     - 1.79 ns
-     - 3.21 ns
-   * - tt, 1.20 V
-     - 1.53 ns
-     - 1.20 ns
-     - 0.78 ns
-     - 1.08 ns
-     - 3.92 ns
-   * - ff, 1.32 V
-     - 0.87 ns
-     - 0.75 ns
-     - 0.50 ns
-     - 0.71 ns
-     - 4.29 ns
-   * - sf, 1.08 V
-     - 1.99 ns
-     - 1.47 ns
-     - 0.93 ns
-     - 1.33 ns
-     - 3.67 ns
-   * - fs, 1.08 V
-     - 1.43 ns
-     - 1.17 ns
-     - 0.94 ns
-     - 1.39 ns
-     - 3.61 ns
+     - DOUT t_cq
+   * - ss, 1.08 V, 0 C
+     - 1.502 ns
+     - 0
+     - 0.141 ns
+     - 1.538 ns
+     - 2.055 ns
+     - 2.945 ns
+     - 1.024 ns
+   * - ss, 1.08 V, 85 C
+     - 1.226 ns
+     - 0
+     - 0.128 ns
+     - 1.524 ns
+     - 2.036 ns
+     - 2.965 ns
+     - 1.008 ns
+   * - ff, 1.32 V, 85 C
+     - 0.526 ns
+     - 0
+     - 0.019 ns
+     - 0.602 ns
+     - 0.809 ns
+     - 4.191 ns
+     - 0.384 ns
+   * - fs, 1.08 V, 85 C
+     - 0.775 ns
+     - 0
+     - 0.075 ns
+     - 1.161 ns
+     - 1.569 ns
+     - 3.431 ns
+     - 0.754 ns
+   * - tt, 1.20 V, 27 C
+     - 0.813 ns
+     - 0
+     - 0.050 ns
+     - 0.895 ns
+     - 1.205 ns
+     - 3.795 ns
+     - 0.589 ns
 
 pch start and RWL rise are the latest over the reads, measured from CLK at
-50%, and the window is the shortest from RWL at 50% to the next edge. DOUT is
-checked at the falling edge of CLK after the capturing edge, where the macro's
-checker samples it.
+50%, and the window is the shortest from RWL at 50% to the next edge. At ff
+and fs the rows were also run at 0 C, with no error and margins of 0.020 and
+0.084 ns.
+
+In four fixed-seed mismatch samples at ss, 0 C every read was right, with
+t_acc of 1.45 to 1.59 ns and enable margins of 0.137 to 0.161 ns (schematic,
+``signoff sim signoff/telltale.toml access --corner ss --at temp=0 --samples
+4`` on commit c7f2747, whose circuit is that of commit 39499d8).
+
+The whole macro with this timing block and periphery wrote and read its
+pattern at ss with no error, seven refresh slots and two held refresh writes
+included (schematic, ``signoff sim signoff/telltale.toml macro --corner ss``
+on commit 39499d8, 1,766 s).
 
 4.4 Line and cell
 ~~~~~~~~~~~~~~~~~
@@ -238,16 +313,98 @@ The cell read current at 0.66 V with the line at VDD is 5.9 uA at ss
 and 0 C, 9.1 uA at ss and 85 C, and 13.7 uA at tt, from a DC run of the cell's
 storage and read devices. Neither run is a signoff bench.
 
-5 Open items
+5 Read overhead
+---------------
+
+The access testbench feeds the timing block, the column and the rest (clock
+buffer, clock gates, decoder and wordlines) from three supplies, and
+integrates each over four precharge-every-read cycles (cycles 2 to 5, two
+swings) and five correctly predicted cycles (30 to 34, no swing). The loads
+of the other fifteen columns on pch, pchb and clk_dout are capacitors, so the
+timing block's figure covers all sixteen columns' gate load, while the
+column's figure is that of one column. The following table gives the energy
+per read cycle at tt for each lever of the read overhead, from the access
+deck run by hand at tt with signoff's corner lines, and for commit 39499d8
+from ``signoff sim signoff/telltale.toml access --corner tt --samples 0``
+(schematic). The hand runs used the testbench of commit 123ae67, whose
+correctly predicted cycles were 26 to 30, and the figure for them on the
+third row was taken on commit da5ba66.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - timing block
+     - column
+     - rest
+     - total, precharge-every-read
+     - total, correct predictions
+     - kept
+   * - commit 123ae67
+     - 0.891 pJ
+     - 0.124 pJ
+     - 0.533 pJ
+     - 1.548 pJ
+     - 1.410 pJ
+     - 
+   * - commit 123ae67 with the pch and pchb drivers tapered
+     - 0.893 pJ
+     - 0.126 pJ
+     - 0.533 pJ
+     - 1.552 pJ
+     - 
+     - yes, for the enable margin
+   * - commit 4b2e71f, tapered drivers and a quarter-scale replica
+     - 0.804 pJ
+     - 0.126 pJ
+     - 0.525 pJ
+     - 1.455 pJ
+     - 1.315 pJ
+     - yes
+   * - commit 39499d8, with the 0.5 ns pulse of design failures note 27
+     - 0.814 pJ
+     - 0.129 pJ
+     - 0.525 pJ
+     - 1.468 pJ
+     - 1.324 pJ
+     - yes
+   * - commit 4b2e71f with the preset through nmos only
+     - 0.751 pJ
+     - 0.133 pJ
+     - 0.525 pJ
+     - 1.409 pJ
+     - 
+     - no, design failures note 24
+   * - commit da5ba66 with DOUT clocked only on change
+     - 0.815 pJ
+     - 0.122 pJ
+     - 0.564 pJ
+     - 1.501 pJ
+     - 
+     - no, design failures note 25
+
+The lean mode decode and write-back output of commit da5ba66 draw no
+measurable energy, since their inputs are static within a read. The
+precharge devices stay on in every read and mode and keep their size, and
+the sense reset is unchanged.
+
+6 Open items
 ------------
 
-The following figures miss their budgets or are not yet measured.
+The following figures miss their budgets or stand close to them.
 
 - C_BL is 23.4 fF against a budget of 20 fF. The wire estimate of 10 fF and
   the sixteen cell drains of 6.7 fF take most of it.
-- At ss and 0 C, RWL rises 1.79 ns after the edge against a budget of about
-  1.0 ns, and the evaluation window is 3.2 ns against 3.9 ns. The clock gate
-  driving clk_dout takes 0.37 ns of it.
+- At ss and 0 C, RWL rises 2.05 ns after the edge against a budget of
+  1.8 ns, and the evaluation window is 2.95 ns against 3.2 ns. pch waits for
+  a replica of the column's line-enable gates and starts 1.54 ns after the
+  edge, and the DOUT clock gate driving clk_dout takes about 0.4 ns of it.
+- At ff, 85 C the enables settle only 0.019 ns before pch, and RWL rises
+  about 0.09 ns before pch ends, because the long-channel delay chains scale
+  less with the corner than the rest of the path.
+- One run of the access testbench (36 cycles) takes 170 to 250 s on one
+  thread, the wall time of the ``signoff sim`` runs of commit 39499d8 on a
+  shared machine, against 2 minutes of CPU for one access point.
 - The latch flips about 0.8 ns after its line reaches 50% at ss and 0 C,
   against a budget of 0.5 ns for inverter and latch.
 - The pch and pchb gates of one column load 9.0 fF and 6.4 fF. At tt the
