@@ -242,6 +242,7 @@ echo "run_hit_3    31     rwl12  rbl    xcol.xper.q       none  0" >> access_rea
 echo "run_hit_4    32     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
 echo "run_hit_5    33     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
 echo "run_hit_6    34     rwl12  rbl    xcol.xper.q       none  0" >> access_reads.txt
+rusage time
 .endc
 
 .end

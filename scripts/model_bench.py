@@ -440,7 +440,10 @@ def transistor_access(folder, deck_text):
         report = access.report(timings)
     except access.AccessError as error:
         raise ModelError(f"access run: {error}") from None
-    return {name: float(value) for name, value in (line.split(" = ") for line in report)}
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in report)}
+    if "t_acc_ns" not in figures:
+        raise ModelError("access run: a read was wrong, so the run gives no access time")
+    return figures
 
 
 def energy_run(folder, deck_text, controller_text, cpu):

@@ -219,3 +219,27 @@ def test_energy_with_a_controller_run_of_other_requests_fails(tmp_path, monkeypa
     synthetic_runs(monkeypatch, swap)
     with pytest.raises(model_bench.ModelError, match="differs from the energy run at edge 9"):
         model_bench.energy_run(tmp_path, "energy\n.end\n", "controller\n.end\n", {})
+
+
+# ----------------------------------------------------------------------------
+# Transistor access run
+# ----------------------------------------------------------------------------
+
+def access_report(monkeypatch, lines):
+    monkeypatch.setattr(model_bench, "run_spice", lambda folder, name, body: "")
+    monkeypatch.setattr(model_bench.access, "read_waveforms", lambda path: {})
+    monkeypatch.setattr(model_bench.access, "read_schedule", lambda path: [])
+    monkeypatch.setattr(model_bench.access, "measure_all", lambda waves, reads: [])
+    monkeypatch.setattr(model_bench.access, "report", lambda timings: lines)
+
+
+def test_transistor_access_with_every_read_right(monkeypatch, tmp_path):
+    access_report(monkeypatch, ["t_acc_ns = 1.5", "read_errors = 0", "enable_margin_ns = 0.14"])
+    figures = model_bench.transistor_access(tmp_path, "")
+    assert figures["t_acc_ns"] == 1.5 and figures["read_errors"] == 0
+
+
+def test_transistor_access_with_a_wrong_read_fails(monkeypatch, tmp_path):
+    access_report(monkeypatch, ["read_errors = 2", "enable_margin_ns = -0.3"])
+    with pytest.raises(model_bench.ModelError, match="wrong"):
+        model_bench.transistor_access(tmp_path, "")
