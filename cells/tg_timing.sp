@@ -143,13 +143,15 @@ xw2p  wp1     tp      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 xw3p  pendx   rm2     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 xw4p  pendx   tpb     wp1 vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series
 
-* four stages, so that RWL reaches 50% as pch ends
+* four stages, so that RWL reaches 50% as pch ends. Two are long-channel
+* like the pulse's delay chain, so the wordline tracks the pulse's end over the
+* corners and does not rise while the precharge is still on.
 xpd1p pendy   pendx   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
 xpd1n pendy   pendx   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
-xpd2p pendz   pendy   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
-xpd2n pendz   pendy   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
-xpd3p pendw   pendz   vdd vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, adds one stage
-xpd3n pendw   pendz   vss vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, adds one stage
+xpd2p pendz   pendy   vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, tracks the pulse chain
+xpd2n pendz   pendy   vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, tracks the pulse chain
+xpd3p pendw   pendz   vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, tracks the pulse chain
+xpd3n pendw   pendz   vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, tracks the pulse chain
 xpd4p pending pendw   vdd vdd  sg13_lv_pmos w=1.00u l=0.13u  $ drives the enable gates
 xpd4n pending pendw   vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ drives the enable gates
 

@@ -482,3 +482,20 @@ column stand open in the pending list. The schematic reads every word with
 the same timing block, so the fix is the pitch-matched periphery of the
 floorplan, which keeps every net of the read path under about 15 um of wire,
 where the six strips give en_rbl and en_rblb 32 to 35 fF.
+
+29 Wordline rose while the precharge was still on at the fast corners
+---------------------------------------------------------------------
+
+With the longer pulse of note 27, RWL reached 50% 0.03 to 0.07 ns before pch
+ended at tt and 0.09 to 0.11 ns before it at ff, 85 C (waveforms of the access
+deck of commit 39499d8 at tt and ff), because the RWL enable path is built of
+short-channel stages and the pulse of long-channel ones, which slow less at
+the fast corners. The read device of a cell that stores a 1 then draws on a
+line that its precharge pmos still holds. Two of the four stages that delay
+the RWL enable are now long-channel stages like those of the pulse chain, so
+RWL rises 0.02 to 0.04 ns after pch ends at ff, 0.08 to 0.10 ns after it at tt
+and 0.18 to 0.22 ns after it at ss, 0 C (``signoff sim
+signoff/telltale.toml access --corner tt``, ``--corner ff`` and ``--corner
+ss`` with ``--samples 0``, on the change that follows commit 8140a1e). The
+charge of the column in four precharge-every-read cycles at tt fell by 1.3%,
+and the evaluation window at ss, 0 C is 0.2 ns shorter.
