@@ -17,7 +17,7 @@ SIZES = {
     "nor_n":   ("0.30u", "minimum"),
     "nand_p":  ("0.40u", "parallel, one is enough to lift the driver gate"),
     "nand_n":  ("0.60u", "three in series, enable falls first"),
-    "drv_p":   ("2.00u", "RWL: 32 read gates and ~100 um of wire, ~40 fF"),
+    "drv_p":   ("2.00u", "RWL: 32 read gates and 212 um of wire, ~59 fF"),
     "drv_n":   ("1.00u", "RWL falls at the next edge, half the pull-up"),
     "wdrv_p":  ("0.60u", "drives one level shifter input"),
     "wdrv_n":  ("0.30u", "minimum"),
