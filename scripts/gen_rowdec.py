@@ -13,7 +13,7 @@ ROWS = 16
 SIZES = {
     "inv_p":   ("0.60u", "address inverter, 2x the nmos"),
     "inv_n":   ("0.30u", "minimum"),
-    "nor_p":   ("1.00u", "two in series, rises within the address budget"),
+    "nor_p":   ("0.60u", "two in series, rises within the address budget"),
     "nor_n":   ("0.30u", "minimum"),
     "nand_p":  ("0.40u", "parallel, one is enough to lift the driver gate"),
     "nand_n":  ("0.60u", "three in series, enable falls first"),
