@@ -328,3 +328,40 @@ macro drew 1.036 mW against 1.0 mW at tt (0.910 mW before, `signoff sim
 signoff/telltale.toml power --corner tt` on commit c70e850). A preset for
 the drawn column must therefore add almost no gate on pch and pchb. The
 attempt was not kept.
+
+21 Request-bit hold lost to the clock-gate latches
+--------------------------------------------------
+
+The write-row and write-data clock gates and the wb_sel latch were first
+rebuilt on the request registers' local clock (rck and rckb) with the clock
+inverters left at 0.8/0.4 um and 1.2/0.6 um. The added latch and NOR gates
+made rckb fall later, so the request flops' masters closed later, and the
+hold of rd_en_d falling at ss grew from 0.085 to 0.092 ns
+(``python3 scripts/ifreg_setup.py --corner ss`` on the uncommitted first
+version). The controller's flow gives every output a minimum delay of
+-0.09 ns, so that hold would have been missed. Widening the inverters to
+1.0/0.5 um and 1.4/0.7 um gave 0.084 ns, and the setup of rd_en_d rising
+grew from 0.041 to 0.068 ns (the same command on commit f70f995).
+
+22 Hand-written wb_sel latch too slow to load
+---------------------------------------------
+
+The hand-written wb_sel latch, which replaced sg13g2_dllrq_1, first had
+minimum 0.3 um pass gates. Its node turned too slowly behind the kit's
+nor2b gate, and the setup of wb_load at ss grew from 0.269 to 0.287 ns (same
+run as note 21). The controller's flow gives every output a maximum delay of
+0.27 ns, so that setup would have been missed. Pass gates of 0.6 um gave
+0.196 ns (``python3 scripts/ifreg_setup.py --corner ss`` on commit f70f995).
+
+23 Stronger RWL driver not worth its energy
+-------------------------------------------
+
+With the floorplan's wordline load of about 59 fF, RWL rises 1.90 ns after
+the edge at ss, 0 C, against a budget of 1.8 ns (``signoff sim
+signoff/telltale.toml access --corner ss -j 1`` on commit f70f995, whose
+read path through the decoder is that of commit f3802b9). The decoder takes
+about 0.46 ns of it from rwl_en, and the timing block about 1.4 ns to raise
+rwl_en. A 3.0/1.5 um driver with 0.8 um NAND pull-downs gained only 0.035 ns,
+because rwl_en then carried more gate, and cost 0.011 pJ a read at tt (own
+deck of the two blocks with the macro's loads, schematic). The attempt was
+not kept, so the time must come from the timing block's rwl_en.
