@@ -17,10 +17,10 @@
 * inverters, the same structure as the columns' DOUT flip-flop.
 
 * local clock
-xrc1p   rckb        clk         vdd   vdd  sg13_lv_pmos w=1.00u l=0.13u  $ keeps the request bits' hold with the gate latches on rckb
-xrc1n   rckb        clk         vss   vss  sg13_lv_nmos w=0.50u l=0.13u  $ half the pmos
-xrc2p   rck         rckb        vdd   vdd  sg13_lv_pmos w=1.40u l=0.13u  $ eighteen pass gates and wire
-xrc2n   rck         rckb        vss   vss  sg13_lv_nmos w=0.70u l=0.13u  $ eighteen pass gates and wire
+xrc1p   rckb        clk         vdd   vdd  sg13_lv_pmos w=0.80u l=0.13u  $ only load on clk_core
+xrc1n   rckb        clk         vss   vss  sg13_lv_nmos w=0.40u l=0.13u  $ only load on clk_core
+xrc2p   rck         rckb        vdd   vdd  sg13_lv_pmos w=1.20u l=0.13u  $ fourteen pass gates and wire
+xrc2n   rck         rckb        vss   vss  sg13_lv_nmos w=0.60u l=0.13u  $ fourteen pass gates and wire
 
 * read row, into the decoder's address inverter and two predecode gates
 xra0tn  rd_row_d0   rckb        ra0_m vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, drives one inverter gate
@@ -122,18 +122,7 @@ xwshn   ws_s        wr_sel      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long 
 * ----------------------------------------------------------------------------
 
 * clock gate and local clock
-* The enable latch and the AND gate run on rck and rckb, so a closed gate
-* adds no clock inverters of its own at the edges.
-xrgltn  row_load    rckb        rg_en   vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, transparent while CLK is low
-xrgltp  row_load    rck         rg_en   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, transparent while CLK is low
-xrglip  rg_enb     rg_en       vdd   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ drives one NOR input
-xrglin  rg_enb     rg_en       vss   vss  sg13_lv_nmos w=0.15u l=0.13u  $ drives one NOR input
-xrglkp  rg_en      rg_enb      vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xrglkn  rg_en      rg_enb      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xrggpa  rg_gm      rckb        vdd   vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series, drives one inverter
-xrggpb  clk_row     rg_enb      rg_gm   vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series, drives one inverter
-xrggna  clk_row     rckb        vss   vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum
-xrggnb  clk_row     rg_enb      vss   vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, holds the closed gate low
+xrowgate clk_row     clk         row_load    vdd vss sg13g2_lgcp_1
 xwc1p   wckb        clk_row     vdd   vdd  sg13_lv_pmos w=0.40u l=0.13u  $ light load on the gated clock
 xwc1n   wckb        clk_row     vss   vss  sg13_lv_nmos w=0.20u l=0.13u  $ light load on the gated clock
 xwc2p   wck         wckb        vdd   vdd  sg13_lv_pmos w=0.60u l=0.13u  $ eight pass gates
@@ -196,18 +185,7 @@ xwa3hn  wa3_s       wr_row3     vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long 
 * ----------------------------------------------------------------------------
 
 * clock gate and local clock
-* The enable latch and the AND gate run on rck and rckb, so a closed gate
-* adds no clock inverters of its own at the edges.
-xdgltn  data_load   rckb        dg_en   vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, transparent while CLK is low
-xdgltp  data_load   rck         dg_en   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, transparent while CLK is low
-xdglip  dg_enb     dg_en       vdd   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ drives one NOR input
-xdglin  dg_enb     dg_en       vss   vss  sg13_lv_nmos w=0.15u l=0.13u  $ drives one NOR input
-xdglkp  dg_en      dg_enb      vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xdglkn  dg_en      dg_enb      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xdggpa  dg_gm      rckb        vdd   vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series, drives one inverter
-xdggpb  clk_data    dg_enb      dg_gm   vdd  sg13_lv_pmos w=0.60u l=0.13u  $ two in series, drives one inverter
-xdggna  clk_data    rckb        vss   vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum
-xdggnb  clk_data    dg_enb      vss   vss  sg13_lv_nmos w=0.15u l=0.13u  $ minimum, holds the closed gate low
+xdatagate clk_data    clk         data_load   vdd vss sg13g2_lgcp_1
 xdc1p   dckb        clk_data    vdd   vdd  sg13_lv_pmos w=0.80u l=0.13u  $ only load on the gated clock
 xdc1n   dckb        clk_data    vss   vss  sg13_lv_nmos w=0.40u l=0.13u  $ only load on the gated clock
 xdc2p   dck         dckb        vdd   vdd  sg13_lv_pmos w=1.60u l=0.13u  $ thirty-two pass gates and wire
@@ -434,32 +412,11 @@ xdoutsel  dout_en     wr_sel      rd_en       vdd vss sg13g2_nor2b_1
 xdoutgate clk_dout    clk         dout_en     vdd vss sg13g2_lgcp_1
 
 * WB gate, pulses after a slot and for a merge
-* The AND stage copies the sizes of sg13g2_lgcp_1, so clk_wb keeps its delay
-* from CLK, and the enable latch runs on rck and rckb.
-xbltn   wb_load     rckb        wg_en vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, transparent while CLK is low
-xbltp   wb_load     rck         wg_en vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, transparent while CLK is low
-xblip   wg_enb      wg_en       vdd   vdd  sg13_lv_pmos w=0.30u l=0.13u  $ drives the keeper only
-xblin   wg_enb      wg_en       vss   vss  sg13_lv_nmos w=0.15u l=0.13u  $ drives the keeper only
-xblkp   wg_en       wg_enb      vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xblkn   wg_en       wg_enb      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xbgpa   wg_n        clk         vdd   vdd  sg13_lv_pmos w=0.84u l=0.13u  $ as in sg13g2_lgcp_1
-xbgpb   wg_n        wg_en       vdd   vdd  sg13_lv_pmos w=0.84u l=0.13u  $ as in sg13g2_lgcp_1
-xbgna   wg_n        wg_en       wg_s  vss  sg13_lv_nmos w=0.64u l=0.13u  $ as in sg13g2_lgcp_1
-xbgnb   wg_s        clk         vss   vss  sg13_lv_nmos w=0.64u l=0.13u  $ as in sg13g2_lgcp_1
-xbgop   clk_wb      wg_n        vdd   vdd  sg13_lv_pmos w=1.12u l=0.13u  $ as in sg13g2_lgcp_1
-xbgon   clk_wb      wg_n        vss   vss  sg13_lv_nmos w=0.74u l=0.13u  $ as in sg13g2_lgcp_1
+xwbgate   clk_wb      clk         wb_load     vdd vss sg13g2_lgcp_1
 
 * A merge can follow a capture at the next edge, so wb_sel changes in the
-* low phase, through a latch, and never next to a clk_wb edge. The latch
-* runs on rck and rckb like the request registers.
+* low phase, through a latch, and never next to a clk_wb edge.
 xwbsel    wb_sel_d    wr_sel      wb_load     vdd vss sg13g2_nor2b_1
-xwstn2  wb_sel_d    rckb        sl_m  vss  sg13_lv_nmos w=0.60u l=0.13u  $ wide, the wb_load setup sets the output delay of the controller
-xwstp2  wb_sel_d    rck         sl_m  vdd  sg13_lv_pmos w=0.60u l=0.13u  $ wide, the wb_load setup sets the output delay of the controller
-xslmp   sl_mb       sl_m        vdd   vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives the output stage
-xslmn   sl_mb       sl_m        vss   vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives the output stage
-xslkp   sl_m        sl_mb       vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xslkn   sl_m        sl_mb       vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
-xslop   wb_sel      sl_mb       vdd   vdd  sg13_lv_pmos w=1.20u l=0.13u  $ ~45 fF of gates and wire, settles within the low phase
-xslon   wb_sel      sl_mb       vss   vss  sg13_lv_nmos w=0.60u l=0.13u  $ half the pmos
+xwblatch  wb_sel      wb_sel_d    clk         vdd vdd vss sg13g2_dllrq_1
 
 .ends tg_ifreg
