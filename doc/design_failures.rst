@@ -365,3 +365,24 @@ rwl_en. A 3.0/1.5 um driver with 0.8 um NAND pull-downs gained only 0.035 ns,
 because rwl_en then carried more gate, and cost 0.011 pJ a read at tt (own
 deck of the two blocks with the macro's loads, schematic). The attempt was
 not kept, so the time must come from the timing block's rwl_en.
+
+24 Hand-written clock gates lose the macro's operating point
+------------------------------------------------------------
+
+The write-row, write-data and WB clock gates and the wb_sel latch were
+rebuilt on the request registers' local clock, each as a pass-gate latch
+with a weak keeper and a NOR (or, for clk_wb, a NAND and inverter of the kit
+gate's sizes). They cut the row decoder's source from 0.407 to 0.351 pJ a
+read cycle and the clock buffer from 0.183 to 0.158 pJ, so the overhead fell
+from 2.457 to 2.374 pJ (model bench at tt, ``signoff sim
+signoff/telltale.toml model --corner tt -j 1``, commits f3802b9 and
+7296521). The function run at ss then found no operating point: dynamic and
+true gmin stepping and source stepping failed, with NaN on clk, clk_mid and
+clk_core (``signoff sim signoff/telltale.toml macro --corner ss -j 1`` on
+commit 7296521). Operating points of that deck with the registers swapped
+showed that the wider local clock and the smaller address stages converge,
+alone and together, while either half of the new gates (row and data, or
+WB and wb_sel) fails, and a 1 Mohm resistor on each stack node between two
+off devices did not help. The cause was not found in the time, so the kit
+gates were restored (commit 37cf340) and the address stages alone were
+kept.
