@@ -386,3 +386,23 @@ WB and wb_sel) fails, and a 1 Mohm resistor on each stack node between two
 off devices did not help. The cause was not found in the time, so the kit
 gates were restored (commit 37cf340) and the address stages alone were
 kept.
+
+25 Row decoder and interface registers above their energy budget
+-----------------------------------------------------------------
+
+The row decoder, wordlines and interface registers draw 0.407 pJ a read
+cycle at tt against a budget of 0.20 pJ (model bench, commit f3802b9). A
+deck of the two blocks alone, with the macro's clock buffer, timing block,
+wire estimates and column gate loads, on one source per group of devices and
+random read rows, gave 0.378 pJ (schematic, tt, ngspice, same commit). The
+RWL drivers drew 0.111 pJ, nearly all of it the charge of the wordline, and
+the DOUT clock gate 0.103 pJ, most of it the charge of clk_dout. Together
+they exceed the budget. The request bits took 0.033 pJ and their local clock
+0.029 pJ, the three closed kit clock gates 0.015 pJ each, the wb_sel latch
+0.014 pJ, the predecode 0.026 pJ and the wordline NAND gates 0.018 pJ, while
+the write decoder and level shifters drew nothing in a read. Halving the
+read-address output stages and narrowing the predecode pull-ups brought the
+deck to 0.366 pJ (commit 37cf340). The budget can be met only with a DOUT
+clock gate that does not pulse in every read, which the timing block's
+replica must follow, and with the clock gates of note 24 once the operating
+point is understood.
