@@ -402,8 +402,8 @@ they exceed the budget. The request bits took 0.033 pJ and their local clock
 0.014 pJ, the predecode 0.026 pJ and the wordline NAND gates 0.018 pJ, while
 the write decoder and level shifters drew nothing in a read. Halving the
 read-address output stages and narrowing the predecode pull-ups brought the
-deck to 0.366 pJ (commit 37cf340), and the model bench to 0.396 pJ, with
-an overhead of 2.447 pJ (same command as above, commit 37cf340). The budget can be met only with a DOUT
-clock gate that does not pulse in every read, which the timing block's
+deck to 0.366 pJ (commit 37cf340). The model bench gave 0.396 pJ and an
+overhead of 2.447 pJ on that commit (``signoff sim signoff/telltale.toml
+model --corner tt -j 1``). The budget can be met only with a DOUT clock gate that does not pulse in every read, which the timing block's
 replica must follow, and with the clock gates of note 24 once the operating
 point is understood.
