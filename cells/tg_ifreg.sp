@@ -31,8 +31,8 @@ xra0kp  ra0_m       ra0_mb      vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long 
 xra0kn  ra0_m       ra0_mb      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra0sn  ra0_mb      rck         ra0_s vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, drives the output stage
 xra0sp  ra0_mb      rckb        ra0_s vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, drives the output stage
-xra0op  rd_row0     ra0_s       vdd   vdd  sg13_lv_pmos w=1.60u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
-xra0on  rd_row0     ra0_s       vss   vss  sg13_lv_nmos w=0.80u l=0.13u  $ half the pmos
+xra0op  rd_row0     ra0_s       vdd   vdd  sg13_lv_pmos w=0.80u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
+xra0on  rd_row0     ra0_s       vss   vss  sg13_lv_nmos w=0.40u l=0.13u  $ half the pmos
 xra0hp  ra0_s       rd_row0     vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra0hn  ra0_s       rd_row0     vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 
@@ -44,8 +44,8 @@ xra1kp  ra1_m       ra1_mb      vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long 
 xra1kn  ra1_m       ra1_mb      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra1sn  ra1_mb      rck         ra1_s vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, drives the output stage
 xra1sp  ra1_mb      rckb        ra1_s vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, drives the output stage
-xra1op  rd_row1     ra1_s       vdd   vdd  sg13_lv_pmos w=1.60u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
-xra1on  rd_row1     ra1_s       vss   vss  sg13_lv_nmos w=0.80u l=0.13u  $ half the pmos
+xra1op  rd_row1     ra1_s       vdd   vdd  sg13_lv_pmos w=0.80u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
+xra1on  rd_row1     ra1_s       vss   vss  sg13_lv_nmos w=0.40u l=0.13u  $ half the pmos
 xra1hp  ra1_s       rd_row1     vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra1hn  ra1_s       rd_row1     vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 
@@ -57,8 +57,8 @@ xra2kp  ra2_m       ra2_mb      vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long 
 xra2kn  ra2_m       ra2_mb      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra2sn  ra2_mb      rck         ra2_s vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, drives the output stage
 xra2sp  ra2_mb      rckb        ra2_s vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, drives the output stage
-xra2op  rd_row2     ra2_s       vdd   vdd  sg13_lv_pmos w=1.60u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
-xra2on  rd_row2     ra2_s       vss   vss  sg13_lv_nmos w=0.80u l=0.13u  $ half the pmos
+xra2op  rd_row2     ra2_s       vdd   vdd  sg13_lv_pmos w=0.80u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
+xra2on  rd_row2     ra2_s       vss   vss  sg13_lv_nmos w=0.40u l=0.13u  $ half the pmos
 xra2hp  ra2_s       rd_row2     vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra2hn  ra2_s       rd_row2     vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 
@@ -70,8 +70,8 @@ xra3kp  ra3_m       ra3_mb      vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long 
 xra3kn  ra3_m       ra3_mb      vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra3sn  ra3_mb      rck         ra3_s vss  sg13_lv_nmos w=0.30u l=0.13u  $ minimum, drives the output stage
 xra3sp  ra3_mb      rckb        ra3_s vdd  sg13_lv_pmos w=0.30u l=0.13u  $ minimum, drives the output stage
-xra3op  rd_row3     ra3_s       vdd   vdd  sg13_lv_pmos w=1.60u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
-xra3on  rd_row3     ra3_s       vss   vss  sg13_lv_nmos w=0.80u l=0.13u  $ half the pmos
+xra3op  rd_row3     ra3_s       vdd   vdd  sg13_lv_pmos w=0.80u l=0.13u  $ ~8 fF of decoder gates and wire, inside the address budget
+xra3on  rd_row3     ra3_s       vss   vss  sg13_lv_nmos w=0.40u l=0.13u  $ half the pmos
 xra3hp  ra3_s       rd_row3     vdd   vdd  sg13_lv_pmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 xra3hn  ra3_s       rd_row3     vss   vss  sg13_lv_nmos w=0.15u l=1.00u  $ long and weak, the pass gate overwrites it at every corner
 

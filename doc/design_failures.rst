@@ -499,3 +499,81 @@ signoff/telltale.toml access --corner tt``, ``--corner ff`` and ``--corner
 ss`` with ``--samples 0``, on the change that follows commit 8140a1e). The
 charge of the column in four precharge-every-read cycles at tt fell by 1.3%,
 and the evaluation window at ss, 0 C is 0.2 ns shorter.
+30 Request-bit hold lost to the clock-gate latches
+--------------------------------------------------
+
+The write-row and write-data clock gates and the wb_sel latch were first
+rebuilt on the request registers' local clock (rck and rckb) with the clock
+inverters left at 0.8/0.4 um and 1.2/0.6 um. The added latch and NOR gates
+made rckb fall later, so the request flops' masters closed later, and the
+hold of rd_en_d falling at ss grew from 0.085 to 0.092 ns
+(``python3 scripts/ifreg_setup.py --corner ss`` on the uncommitted first
+version). The controller's flow gives every output a minimum delay of
+-0.09 ns, so that hold would have been missed. Widening the inverters to
+1.0/0.5 um and 1.4/0.7 um gave 0.084 ns, and the setup of rd_en_d rising
+grew from 0.041 to 0.068 ns (the same command on commit f70f995).
+
+31 Hand-written wb_sel latch too slow to load
+---------------------------------------------
+
+The hand-written wb_sel latch, which replaced sg13g2_dllrq_1, first had
+minimum 0.3 um pass gates. Its node turned too slowly behind the kit's
+nor2b gate, and the setup of wb_load at ss grew from 0.269 to 0.287 ns (same
+run as note 30). The controller's flow gives every output a maximum delay of
+0.27 ns, so that setup would have been missed. Pass gates of 0.6 um gave
+0.196 ns (``python3 scripts/ifreg_setup.py --corner ss`` on commit f70f995).
+
+32 Stronger RWL driver not worth its energy
+-------------------------------------------
+
+With the floorplan's wordline load of about 59 fF, RWL rises 1.90 ns after
+the edge at ss, 0 C, against a budget of 1.8 ns (``signoff sim
+signoff/telltale.toml access --corner ss -j 1`` on commit f70f995, whose
+read path through the decoder is that of commit f3802b9). The decoder takes
+about 0.46 ns of it from rwl_en, and the timing block about 1.4 ns to raise
+rwl_en. A 3.0/1.5 um driver with 0.8 um NAND pull-downs gained only 0.035 ns,
+because rwl_en then carried more gate, and cost 0.011 pJ a read at tt (own
+deck of the two blocks with the macro's loads, schematic). The attempt was
+not kept, so the time must come from the timing block's rwl_en.
+
+33 Hand-written clock gates lose the macro's operating point
+------------------------------------------------------------
+
+The write-row, write-data and WB clock gates and the wb_sel latch were
+rebuilt on the request registers' local clock, each as a pass-gate latch
+with a weak keeper and a NOR (or, for clk_wb, a NAND and inverter of the kit
+gate's sizes). They cut the row decoder's source from 0.407 to 0.351 pJ a
+read cycle and the clock buffer from 0.183 to 0.158 pJ, so the overhead fell
+from 2.457 to 2.374 pJ (model bench at tt, ``signoff sim
+signoff/telltale.toml model --corner tt -j 1``, commits f3802b9 and
+7296521). The function run at ss then found no operating point: dynamic and
+true gmin stepping and source stepping failed, with NaN on clk, clk_mid and
+clk_core (``signoff sim signoff/telltale.toml macro --corner ss -j 1`` on
+commit 7296521). Operating points of that deck with the registers swapped
+showed that the wider local clock and the smaller address stages converge,
+alone and together, while either half of the new gates (row and data, or
+WB and wb_sel) fails, and a 1 Mohm resistor on each stack node between two
+off devices did not help. The cause was not found in the time, so the kit
+gates were restored (commit 37cf340) and the address stages alone were
+kept.
+
+34 Row decoder and interface registers above their energy budget
+-----------------------------------------------------------------
+
+The row decoder, wordlines and interface registers draw 0.407 pJ a read
+cycle at tt against a budget of 0.20 pJ (model bench, commit f3802b9). A
+deck of the two blocks alone, with the macro's clock buffer, timing block,
+wire estimates and column gate loads, on one source per group of devices and
+random read rows, gave 0.378 pJ (schematic, tt, ngspice, same commit). The
+RWL drivers drew 0.111 pJ, nearly all of it the charge of the wordline, and
+the DOUT clock gate 0.103 pJ, most of it the charge of clk_dout. Together
+they exceed the budget. The request bits took 0.033 pJ and their local clock
+0.029 pJ, the three closed kit clock gates 0.015 pJ each, the wb_sel latch
+0.014 pJ, the predecode 0.026 pJ and the wordline NAND gates 0.018 pJ, while
+the write decoder and level shifters drew nothing in a read. Halving the
+read-address output stages and narrowing the predecode pull-ups brought the
+deck to 0.366 pJ (commit 37cf340). The model bench gave 0.396 pJ and an
+overhead of 2.447 pJ on that commit (``signoff sim signoff/telltale.toml
+model --corner tt -j 1``). The budget can be met only with a DOUT clock gate that does not pulse in every read, which the timing block's
+replica must follow, and with the clock gates of note 33 once the operating
+point is understood.
