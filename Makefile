@@ -71,7 +71,7 @@ tests/cases/spec_trace.txt: scripts/gen_trace.py
 ENERGY_RUN    ?= build/signoff/telltale/spec/model/tt/energy_lines.txt
 RETENTION_RUN ?= build/runs/retention
 # access at ss, 0 C over the stored level, from signoff sim of the access bench
-# with --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0
+# with --at temp=0 --at vret=0.65,0.70,0.80,0.90 --samples 0
 ACCESS_RUN    ?= build/runs/access_levels
 
 plots:
@@ -91,8 +91,8 @@ test: all setup
 
 # The CPU time of every configuration's run is printed, pass or fail, with
 # the sum over all of them. scripts/cpu_account.py counts every descendant of
-# signoff, the children of the command benches included, and fails when the
-# analysis times that ngspice logs exceed what it counted.
+# signoff, the children of the command benches included, and fails when that
+# count and the CPU time that the kernel charged to the run's cgroup differ.
 CPU_BUDGET_S := 10800
 
 check: test

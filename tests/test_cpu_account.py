@@ -6,6 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import cpu_account  # noqa: E402
+
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "cpu_account.py"
 
 # A grandchild that its parent never waits for burns BURN seconds of CPU.
@@ -51,11 +56,14 @@ def test_logs_below_the_count_pass(tmp_path):
     assert float(text) > BURN * 0.9
 
 
-def test_logs_above_the_count_fail(tmp_path):
+def test_logs_report_wall_time_and_judge_nothing(tmp_path):
     (tmp_path / "runs").mkdir()
     (tmp_path / "runs" / "run.log").write_text("Total analysis time (seconds) = 60\n")
-    status, text = account(tmp_path, ["true"], tmp_path / "runs")
-    assert status == 2 and text == "error"
+    out = tmp_path / "cpu.txt"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--out", str(out), "--logs", str(tmp_path / "runs"),
+                           "--", "true"], capture_output=True, text=True)
+    assert done.returncode == 0 and float(out.read_text()) < 1.0
+    assert "= 60.0 over 1 runs" in done.stdout
 
 
 def test_garbled_log_fails(tmp_path):
@@ -68,3 +76,30 @@ def test_garbled_log_fails(tmp_path):
 def test_missing_log_folder_fails(tmp_path):
     status, text = account(tmp_path, ["true"], tmp_path / "absent")
     assert status == 2 and text == "error"
+
+
+def test_counts_that_agree_pass():
+    cpu_account.check_agreement(1000.0, 1010.0)
+    cpu_account.check_agreement(1010.0, 1000.0)
+
+
+@pytest.mark.parametrize("counted, charged", [(500.0, 1000.0), (1000.0, 500.0)])
+def test_counts_that_differ_fail_in_both_orders(counted, charged):
+    with pytest.raises(cpu_account.AccountError):
+        cpu_account.check_agreement(counted, charged)
+
+
+def test_cgroup_hierarchies_are_found(tmp_path):
+    mounts = tmp_path / "mounts"
+    mounts.write_text("cgroup2 /sys/fs/cgroup/unified cgroup2 rw 0 0\n"
+                      "cgroup /sys/fs/cgroup/cpuacct cgroup rw,relatime,cpuacct 0 0\n")
+    assert cpu_account.cgroup_root(mounts) == (Path("/sys/fs/cgroup/cpuacct"), 1)
+    mounts.write_text("cgroup2 /sys/fs/cgroup cgroup2 rw 0 0\n")
+    assert cpu_account.cgroup_root(mounts) == (Path("/sys/fs/cgroup"), 2)
+
+
+def test_no_cgroup_hierarchy_fails(tmp_path):
+    mounts = tmp_path / "mounts"
+    mounts.write_text("proc /proc proc rw 0 0\ngarbled\n")
+    with pytest.raises(cpu_account.AccountError):
+        cpu_account.cgroup_root(mounts)
