@@ -268,8 +268,8 @@ therefore takes at most C cycles after the two checks.
 C must not exceed 0.8 of the lowest worst-cell retention at 85 C over ff and
 fs at both 1.08 V and 1.32 V, so that a monitor that never trips still leaves
 a safe interval. The table below gives that retention (schematic, retention
-testbench with V_ret at 0.70 V, run by ``signoff sim`` at 85 C, two fixed-seed mismatch samples of
-256 cells each).
+testbench with V_ret at 0.70 V and the floorplan's wire, at 85 C, two
+fixed-seed mismatch samples of 256 cells each, CI run of commit 17d399a).
 
 .. list-table::
    :header-rows: 1
@@ -279,18 +279,19 @@ testbench with V_ret at 0.70 V, run by ``signoff sim`` at 85 C, two fixed-seed m
      - worst_us at 1.08 V
      - worst_us at 1.32 V
    * - ff
-     - 167.0 to 170.1
-     - 188.8 to 192.1
+     - 167.9 to 171.1
+     - 188.9 to 192.3
    * - fs
-     - 380.6 to 387.8
-     - 422.4 to 429.9
+     - 377.4 to 382.8
+     - 418.0 to 423.7
 
-The lowest is 167.0 us, so C may be at most 133.6 us (26,718 cycles). C is set
-to 120 us (24,000 cycles), 0.72 of that retention. The monitor ends the
+The lowest is 167.9 us (CI run of commit 17d399a, with the floorplan's wire),
+so C may be at most 134.3 us (26,861 cycles). C is set to 120 us (24,000
+cycles), 0.71 of that retention. The monitor ends the
 measurement inside C at ff, 1.32 V, where it trips after about 100 us, and C
 ends it at the other corners. The row cap_below_retention of the project's
 configuration recomputes the ratio at the four points in every CI run, from
-the runs of monitor_trip_supply.
+the runs of the locked row monitor_trip_corners.
 C is set by the localparam CAP_CYCLES of the RTL, an integer in cycles on
 one line, and the end-of-count match is derived from it.
 

@@ -199,14 +199,16 @@ from the extracted column, or from the real-number model.
 5.1 Read access
 ~~~~~~~~~~~~~~~
 
-Read access is counted from RWL at 50% to the latched data, for the worst
-mode and data, with the stored-high node at the retention level V_ret of
-0.70 V. The figures below come from the access testbench on the schematic,
-``signoff sim signoff/telltale.toml access --corner ss --at temp=0,85
---samples 0`` and, for the mismatch samples, ``--at temp=0 --samples 4``,
-and from the model bench at each corner, ``signoff sim
-signoff/telltale.toml model --corner C``, which runs the same deck next to
-the model. The tt figures come from the CI run named in section 5.3.
+Read access is counted from RWL at 50% to the latched data, with the
+stored-high node at the retention level V_ret of 0.70 V. The access
+testbench reads, in every mode, a 0 and a 1 after a correctly and after a
+wrongly predicted read (in predict-constant with PCONST at both values), and
+a run of hits with the other fifteen cells of the line holding the opposite
+value. It compares every read with the stored word and gives the worst
+access over all reads only when every read is right. The figures below come
+from that testbench on the schematic with the floorplan's wire and from the
+model bench at each corner, which runs the same deck next to the model, all
+in the CI run of commit 17d399a.
 
 .. list-table::
    :header-rows: 1
@@ -217,40 +219,47 @@ the model. The tt figures come from the CI run named in section 5.3.
      - model error
      - limit
    * - ss, 0 C
-     - 1.39 (1.38 to 1.48 in four mismatch samples)
-     - 1.43
-     - 2.5%
+     - 1.51 (1.45 to 1.59 in four mismatch samples)
+     - 1.53
+     - 1.5%
      - 3.5 ns, stretch 2.5 ns
    * - ss, 85 C
-     - 1.13
+     - 1.21
      -
      -
      - 3.5 ns
    * - tt
-     - 0.72
-     - 0.75
-     - 3.2%
+     - 0.78
+     - 0.80
+     - 2.8%
      - model error 10%
    * - ff
-     - 0.47
      - 0.45
-     - 4.7%
+     - 0.47
+     - 4.3%
      - model error 10%
    * - sf
-     - 0.98
-     - 0.99
-     - 0.7%
+     - 1.05
+     - 1.05
+     - 0.3%
      - model error 10%
    * - fs
-     - 0.71
-     - 0.71
-     - 0.9%
+     - 0.75
+     - 0.74
+     - 0.8%
      - model error 10%
 
-Access rises steeply as the stored level falls. At ss, 0 C it is 0.75 ns at
-0.90 V, 1.40 ns at 0.70 V and 3.09 ns at 0.60 V (schematic, ``signoff sim
+Every read is right at ss (0 and 85 C), ff and fs, 85 C. The line enables
+settle 0.128 to 0.141 ns before pch starts at ss and 0.019 ns before it at
+ff, against the project's 0.1 ns at ss and a positive margin at ff. At ss,
+0 C pch starts 1.54 ns after the clock edge and RWL rises 2.25 ns after it,
+after pch has ended, which leaves an evaluation window of 2.75 ns.
+
+Access rises steeply as the stored level falls. At ss, 0 C it is 0.82 ns at
+0.90 V, 1.51 ns at 0.70 V and 2.12 ns at 0.65 V, and at 0.60 V the read does
+not resolve within the window (schematic, ``signoff sim
 signoff/telltale.toml access --corner ss --at temp=0 --at
-vret=0.60,0.65,0.70,0.80,0.90 --samples 0``).
+vret=0.60,0.65,0.70,0.80,0.90 --samples 0`` on commit 17d399a).
 
 .. image:: access_level.png
    :width: 50%
@@ -261,9 +270,10 @@ vret=0.60,0.65,0.70,0.80,0.90 --samples 0``).
 Retention is the time from a write until the stored-high node of the worst
 of 256 cells falls to V_ret, untrimmed. The monitor's trip ratio is its trip
 time over that retention. The figures come from the retention testbench on
-the schematic at 85 C, two fixed-seed mismatch samples at each corner,
-``signoff sim signoff/telltale.toml retention --corner C --at temp=85
---samples 2``.
+the schematic at 85 C with the floorplan's wire on the wordlines and lines,
+two fixed-seed mismatch samples at each point, in the CI run of commit
+17d399a (rows retention, monitor_trip, monitor_trip_corners and
+cap_below_retention).
 
 .. list-table::
    :header-rows: 1
@@ -273,32 +283,31 @@ the schematic at 85 C, two fixed-seed mismatch samples at each corner,
      - monitor trip (us)
      - trip ratio
    * - ff, 1.32 V
-     - 188.8 to 192.2
+     - 188.9 to 192.3
      - 106.3 to 111.3
-     - 0.553 to 0.590
+     - 0.553 to 0.589
    * - fs, 1.08 V
-     - 380.6 to 387.7
-     - 247.5 to 260.2
-     - 0.638 to 0.684
+     - 377.4 to 382.8
+     - 247.7 to 260.5
+     - 0.647 to 0.690
    * - tt, 1.20 V
-     - 842.7 to 859.3
-     - 501.8 to 528.4
-     - 0.584 to 0.627
+     - 842.0 to 857.9
+     - 501.7 to 528.5
+     - 0.585 to 0.628
    * - sf, 1.08 V
-     - 1623 to 1661
-     - 1057 to 1117
-     - 0.637 to 0.688
+     - 1630 to 1667
+     - 1057 to 1118
+     - 0.634 to 0.686
    * - ss, 1.08 V
-     - 3689 to 3778
+     - 3552 to 3590
      - 2347 to 2485
-     - 0.621 to 0.674
+     - 0.654 to 0.700
 
 The specification asks for at least 2 us of worst-cell retention (10 us
 stretch) at ff, 1.32 V, 85 C, and a trip ratio of 0.4 to 0.8 at every
-process and supply corner. At ff with 1.08 V the worst cell holds 167.0 to
-170.1 us, the lowest of the four points of the cap rule. The other supply end
-of each corner gives the figures below (row monitor_trip_supply, same
-testbench, ``signoff sim signoff/telltale.toml retention --samples 2``).
+process and supply corner. At ff with 1.08 V the worst cell holds 167.9 to
+171.1 us, the lowest of the four points of the cap rule. The other supply end
+of each corner gives the figures below (same run).
 
 .. list-table::
    :header-rows: 1
@@ -308,29 +317,29 @@ testbench, ``signoff sim signoff/telltale.toml retention --samples 2``).
      - monitor trip (us)
      - trip ratio
    * - ff, 1.08 V
-     - 167.0 to 170.1
-     - 110.1 to 115.6
-     - 0.647 to 0.692
+     - 167.9 to 171.1
+     - 109.8 to 115.6
+     - 0.642 to 0.689
    * - fs, 1.32 V
-     - 422.4 to 429.9
-     - 237.7 to 249.3
-     - 0.553 to 0.590
+     - 418.0 to 423.7
+     - 237.5 to 248.9
+     - 0.561 to 0.595
    * - tt, 1.08 V
-     - 782.3 to 798.4
+     - 783.6 to 799.1
      - 509.3 to 537.0
-     - 0.638 to 0.686
+     - 0.637 to 0.685
    * - tt, 1.32 V
-     - 872.5 to 889.3
-     - 491.0 to 516.0
-     - 0.552 to 0.591
+     - 870.9 to 887.1
+     - 490.9 to 516.1
+     - 0.553 to 0.593
    * - sf, 1.32 V
      - 1816 to 1855
      - 1021 to 1075
      - 0.550 to 0.592
    * - ss, 1.32 V
-     - 4063 to 4156
+     - 3928 to 3970
      - 2260 to 2385
-     - 0.544 to 0.587
+     - 0.569 to 0.607
 
 The trip level of the monitor is the emitter-base voltage of a substrate pnp
 plus about 15 mV, compared through two thick-oxide devices of the same kind.
@@ -345,14 +354,18 @@ It stays within 0.644 to 0.670 V over process, resistor corner and supply at
 
 Power is taken at tt with back-to-back random reads of random words held in
 every row, every column in precharge-every-read, and refresh at the preset
-interval: 0.902 mW against the limit of 1.0 mW (schematic, power
-testbench, CI run of commit 9575762).
+interval: 0.919 mW against the limit of 1.0 mW (schematic with the
+floorplan's wire, power testbench, CI run of commit 17d399a). The project
+keeps a tenth of the limit as margin for the drawn column's wire, and that
+target of 0.9 mW is not yet met.
 
 Read energy is every joule drawn from both supplies in a read cycle at tt.
-The energy testbench, run inside the model bench at tt, gives the energy of
-one column's read cycle by mode and outcome, and of the whole macro by
-block, below (schematic, model bench at tt in the CI run of commit
-9575762).
+The energy testbench, run inside the model bench at tt with the controller's
+state logic in Icarus, gives the energy of one column's read cycle by mode
+and outcome, and of the whole macro by block, below. The controller's share
+and that of its clock pins come from the controller's own testbench at
+transistor level over the same cycles (schematic, model bench at tt in the
+CI run of commit 17d399a).
 
 .. list-table::
    :header-rows: 1
@@ -361,17 +374,17 @@ block, below (schematic, model bench at tt in the CI run of commit
      - hit or DOUT held (pJ)
      - miss or DOUT changed (pJ)
    * - precharge-every-read
-     - 0.105
-     - 0.140
+     - 0.112
+     - 0.148
    * - predict-constant, PCONST 0
-     - 0.032
-     - 0.146
+     - 0.033
+     - 0.153
    * - predict-constant, PCONST 1
-     - 0.036
-     - 0.142
+     - 0.037
+     - 0.151
    * - predict-previous
-     - 0.017
-     - 0.199
+     - 0.018
+     - 0.216
 
 .. list-table::
    :header-rows: 1
@@ -379,24 +392,25 @@ block, below (schematic, model bench at tt in the CI run of commit
    * - block
      - pJ a read cycle
    * - timing block with the pch and pchb lines
-     - 0.867
+     - 0.814
    * - controller state logic
-     - 0.551
+     - 0.547
    * - row decoder and interface registers
-     - 0.373
-   * - clock buffer
-     - 0.190
+     - 0.403
+   * - clock buffer, the controller's clock pins included
+     - 0.175
    * - monitor
      - 0.019
    * - sixteen columns, this testbench's mix of reads
-     - 1.633
+     - 1.735
 
 On the specification's trace, with the modes that scripts/tree.py picks
 (predict-previous on the upper eight columns, predict-constant on the lower
-eight), the real-number model gives 2.92 pJ a read cycle against 3.83 pJ with
-every column in precharge-every-read, a saving of 23.88% against the limit of
-20% (model, model bench at tt in the CI run of commit 9575762). The overhead
-other than the bitline swings is 2.40 pJ against the project's 1.1 pJ.
+eight), the real-number model gives 2.93 pJ a read cycle against 3.91 pJ with
+every column in precharge-every-read, a saving of 25.2% against the limit of
+20% (model, model bench at tt in the CI run of commit 17d399a). A bitline
+swing costs 0.117 pJ, and the overhead other than the bitline swings is
+2.36 pJ against the project's 1.1 pJ.
 
 .. image:: read_energy.png
    :width: 90%

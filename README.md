@@ -89,31 +89,36 @@ configuration.
 
 | row | limit | figure | source and run |
 |---|---|---|---|
-| function_tt, function | 0 bits at every corner | 0 bits at tt, ss, ff, sf and fs (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic, CI run of commit 9575762 |
-| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.39 ns at 0 C, 1.13 ns at 85 C (CI run of commit 9575762); 1.40 ns at 0 C in the sweep | schematic, `signoff sim signoff/telltale.toml access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0` |
-| access_stretch | at most 2.5 ns | 1.40 ns | schematic, same run |
-| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.38 to 1.48 ns | schematic, CI run of commit 9575762 |
-| column_access (drawn column) | at most 3.5 ns at ss | no value on the present drawing: the third read misses the latch preset of predict-constant (CI run of commit 9575762); a fifth drawing met it with 2.78 ns at 0 C and 2.36 ns at 85 C (`signoff run signoff/tg_column.toml` on commit afa6190) but failed the macro's power row, so it was not kept; a sixth, with only the fifth's column-local preset, missed predict-previous and raised the power to 1.036 mW (design failures, note 20) | extracted |
-| retention | at least 2 us, ff, 1.32 V, 85 C | 188.8 us, worst of 4 mismatch samples of 256 cells | schematic, CI run of commit 9575762 |
-| retention_stretch | at least 10 us | 188.8 us | schematic, same run |
-| monitor_trip | 0.4 to 0.8 at 85 C | 0.584 to 0.627 at tt (1.20 V), 0.621 to 0.674 at ss, 0.553 to 0.590 at ff, 0.637 to 0.688 at sf, 0.638 to 0.684 at fs, each at its corner's supply, 2 mismatch samples | schematic, same run |
-| monitor_trip_supply (project row) | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.544 to 0.692 | schematic, same run |
-| cap_below_retention (project row) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.72 at ff, 1.08 V; 0.64 at ff, 1.32 V; 0.32 at fs, 1.08 V; 0.28 at fs, 1.32 V | schematic, CI run of commit 9575762 |
-| power | at most 1.0 mW, tt | 0.902 mW, 16.0 swings in every read of a precharge-every-read column | schematic, CI run of commit 9575762 |
-| energy | saving at least 20% | 23.88% | model on the specification's trace in the tree's modes, from the energy deck at tt, CI run of commit 9575762 |
-| energy_saving_estimate (project row) | at least 22% | 30.67% | schematic, same run |
-| energy_overhead (project row) | at most 1.1 pJ | 2.40 pJ, missed (three recorded attempts) | schematic, same run |
-| model_access | at most 10% | 1.05% at tt, 2.5% at ss, 4.72% at ff, 0.65% at sf, 0.86% at fs | model against the transistor access deck, CI run of commit 9575762 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus through the model, on the RTL and the synthesised netlist, `make logic` |
-| jitter_no_burst, start_writeback, mode_change (project rows) | 0 | 0 failures | Icarus, through the model, `make logic` |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.191 ns at slow, 0.071 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, CI run of commit 9575762 |
+| function_tt, function | 0 bits at every corner | 0 bits at tt, ss, ff, sf and fs (32 reads, 7 refresh slots, 2 writes held through BUSY) | schematic with the floorplan's wire, CI run of commit 17d399a |
+| access | at most 3.5 ns, ss, 1.08 V, 0 and 85 C | 1.51 ns at 0 C, 1.21 ns at 85 C, worst of 26 reads in every mode | schematic, same run |
+| access_stretch | at most 2.5 ns | 1.51 ns | schematic, same run |
+| access_mismatch (project row) | at most 3.5 ns at ss, 0 C in 4 mismatch samples | 1.45 to 1.59 ns | schematic, same run |
+| access_read_errors, access_read_errors_hot (project rows) | 0 wrong reads at ss (0 and 85 C), ff and fs | 0 at each | schematic, same run |
+| access_enable_margin, access_enable_margin_fast (project rows) | at least 0.1 ns at ss, at least 0 at ff | 0.128 to 0.141 ns at ss, 0.019 ns at ff | schematic, same run |
+| column_access, column_read_errors, column_enable_margin (drawn column) | as above, on the extracted column | not met: the drawing of six strips reads 18 to 19 of 26 reads wrong at ss, because its line enables settle up to 2.07 ns after pch starts (design failures, note 28) | extracted, same run |
+| retention | at least 2 us, ff, 1.32 V, 85 C | 188.9 us, worst of 4 mismatch samples of 256 cells | schematic, same run |
+| retention_stretch | at least 10 us | 188.9 us | schematic, same run |
+| monitor_trip | 0.4 to 0.8 at 85 C | 0.585 to 0.628 at tt, 2 mismatch samples | schematic, same run |
+| monitor_trip_corners | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.550 to 0.700 over 20 runs | schematic, same run |
+| cap_below_retention (project row) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.28 to 0.71 | schematic, same run |
+| power | at most 1.0 mW, tt | 0.919 mW, 16.0 swings in every read of a precharge-every-read column | schematic, same run |
+| power_margin (project row) | at most 0.9 mW with the floorplan's wire | 0.919 mW, not met (see signoff/pending) | schematic, same run |
+| energy | saving at least 20% | 25.2% | model on the specification's trace in the tree's modes, from the energy run at tt, same run |
+| energy_saving_estimate (project row) | at least 22% | 32.0% | schematic, same run |
+| energy_overhead (project row) | at most 1.1 pJ | 2.36 pJ, not met (eight recorded attempts) | schematic, same run |
+| model_access | at most 10% | 2.8% at tt, 1.5% at ss, 4.3% at ff, 0.3% at sf, 0.8% at fs | model against the transistor access deck, same run |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | Icarus through the model, on the RTL and the synthesised netlist, same run |
+| jitter_no_burst, start_writeback, mode_change (project rows) | 0 | 0 failures | Icarus, through the model, same run |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0 violations, slack at least 0 at slow and fast with a 5% derate | 0 violations, 0.191 ns at slow, 0.071 ns at fast | routed layout of the stock OpenROAD flow, OpenSTA one corner at a time, same run |
 
-The retention level V_ret is 0.70 V. Read access at ss, 0 C stays within
-3.5 ns down to a stored level of 0.60 V (3.09 ns) on the schematic, as the
-plot doc/access_level.png shows. The crossings of the operating ranges
-(`make crossings` on commit 68a3f3c, doc/crossings.rst) held every row but
-the monitor's trip ratio at ss with the low passives (0.379). With the
-present monitor that ratio is 0.625 to 0.677 (`signoff sim
+The retention level V_ret is 0.70 V. Read access at ss, 0 C is 2.12 ns at a
+stored level of 0.65 V, and at 0.60 V the read no longer resolves within the
+evaluation window of 2.75 ns (schematic, `signoff sim signoff/telltale.toml
+access --corner ss --at temp=0 --at vret=0.60,0.65,0.70,0.80,0.90 --samples 0`
+on commit 17d399a), as the plot doc/access_level.png shows. The crossings of
+the operating ranges (`make crossings` on commit 68a3f3c, doc/crossings.rst)
+held every row but the monitor's trip ratio at ss with the low passives
+(0.379). With the present monitor that ratio is 0.625 to 0.677 (`signoff sim
 crossings/telltale_crossings.toml retention --at temp=85 --samples 2` on
 commit ab529e2). Open items, with their reasons and best figures, are listed in
 signoff/pending.
