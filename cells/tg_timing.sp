@@ -78,9 +78,8 @@ xctb  tpb     vss     cparasitic c=4f                                $ mirror of
 * delay chains, set the pch width, about 0.5 ns at ss. tpd is tpb delayed
 * and inverted, tpdb is tp delayed and inverted, so each end of the pulse
 * comes from the same rail as its start and both pulse polarities are
-* equally wide. The long-channel stages scale less with the corner than the
-* RWL path, so RWL rises about 0.03 ns after pch ends at ss and 0.09 ns
-* before it at ff.
+* equally wide. The RWL enable path below carries two stages of the same
+* long channel, so RWL rises after pch ends at every corner.
 xd1p  d1      tpb     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, slow stage
 xd1n  d1      tpb     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, slow stage
 xd2p  d2      d1      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, slow stage
