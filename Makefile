@@ -24,13 +24,17 @@ include mk/flow.mk
 # ----------------------------------------------------------------------------
 # Generated netlists
 # ----------------------------------------------------------------------------
-netlists: cells/tg_rowdec.sp cells/tg_macro.sp cells/tg_macro_power.sp benches/retention.sp
+netlists: cells/tg_rowdec.sp cells/tg_macro.sp cells/tg_macro_power.sp benches/retention.sp \
+          benches/retention_write.sp
 
 cells/tg_rowdec.sp: scripts/gen_rowdec.py
 	$(PYTHON) $< $@
 
 benches/retention.sp: scripts/gen_retention_bench.py
 	$(PYTHON) $< $@
+
+benches/retention_write.sp: scripts/gen_retention_bench.py
+	$(PYTHON) $< --write-path $@
 
 cells/tg_macro.sp cells/tg_macro_power.sp &: scripts/gen_macro.py
 	$(PYTHON) $< cells/tg_macro.sp cells/tg_macro_power.sp

@@ -15,7 +15,7 @@ xpl   nl   nr   vwwl vwwl sg13_hv_pmos w=0.30u l=0.45u   $ minimum; a wider one 
 xpr   nr   nl   vwwl vwwl sg13_hv_pmos w=0.30u l=0.45u   $ mirror of xpl
 
 * WWL inverter
-xpo   out  nl   vwwl vwwl sg13_hv_pmos w=1.00u l=0.45u   $ 16 write gates and the wordline wire, ~20 fF
+xpo   out  nl   vwwl vwwl sg13_hv_pmos w=2.00u l=0.45u   $ 32 write gates and the drawn wordline, ~85 fF, 1.1 ns to 50% at ss, 85 C
 xno   out  nl   vss  vss  sg13_hv_nmos w=0.60u l=0.45u   $ small load on nl, whose rise is the slow edge
 
 .ends tg_lvlshift

@@ -164,17 +164,51 @@ xr1n  rwl_en  clk     rr2 vss  sg13_lv_nmos w=1.00u l=0.13u  $ two in series, cl
 xr2n  rr2     pending vss vss  sg13_lv_nmos w=1.00u l=0.13u  $ two in series, closes RWL at the edge
 xr3n  rwl_en  rd_enb  vss vss  sg13_lv_nmos w=0.50u l=0.13u  $ idle hold only
 
-* write, wwl_en = wr_en & clk & !pendx, from the undelayed pending so that
-* WWL opens as early as the write address allows
+* write, wwl_en = x & !x delayed, x = wr_en & !pendx. The window opens as
+* the replica settles after the rising edge and lasts thirteen stages of the
+* pulse chain's size, whatever the CLK duty, so that WWL is back at ground
+* before the next write's row and data arrive. It closes earlier only if the
+* replica master changes first after a short high phase. The stages switch
+* in writes alone.
 xsp   settled pendx   vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives one nand input
 xsn   settled pendx   vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives one nand input
 xv1p  wwb     wr_en   vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
-xv2p  wwb     clk     vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
-xv3p  wwb     settled vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
-xv1n  wwb     wr_en   v1  vss  sg13_lv_nmos w=0.90u l=0.13u  $ three in series
-xv2n  v1      settled v2  vss  sg13_lv_nmos w=0.90u l=0.13u  $ three in series
-xv3n  v2      clk     vss vss  sg13_lv_nmos w=0.90u l=0.13u  $ three in series, clk nearest ground
-xwep  wwl_en  wwb     vdd vdd  sg13_lv_pmos w=2.00u l=0.13u  $ sixteen decoder gates and wire, ~30 fF
-xwen  wwl_en  wwb     vss vss  sg13_lv_nmos w=1.00u l=0.13u  $ half the pmos
+xv2p  wwb     settled vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
+xv1n  wwb     wr_en   v1  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xv2n  v1      settled vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, settled changes last
+xxp   wx      wwb     vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ drives the chain and one nand input
+xxn   wx      wwb     vss vss  sg13_lv_nmos w=0.30u l=0.13u  $ drives the chain and one nand input
+xc1p  wc1     wx      vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc1n  wc1     wx      vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc2p  wc2     wc1     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc2n  wc2     wc1     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc3p  wc3     wc2     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc3n  wc3     wc2     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc4p  wc4     wc3     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc4n  wc4     wc3     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc5p  wc5     wc4     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc5n  wc5     wc4     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc6p  wc6     wc5     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc6n  wc6     wc5     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc7p  wc7     wc6     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc7n  wc7     wc6     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc8p  wc8     wc7     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc8n  wc8     wc7     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc9p  wc9     wc8     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc9n  wc9     wc8     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc10p wc10    wc9     vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc10n wc10    wc9     vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc11p wc11    wc10    vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc11n wc11    wc10    vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc12p wc12    wc11    vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc12n wc12    wc11    vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc13p wxd     wc12    vdd vdd  sg13_lv_pmos w=0.30u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xc13n wxd     wc12    vss vss  sg13_lv_nmos w=0.15u l=0.34u  $ long channel, ~0.11 ns at ss, 85 C
+xg1p  wgb     wx      vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
+xg2p  wgb     wxd     vdd vdd  sg13_lv_pmos w=0.60u l=0.13u  $ parallel
+xg1n  wgb     wx      g1  vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series
+xg2n  g1      wxd     vss vss  sg13_lv_nmos w=0.60u l=0.13u  $ two in series, the chain ends the window
+xwep  wwl_en  wgb     vdd vdd  sg13_lv_pmos w=2.00u l=0.13u  $ sixteen decoder gates and wire, ~30 fF
+xwen  wwl_en  wgb     vss vss  sg13_lv_nmos w=1.00u l=0.13u  $ half the pmos
 
 .ends tg_timing

@@ -17,6 +17,8 @@ from waveforms import read_columns  # noqa: E402
 DATA_FILE = "retention.dat"
 CONTROLLER = pathlib.Path(__file__).resolve().parent.parent / "rtl" / "tg_ctrl.sv"
 CLOCK_PERIOD_US = 5e-3
+WRITTEN_AFTER = 2e-9
+NODE_NAME = re.compile(r"^xr(\d+)c(\d+)\.snb?$")
 CAP_LINE = re.compile(r"^\s*localparam\s+int\s+unsigned\s+CAP_CYCLES\s*=\s*(\d+)\s*;", re.MULTILINE)
 
 
@@ -70,8 +72,27 @@ def constant(waveforms, name):
 # Measurement
 # ----------------------------------------------------------------------------
 
+def write_window(time, wordline, vwwl):
+    """Rise and fall of a write wordline at half VWWL, and its highest level."""
+    rise = crossing(time, wordline, vwwl / 2, rising=True)
+    if rise is None:
+        return None
+    fall = crossing(time, wordline, vwwl / 2, rising=False, after=rise)
+    if fall is None:
+        raise MeasurementError("WWL never falls after the write")
+    inside = (time >= rise) & (time <= fall)
+    return rise, fall, float(np.max(wordline[inside], initial=float(np.interp(rise, time, wordline))))
+
+
+def row_of(node):
+    found = NODE_NAME.match(node)
+    if found is None:
+        raise MeasurementError(f"{node} is not a cell's stored node")
+    return int(found.group(1))
+
+
 def measure(waveforms):
-    for name in ("wwl0", "arm", "clear", "trip"):
+    for name in ("arm", "clear", "trip"):
         if name not in waveforms:
             raise MeasurementError(f"the waveforms lack {name}")
     time = waveforms["time"]
@@ -80,33 +101,41 @@ def measure(waveforms):
     vret = constant(waveforms, "vret_level")
     half = vdd / 2
 
-    # write end and release
-    wwl_rise = crossing(time, waveforms["wwl0"], vwwl / 2, rising=True)
-    if wwl_rise is None:
-        raise MeasurementError("WWL never rises, so no cell was written")
-    write_end = crossing(time, waveforms["wwl0"], vwwl / 2, rising=False, after=wwl_rise)
-    if write_end is None:
-        raise MeasurementError("WWL never falls after the write")
+    # release of the monitor
     clear_end = crossing(time, waveforms["clear"], half, rising=False)
     release = crossing(time, waveforms["arm"], half, rising=False)
     if clear_end is None or release is None:
         raise MeasurementError("the monitor is never cleared or never released")
-
-    # monitor states before release
     if level_before(time, waveforms["trip"], clear_end) < half:
         raise MeasurementError("trip reads 0 after clear")
     if level_before(time, waveforms["trip"], release) > half:
         raise MeasurementError("trip reads 1 after arm")
 
-    # stored-high nodes
+    # stored-high nodes, each from the end of its own row's write
     nodes = sorted(name for name in waveforms if name.endswith((".sn", ".snb")))
     if not nodes:
         raise MeasurementError("the waveforms hold no stored-high node")
+    windows = {}
     worst_node, worst = None, math.inf
+    weakest_node, weakest = None, math.inf
     for node in nodes:
+        row = row_of(node)
+        if row not in windows:
+            name = f"wwl{row}"
+            if name not in waveforms:
+                raise MeasurementError(f"the waveforms lack {name}")
+            windows[row] = write_window(time, waveforms[name], vwwl)
+            if windows[row] is None:
+                raise MeasurementError(f"{name} never rises, so row {row} was not written")
+        write_end = windows[row][1]
         values = waveforms[node]
         if level_before(time, values, write_end) <= vret:
             raise MeasurementError(f"{node} is below vret when the write ends")
+        if write_end + WRITTEN_AFTER > time[-1]:
+            raise MeasurementError(f"the run ends before {node} has settled after its write")
+        written = level_before(time, values, write_end + WRITTEN_AFTER)
+        if written < weakest:
+            weakest_node, weakest = node, written
         moment = crossing(time, values, vret, rising=False, after=write_end)
         if moment is not None and moment - write_end < worst:
             worst_node, worst = node, moment - write_end
@@ -123,6 +152,9 @@ def measure(waveforms):
         "trip_us": trip * 1e6,
         "trip_ratio": trip / worst,
         "worst_node": worst_node,
+        "written_v": weakest,
+        "weakest_node": weakest_node,
+        "wwl_high_v": min(window[2] for window in windows.values()),
         "nodes": len(nodes),
     }
 
@@ -155,8 +187,9 @@ def main(arguments):
         return 1
     result["cap_ratio"] = cap_us / result["worst_us"]
     print(f"worst cell of {result['nodes']}: {result['worst_node']}")
+    print(f"weakest written node, 2 ns after its WWL falls: {result['weakest_node']}")
     print(f"refresh cap: {cap_us:.6g} us")
-    for name in ("worst_us", "trip_us", "trip_ratio", "cap_ratio"):
+    for name in ("worst_us", "trip_us", "trip_ratio", "cap_ratio", "written_v", "wwl_high_v"):
         print(f"{name} = {result[name]:.6g}")
     return 0
 

@@ -542,7 +542,7 @@ def test_controller_deck_measures_the_controller_and_its_clock_pins():
         assert "vdd_ctrl" not in words[load] and "vdd_clock" not in words[load]
     assert words["xifreg"][1] == "clk_core" and "vdd_load" in words["xifreg"]
     assert sorted(name for name in loads if "clk_core" in words[name]) == \
-        sorted(["xifreg", "xtiming_gcp", "xtiming_gcn", "xtiming_r1p", "xtiming_r1n", "xtiming_v2p", "xtiming_v3n"])
+        sorted(["xifreg", "xtiming_gcp", "xtiming_gcn", "xtiming_r1p", "xtiming_r1n"])
 
 
 def test_controller_deck_fails_on_a_clock_pin_that_it_cannot_copy(tmp_path, monkeypatch):

@@ -30,10 +30,10 @@ def pulse(time, start, stop, high, edge=0.1e-9):
     return np.interp(time, [0, start, start + edge, stop - edge, stop, time[-1]], [0, 0, high, high, 0, 0])
 
 
-def decay(time, crossing_delay):
-    """Stored-high node written to VDD, falling linearly through VRET at WRITE_END + crossing_delay."""
-    slope = (VDD - VRET) / crossing_delay
-    return np.where(time < WRITE_END, VDD, VDD - slope * (time - WRITE_END))
+def decay(time, crossing_delay, write_end=WRITE_END, written=VDD):
+    """Stored-high node written to `written`, falling linearly through VRET at write_end + crossing_delay."""
+    slope = (written - VRET) / crossing_delay
+    return np.where(time < write_end, written, written - slope * (time - write_end))
 
 
 def waveforms(node_delays, trip_delay=30e-6, trip_after_clear=VDD, trip_after_arm=0.0):
@@ -54,6 +54,16 @@ def waveforms(node_delays, trip_delay=30e-6, trip_after_clear=VDD, trip_after_ar
     }
     for index, delay in enumerate(node_delays):
         columns[f"xr0c{index}." + ("sn" if index % 2 == 0 else "snb")] = decay(time, delay)
+    return columns
+
+
+def two_rows(row1_delay, row1_written=VDD, row1_high=VWWL):
+    """Row 0 as above with one node of 50 us, and row 1 written 5 ns later with one node."""
+    columns = waveforms([50e-6])
+    time = columns["time"]
+    row1_end = WRITE_END + 5e-9
+    columns["wwl1"] = pulse(time, 55e-9, row1_end + 0.05e-9, row1_high)
+    columns["xr1c0.snb"] = decay(time, row1_delay, write_end=row1_end, written=row1_written)
     return columns
 
 
@@ -85,6 +95,29 @@ def test_worst_in_both_orders(tmp_path, delays, node):
     assert result["worst_node"] == node
 
 
+def test_each_row_from_its_own_write(tmp_path):
+    # 50 us after row 0's write against 49.996 us after row 1's, 5 ns later
+    result = retention.measure(retention.read_waveforms(write(tmp_path, two_rows(49.996e-6)) / retention.DATA_FILE))
+    assert result["worst_us"] == pytest.approx(49.996, abs=1e-4)
+    assert result["worst_node"] == "xr1c0.snb"
+
+
+@pytest.mark.parametrize("row1_written, level, node", [(0.9, 0.9, "xr1c0.snb"), (1.3, VDD, "xr0c0.sn")])
+def test_weakest_written_node_in_both_orders(tmp_path, row1_written, level, node):
+    result = retention.measure(retention.read_waveforms(write(tmp_path, two_rows(80e-6, row1_written))
+                                                        / retention.DATA_FILE))
+    # 2 ns after the write the linear decay has moved the level by under 0.1 mV
+    assert result["written_v"] == pytest.approx(level, abs=1e-3)
+    assert result["weakest_node"] == node
+
+
+@pytest.mark.parametrize("row1_high, level", [(2.4, 2.4), (3.6, VWWL)])
+def test_lowest_wordline_high_in_both_orders(tmp_path, row1_high, level):
+    result = retention.measure(retention.read_waveforms(write(tmp_path, two_rows(80e-6, row1_high=row1_high))
+                                                        / retention.DATA_FILE))
+    assert result["wwl_high_v"] == pytest.approx(level, rel=1e-3)
+
+
 def test_rising_edge_only():
     time = np.linspace(0, 10, 11)
     values = np.array([0, 0, 1, 1, 0, 0, 0, 1, 1, 1, 1], dtype=float)
@@ -106,6 +139,8 @@ def test_main_prints_figures(tmp_path, capsys, monkeypatch):
     assert "trip_ratio = 0.6" in printed
     # 6000 cycles of 5 ns are 30 us against the worst cell's 50 us
     assert "cap_ratio = 0.6\n" in printed
+    assert "written_v = 1.19998\n" in printed
+    assert "wwl_high_v = 3.3\n" in printed
 
 
 def test_cap_read_from_the_controller(tmp_path):
@@ -189,3 +224,20 @@ def test_no_stored_nodes_fails(tmp_path):
     names = [name for name in columns if name != "time" and not name.endswith(".sn")]
     write(tmp_path, columns, names)
     assert retention.main([str(tmp_path)]) == 1
+
+
+def test_row_without_its_wordline_fails(tmp_path):
+    columns = two_rows(80e-6)
+    write(tmp_path, columns, [name for name in columns if name not in ("time", "wwl1")])
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_row_never_written_fails(tmp_path):
+    columns = two_rows(80e-6, row1_high=0.0)
+    write(tmp_path, columns)
+    assert retention.main([str(tmp_path)]) == 1
+
+
+def test_node_name_outside_the_array_fails():
+    with pytest.raises(retention.MeasurementError):
+        retention.row_of("xmon.rep")
