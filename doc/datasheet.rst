@@ -341,6 +341,19 @@ of each corner gives the figures below (same run).
      - 2260 to 2385
      - 0.569 to 0.607
 
+A second testbench writes the 256 cells with a checkerboard through the
+interface registers, the timing block, the row decoder and sixteen write
+drivers, from a CLK with a 45% duty and about 42 fF of drawn wordline on each
+WWL, the load of the drawn cell. At ss, 1.08 V, 85 C the weakest stored-high
+node holds 1.032 to 1.033 V 2 ns after its WWL falls, the worst cell holds
+for 3758 to 3802 us and the trip ratio is 0.604 to 0.658 (schematic, two
+fixed-seed mismatch samples, row monitor_trip_write, ``signoff sim
+signoff/telltale.toml retention_write`` on commit 854c93e). The write window
+opens about 1.6 ns after the rising edge of CLK at ss, 85 C and lasts about
+1.6 ns at any duty. WWL is above 50% from 2.8 to 5.2 ns after the edge, and
+below 10% by 5.8 ns, before the next write's row and data arrive about
+0.9 ns after the next edge (nominal devices, same bench at 45% and 55%).
+
 The trip level of the monitor is the emitter-base voltage of a substrate pnp
 plus about 15 mV, compared through two thick-oxide devices of the same kind.
 It stays within 0.644 to 0.670 V over process, resistor corner and supply at

@@ -577,3 +577,38 @@ overhead of 2.447 pJ on that commit (``signoff sim signoff/telltale.toml
 model --corner tt -j 1``). The budget can be met only with a DOUT clock gate that does not pulse in every read, which the timing block's
 replica must follow, and with the clock gates of note 33 once the operating
 point is understood.
+
+35 Write window too short at a 45% CLK duty
+-------------------------------------------
+
+The write wordline was enabled from the timing block's settled replica until
+the falling edge of CLK. At ss, 1.08 V, 85 C with a 45% duty that left about
+1.1 ns of wwl_en, while the level shifter took about 1.3 ns to raise a
+wordline loaded as drawn (about 42 fF of wire and 32 write gates), so WWL
+reached only 2.18 V of 2.97 V. Written through the macro's own write path
+with a checkerboard, the weakest stored-high node held 0.725 V 2 ns after its
+WWL fell, the worst cell reached V_ret 899 us later and the monitor's trip
+ratio was 2.70 (nominal devices, ``signoff sim signoff/telltale.toml
+retention_write --corner ss --at temp=85 --samples 0`` on the design of commit
+df0bee7). The retention testbench had not shown it, because it writes through
+an ideal 1.5 ns window into one level shifter a row, with the floorplan's
+32 fF on each wordline.
+
+Holding the window until the replica's master changes after the falling edge
+raised the written level to 1.018 V, and with a WWL pmos of 2 um instead of
+1 um to 1.038 V (trip ratio 0.489). The wordline then fell to 10% only 1.1 to
+1.3 ns after the next edge, as late as the next write's row and data arrive
+at ss, because the level shifter also takes about 1.3 ns to lower it. The
+window is therefore self-timed. It opens as the replica settles and lasts
+thirteen stages of the pulse chain's size (0.30/0.15 um, 0.34 um long), about
+1.6 ns at ss, 85 C, at any duty, and the 2 um WWL pmos stays. A chain of
+three stages 0.8 or 0.9 um long gave the same window in a deck of the timing
+block alone, but in the write-path bench its operating point took five
+minutes instead of under one and the run did not end within 30 minutes.
+
+The first run of that bench changed the controller's outputs and WDATA
+0.3 ns after the CLK edge at the source, and the gated write-data register,
+which loads about 0.9 ns after the edge at ss, 85 C, took each word a cycle
+early. The bench now changes them 1.0 ns after the edge. Its operating point
+failed in gmin and source stepping until the write bitlines were held at
+their idle 0 V while it is found.

@@ -227,8 +227,8 @@ its internal nodes saved and with a 0 stored in the read that passed, the
 timing block with sixteen column loads at two wire estimates, the energy chain
 recomputed by hand, an equalizer trace adapted by LMS read through the
 project's own tree and model, and the controller's benches, flow and faults
-with mutants. R28 to R31 were found in the changed plan. None of the fixes
-eases a requirement.
+with mutants. R28 to R31 were found in the changed plan, and R32 in a later
+run of the write path. None of the fixes eases a requirement.
 
 .. list-table::
    :header-rows: 1
@@ -361,3 +361,9 @@ eases a requirement.
        0.1 ns margin is held at ss, and at ff the enables need only settle
        before pch.
      - Enable-margin rows at ss and ff (see the README for their state).
+   * - R32
+     - At ss, 1.08 V, 85 C and a 45% CLK duty, WWL reached 2.18 V and cells
+       held 0.725 V after the write, a trip ratio of 2.70.
+     - serious
+     - Self-timed write window, 2 um WWL pmos.
+     - Row monitor_trip_write (exists).

@@ -110,7 +110,10 @@ nominal cell gives 539 us, so the decay follows the tunnelling current.
 When WWL falls from 3.63 V at ff, the stored-high nodes of the retention
 testbench drop by 60 to 66 mV (46 to 51 mV at tt, 85 C). The 1.5 ns write
 window of that testbench leaves them at 1.304 V of 1.32 V before the fall at
-ff, and at 1.053 V of 1.08 V at ss, 85 C.
+ff, and at 1.053 V of 1.08 V at ss, 85 C. Written through the macro's own
+write path at a 45% CLK duty, with the drawn wordline's load, the weakest of
+them holds 1.032 to 1.033 V at ss, 85 C 2 ns after its WWL falls (datasheet,
+section 5.2).
 
 3 Retention monitor
 -------------------

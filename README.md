@@ -100,6 +100,7 @@ configuration.
 | retention_stretch | at least 10 us | 188.9 us | schematic, same run |
 | monitor_trip | 0.4 to 0.8 at 85 C | 0.585 to 0.628 at tt, 2 mismatch samples | schematic, same run |
 | monitor_trip_corners | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.550 to 0.700 over 20 runs | schematic, same run |
+| monitor_trip_write (project row) | 0.4 to 0.8 at ss, 1.08 V, 85 C, written through the macro's own write path at a 45% CLK duty with the drawn wordline's load | 0.604 to 0.658, cells written to 1.032 to 1.033 V | schematic, `signoff sim signoff/telltale.toml retention_write` on commit 854c93e |
 | cap_below_retention (project row) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.28 to 0.71 | schematic, same run |
 | power | at most 1.0 mW, tt | 0.919 mW, 16.0 swings in every read of a precharge-every-read column | schematic, same run |
 | power_margin (project row) | at most 0.9 mW with the floorplan's wire | 0.919 mW, not met (see signoff/pending) | schematic, same run |
