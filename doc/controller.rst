@@ -232,7 +232,13 @@ repeats for as long as the macro runs, as the following table shows.
 The count c runs from the edge that releases the monitor to the edge at which
 the synchronized trip is seen, so it contains the two synchronizer cycles. A
 measurement with no trip ends at the edge at which c reaches C and is judged
-as c = C. The two check windows are the only watchdog, so a comparator stuck
+as c = C. At slow, hot silicon (ss, 1.08 V, 85 C) every round ends at C, and
+the monitor's clear response can then outlast the clear check's window
+through the two synchronizer flops, so the clear check that follows a round
+ended at C can fail. The interval then falls to the preset of 200 cycles,
+with a catch-up burst, for one round before it returns to C. The data stay
+refreshed, but INTERVAL does not show C during that round. The two check
+windows are the only watchdog, so a comparator stuck
 low fails every clear check and is never released. The trip counter counts
 single cycles, so C, the floor of 64 cycles and the step of 8 need no
 rounding, and interval shows the count itself. The table below gives the

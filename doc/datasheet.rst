@@ -109,11 +109,17 @@ may change between reads.
      - supply
      - core supply, write-wordline supply, ground
 
-A request is sampled at a rising edge of CLK. A read accepted at edge k is
-evaluated in cycle k, and its word appears on DOUT t_cq after edge k+1. A
-write accepted at edge k is written from edge k to edge k+1. Refresh slots
-are spread evenly over the interval, and each slot reads one row and writes
-back the row read in the slot before.
+A request is sampled at a rising edge of CLK. ADDR, WDATA, REN, WEN and
+START may change from 0.3 ns to 1.0 ns after a rising edge at the CLK pin,
+as far as the function runs (every input changed 0.3 ns after the edge at
+five corners) and the controller's timing constraints (0.10 to 1.00 ns after
+the edge at its clock port) have shown it, but at ss, 1.08 V, 85 C the gated
+write-row and write-data registers load up to about 0.9 ns after the edge,
+so there a change before 1.0 ns can be taken a cycle early. A read accepted
+at edge k is evaluated in cycle k, and its word appears on DOUT t_cq after
+edge k+1. A write accepted at edge k is written from edge k to edge k+1.
+Refresh slots are spread evenly over the interval, and each slot reads one
+row and writes back the row read in the slot before.
 
 4 Operating conditions
 ----------------------
@@ -370,7 +376,9 @@ every row, every column in precharge-every-read, and refresh at the preset
 interval: 0.919 mW against the limit of 1.0 mW (schematic with the
 floorplan's wire, power testbench, CI run of commit 17d399a). The project
 keeps a tenth of the limit as margin for the drawn column's wire, and that
-target of 0.9 mW is not yet met.
+target of 0.9 mW is not yet met. With the present drawn column in all sixteen
+places the power row is not met, and words are read wrong, because the drawn
+wire on pch, pchb, clk_dout and the read lines loads the shared pulse.
 
 Read energy is every joule drawn from both supplies in a read cycle at tt.
 The energy testbench, run inside the model bench at tt with the controller's
@@ -421,7 +429,10 @@ On the specification's trace, with the modes that scripts/tree.py picks
 (predict-previous on the upper eight columns, predict-constant on the lower
 eight), the real-number model gives 2.93 pJ a read cycle against 3.91 pJ with
 every column in precharge-every-read, a saving of 25.2% against the limit of
-20% (model, model bench at tt in the CI run of commit 17d399a). A bitline
+20% (model, model bench at tt in the CI run of commit 17d399a). These are the
+schematic column's energies. On the present drawn column's energies a
+predict-previous column draws more on a hit than a precharge-every-read
+column, so the energy row is not met with that column in place. A bitline
 swing costs 0.117 pJ, and the overhead other than the bitline swings is
 2.36 pJ against the project's 1.1 pJ.
 
@@ -454,7 +465,12 @@ CAL_DONE rises when the first measurement ends, so start-up takes at most C
 cycles after the two checks. The monitor then measures again under the same
 rules. A lower count is adopted at once and starts a burst that refreshes
 every row with slots two edges apart. A higher count is adopted only when it
-exceeds the interval by 8 counts. C is 0.72 of the lowest worst-cell
+exceeds the interval by 8 counts. At slow, hot silicon (ss, 1.08 V, 85 C)
+every measurement ends at C, and the clear check that follows such a round
+can fail, because the monitor's clear response is slow there, so the
+interval falls to the preset, with a catch-up burst, for one round before it
+returns to C. Data stay refreshed, but INTERVAL reads the preset during that
+round. C is 0.72 of the lowest worst-cell
 retention at 85 C over ff and fs at both supply ends, so a monitor that never
 trips still leaves a safe interval.
 

@@ -214,7 +214,10 @@ The monitor has the ports below.
      - core and write-wordline supplies, ground
 
 The following timing and current were taken from transients of the monitor
-alone on the schematic, with both inputs fed through 500 Ohm.
+alone on the schematic, with both inputs fed through 500 Ohm, at the five
+corners of the specification, each at its own supply and temperature (ss and
+sf at 0 C, ff and fs at 85 C, tt at 27 C). Slow silicon at 85 C is not among
+them, and there the clear response is slower (Controller, section 3.5).
 
 .. list-table::
    :header-rows: 1

@@ -77,6 +77,8 @@ The macro has the following ports.
 | INTERVAL | 16 | out | refresh interval in clock cycles |
 | VDD, VWWL, VSS | | supply | 1.08 to 1.32 V, 2.97 to 3.63 V, ground |
 
+A request is sampled at a rising edge of CLK. ADDR, WDATA, REN, WEN and START may change from 0.3 ns to 1.0 ns after a rising edge at the CLK pin, as far as the function runs (every input changed 0.3 ns after the edge at five corners) and the controller's timing constraints (0.10 to 1.00 ns after the edge at its clock port) have shown it, but at ss, 1.08 V, 85 C the gated write-row and write-data registers load up to about 0.9 ns after the edge, so there a change before 1.0 ns can be taken a cycle early.
+
 ## 3 Results
 
 The table below gives each row of the specification and of the project's
@@ -102,9 +104,9 @@ configuration.
 | monitor_trip_corners | 0.4 to 0.8 at 85 C, every process corner at 1.08 and 1.32 V | 0.550 to 0.700 over 20 runs | schematic, same run |
 | monitor_trip_write (project row) | 0.4 to 0.8 at ss, 1.08 V, 85 C, written through the macro's own write path at a 45% CLK duty with the drawn wordline's load | 0.604 to 0.658, cells written to 1.032 to 1.033 V | schematic, `signoff sim signoff/telltale.toml retention_write` on commit 854c93e |
 | cap_below_retention (project row) | C at most 0.8 of the worst cell at ff and fs, 1.08 and 1.32 V, 85 C | 0.28 to 0.71 | schematic, same run |
-| power | at most 1.0 mW, tt | 0.919 mW, 16.0 swings in every read of a precharge-every-read column | schematic, same run |
+| power | at most 1.0 mW, tt | 0.919 mW, 16.0 swings in every read of a precharge-every-read column; not met with the present drawn column in place | schematic, same run |
 | power_margin (project row) | at most 0.9 mW with the floorplan's wire | 0.919 mW, not met (see signoff/pending) | schematic, same run |
-| energy | saving at least 20% | 25.2% | model on the specification's trace in the tree's modes, from the energy run at tt, same run |
+| energy | saving at least 20% | 25.2%; not met with the present drawn column in place | model on the specification's trace in the tree's modes, from the energy run at tt, same run |
 | energy_saving_estimate (project row) | at least 22% | 32.0% | schematic, same run |
 | energy_overhead (project row) | at most 1.1 pJ | 2.36 pJ, not met (eight recorded attempts) | schematic, same run |
 | model_access | at most 10% | 2.8% at tt, 1.5% at ss, 4.3% at ff, 0.3% at sf, 0.8% at fs | model against the transistor access deck, same run |
