@@ -189,7 +189,13 @@ xldc  cal_done 0 cparasitic c=10f
 .option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-4 klu rshunt=1e12
 * The operating point diverged to NaN on the clock buffer's nodes at tt and
 * fs without a hint, so they start from the low level that CLK holds at 0.
+* It failed at ss and sf once the write window had its own delay chain, so
+* the chain and the write enable start from the levels of a low CLK too.
 .nodeset v(clk)=0 v(clk_mid)=0 v(clk_core)=0
+.nodeset v(xtiming.pendx)={vdd} v(xtiming.settled)=0 v(xtiming.wwb)={vdd} v(xtiming.wx)=0 v(xtiming.wc1)={vdd} v(xtiming.wc2)=0
+.nodeset v(xtiming.wc3)={vdd} v(xtiming.wc4)=0 v(xtiming.wc5)={vdd} v(xtiming.wc6)=0 v(xtiming.wc7)={vdd} v(xtiming.wc8)=0
+.nodeset v(xtiming.wc9)={vdd} v(xtiming.wc10)=0 v(xtiming.wc11)={vdd} v(xtiming.wc12)=0 v(xtiming.wxd)={vdd} v(xtiming.wgb)={vdd}
+.nodeset v(wwl_en)=0
 .save v(clk) i(vdd) i(vwwl)
 .tran 0.5n 385n
 .meas tran idd  avg i(vdd)  from=12.5n to=382.5n

@@ -612,3 +612,11 @@ which loads about 0.9 ns after the edge at ss, 85 C, took each word a cycle
 early. The bench now changes them 1.0 ns after the edge. Its operating point
 failed in gmin and source stepping until the write bitlines were held at
 their idle 0 V while it is found.
+
+With the self-timed window in place, the function runs at ss and sf found no
+operating point (gmin and source stepping failed, then the first time point
+at the monitor's pnp), and the one at tt stopped 174 ns in on a time step too
+small, while ff and fs passed (CI run of commit db4faea). A nodeset on the
+timing block's write-enable chain at the levels of a low CLK let the
+operating point converge at ss and sf, and the run at tt went past 174 ns
+(signoff sim of the macro bench at ss, sf and tt, outside CI).
