@@ -57,10 +57,11 @@ enables, and the line enables of the columns settle before it. Two matched
 delay chains set the pulse width. RWL is enabled from the end of the replica
 toggle, with four added stages, so that RWL reaches 50% as pch ends. It
 closes at the next rising edge of CLK. WWL is enabled from the same point
-without the added stages, for the delay of three long-channel stages (about
-1.3 ns at ss, 85 C) whatever the CLK duty, so that the wordline is back at
-ground before the next write's row and data arrive. The window ends sooner
-only when the replica's master changes first after a short high phase.
+without the added stages, for the delay of thirteen stages of the pulse
+chain's size (about 1.6 ns at ss, 85 C) whatever the CLK duty, so that the
+wordline is back at ground before the next write's row and data arrive.
+The window ends sooner only when the replica's master changes first after a
+short high phase.
 
 2 Modes
 -------
