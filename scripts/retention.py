@@ -72,14 +72,18 @@ def constant(waveforms, name):
 # Measurement
 # ----------------------------------------------------------------------------
 
-def write_window(time, wordline, vwwl):
-    """Rise and fall of a write wordline at half VWWL, and its highest level."""
+def write_window(time, waveforms, row, vwwl):
+    """Rise and fall of a row's write wordline at half VWWL, and its highest level."""
+    name = f"wwl{row}"
+    if name not in waveforms:
+        raise MeasurementError(f"the waveforms lack {name}")
+    wordline = waveforms[name]
     rise = crossing(time, wordline, vwwl / 2, rising=True)
     if rise is None:
-        return None
+        raise MeasurementError(f"{name} never rises, so row {row} was not written")
     fall = crossing(time, wordline, vwwl / 2, rising=False, after=rise)
     if fall is None:
-        raise MeasurementError("WWL never falls after the write")
+        raise MeasurementError(f"{name} never falls after the write")
     inside = (time >= rise) & (time <= fall)
     return rise, fall, float(np.max(wordline[inside], initial=float(np.interp(rise, time, wordline))))
 
@@ -121,12 +125,7 @@ def measure(waveforms):
     for node in nodes:
         row = row_of(node)
         if row not in windows:
-            name = f"wwl{row}"
-            if name not in waveforms:
-                raise MeasurementError(f"the waveforms lack {name}")
-            windows[row] = write_window(time, waveforms[name], vwwl)
-            if windows[row] is None:
-                raise MeasurementError(f"{name} never rises, so row {row} was not written")
+            windows[row] = write_window(time, waveforms, row, vwwl)
         write_end = windows[row][1]
         values = waveforms[node]
         if level_before(time, values, write_end) <= vret:
@@ -187,7 +186,7 @@ def main(arguments):
         return 1
     result["cap_ratio"] = cap_us / result["worst_us"]
     print(f"worst cell of {result['nodes']}: {result['worst_node']}")
-    print(f"weakest written node, 2 ns after its WWL falls: {result['weakest_node']}")
+    print(f"weakest written node, {WRITTEN_AFTER * 1e9:g} ns after its WWL falls: {result['weakest_node']}")
     print(f"refresh cap: {cap_us:.6g} us")
     for name in ("worst_us", "trip_us", "trip_ratio", "cap_ratio", "written_v", "wwl_high_v"):
         print(f"{name} = {result[name]:.6g}")
