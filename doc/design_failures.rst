@@ -607,9 +607,8 @@ block alone, but in the write-path bench its operating point took five
 minutes instead of under one and the run did not end within 30 minutes.
 
 The first run of that bench changed the controller's outputs and WDATA
-0.3 ns after the CLK edge at the source, and the gated write-data register,
-which loads about 0.9 ns after the edge at ss, 85 C, took each word a cycle
-early. The bench now changes them 1.0 ns after the edge. Its operating point
+0.3 ns after the CLK edge at the source, and the gated write-data register
+took each word a cycle early. The bench now changes them 1.0 ns after the edge. Its operating point
 failed in gmin and source stepping until the write bitlines were held at
 their idle 0 V while it is found.
 

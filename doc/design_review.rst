@@ -227,8 +227,9 @@ its internal nodes saved and with a 0 stored in the read that passed, the
 timing block with sixteen column loads at two wire estimates, the energy chain
 recomputed by hand, an equalizer trace adapted by LMS read through the
 project's own tree and model, and the controller's benches, flow and faults
-with mutants. R28 to R31 were found in the changed plan, and R32 in a later
-run of the write path. None of the fixes eases a requirement.
+with mutants. R28 to R31 were found in the changed plan, R32 in a later run of
+the write path and R33 in the datasheet's input window. None of the fixes
+eases a requirement.
 
 .. list-table::
    :header-rows: 1
@@ -367,3 +368,9 @@ run of the write path. None of the fixes eases a requirement.
      - serious
      - Self-timed write window, 2 um WWL pmos.
      - Row monitor_trip_write (exists).
+   * - R33
+     - WDATA changed 0.3 ns after the CLK edge, as the datasheet allowed,
+       is written a cycle early at ss, 1.08 V, 0 C.
+     - moderate
+     - Inputs change 1.0 ns after the edge.
+     - Datasheet section 3 (no run yet).

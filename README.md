@@ -77,7 +77,7 @@ The macro has the following ports.
 | INTERVAL | 16 | out | refresh interval in clock cycles |
 | VDD, VWWL, VSS | | supply | 1.08 to 1.32 V, 2.97 to 3.63 V, ground |
 
-A request is sampled at a rising edge of CLK. ADDR, WDATA, REN, WEN and START may change from 0.3 ns to 1.0 ns after a rising edge at the CLK pin, as far as the function runs (every input changed 0.3 ns after the edge at five corners) and the controller's timing constraints (0.10 to 1.00 ns after the edge at its clock port) have shown it, but at ss, 1.08 V, 85 C the gated write-row and write-data registers load up to about 0.9 ns after the edge, so there a change before 1.0 ns can be taken a cycle early.
+A request is sampled at a rising edge of CLK. ADDR, WDATA, REN, WEN and START should change 1.0 ns after a rising edge at the CLK pin, the largest input delay that the controller's timing constraints allow. A WDATA change earlier than that can be taken a cycle early, as one 0.3 ns after the edge was at ss, 1.08 V, 0 C, because the master latches of the gated write-data register close only as its clock gate's output rises.
 
 ## 3 Results
 
