@@ -113,7 +113,8 @@ A request is sampled at a rising edge of CLK. ADDR, WDATA, REN, WEN and START
 should change 1.0 ns after a rising edge at the CLK pin, the largest input
 delay that the controller's timing constraints allow. A WDATA change earlier
 than that can be taken a cycle early, as one 0.3 ns after the edge was at ss,
-1.08 V, 0 C, because the master latches of the gated write-data register
+1.08 V, 0 C in a schematic simulation of the top level outside the project's
+testbenches, because the master latches of the gated write-data register
 close only as its clock gate's output rises. A read accepted at edge k is
 evaluated in cycle k, and its word appears on DOUT t_cq after edge k+1. A
 write accepted at edge k is written from edge k to edge k+1. Refresh slots

@@ -606,11 +606,11 @@ three stages 0.8 or 0.9 um long gave the same window in a deck of the timing
 block alone, but in the write-path bench its operating point took five
 minutes instead of under one and the run did not end within 30 minutes.
 
-The first run of that bench changed the controller's outputs and WDATA
-0.3 ns after the CLK edge at the source, and the gated write-data register
-took each word a cycle early. The bench now changes them 1.0 ns after the edge. Its operating point
-failed in gmin and source stepping until the write bitlines were held at
-their idle 0 V while it is found.
+The first run of that bench changed the controller's outputs and WDATA 0.3 ns
+after the CLK edge at the source, and the gated write-data register took each
+word a cycle early. The bench now changes them 1.0 ns after the edge. Its
+operating point failed in gmin and source stepping until the write bitlines
+were held at their idle 0 V while it is found.
 
 With the self-timed window in place, the function runs at ss and sf found no
 operating point (gmin and source stepping failed, then the first time point

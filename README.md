@@ -77,7 +77,7 @@ The macro has the following ports.
 | INTERVAL | 16 | out | refresh interval in clock cycles |
 | VDD, VWWL, VSS | | supply | 1.08 to 1.32 V, 2.97 to 3.63 V, ground |
 
-A request is sampled at a rising edge of CLK. ADDR, WDATA, REN, WEN and START should change 1.0 ns after a rising edge at the CLK pin, the largest input delay that the controller's timing constraints allow. A WDATA change earlier than that can be taken a cycle early, as one 0.3 ns after the edge was at ss, 1.08 V, 0 C, because the master latches of the gated write-data register close only as its clock gate's output rises.
+A request is sampled at a rising edge of CLK. ADDR, WDATA, REN, WEN and START should change 1.0 ns after a rising edge at the CLK pin, the largest input delay that the controller's timing constraints allow. A WDATA change earlier than that can be taken a cycle early, as one 0.3 ns after the edge was at ss, 1.08 V, 0 C in a schematic simulation of the top level outside the project's testbenches, because the master latches of the gated write-data register close only as its clock gate's output rises.
 
 ## 3 Results
 
